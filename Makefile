@@ -1,0 +1,36 @@
+# Apuro build
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+LEAVES := tia detector pump bias
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+XSCHEM_RC := xschem/xschemrc
+
+.PHONY: all netlist main test clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
+
+all: netlist
+
+# closed loop at typical
+main: netlist
+	signoff sim signoff/apuro.toml loop --corner tt
+
+# measurement tests, then sign-off of every configuration
+test: netlist
+	$(PYTHON) -m pytest -q
+	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+netlist: $(NETLISTS)
+
+# netlist each leaf as a subcircuit
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@if grep -q 'IS MISSING' $@; then echo "$@: missing symbol"; rm -f $@; exit 1; fi
+
+clean:
+	rm -rf build

@@ -1,0 +1,70 @@
+"""Closed-loop runs with the bare resonator beside the macro"""
+
+import numpy as np
+
+from bench.simulate import SimulationError
+from bench.sources import clock, macro, supplies, trim_pins
+from measure.envelope import demodulate, log_fit, tone_frequency
+
+LENGTH = 2e-6
+STEP = 10e-12
+RINGDOWN = 2.03e-6
+NOMINAL = 940.1e6
+BARE_VP = 2.5
+
+
+def deck(corner, code, initial, kick, extra_saves):
+    """The macro closing the loop through the resonator, with a bare resonator beside."""
+    saves = ["v(res_drive)", "v(vp)", "v.xbare.vmotion#branch", "i(vvdda)", "i(vvddp)"] + list(extra_saves)
+    saves = list(dict.fromkeys(saves))
+    return "\n".join([
+        "Apuro closed loop",
+        corner.preamble(),
+        supplies(corner.vdd),
+        trim_pins(code, corner.vdd),
+        clock(corner.vdd),
+        macro(),
+        "xresonator res_drive res_sense vp resonator",
+        "xbare 0 0 bare_vp resonator",
+        f"vbare bare_vp 0 {BARE_VP}",
+        initial,
+        f".ic v(xresonator.kick)={-kick:.6g} v(xbare.kick)=-1m",
+        ".options method=trap abstol=1e-18 vntol=1e-12 reltol=1e-4",
+        ".control",
+        "save " + " ".join(saves),
+        f"tran {STEP:.3g} {LENGTH:.3g} 0 {STEP:.3g}",
+        "let finish = time[length(time)-1]",
+        "echo run_end = $&finish",
+        "wrdata loop.txt " + " ".join(saves),
+        ".endc",
+        ".end",
+        "",
+    ]), saves
+
+
+def load_run(corner, saves, found):
+    """Waveforms of a closed-loop run, failing one that stopped early."""
+    end = found.get("run_end")
+    if end is None or end < LENGTH * (1 - 1e-6):
+        raise SimulationError(f"run stopped early at {end}")
+    time, columns = corner.data("loop.txt", len(saves))
+    return time, dict(zip(saves, columns))
+
+
+def bare_reference(time, columns):
+    """Ringdown time constant and frequency of the bare resonator."""
+    current = columns["v.xbare.vmotion#branch"]
+    frequency = tone_frequency(time, current, NOMINAL, start=0.2e-6, stop=LENGTH - 0.1e-6)
+    centres, amplitude, _ = demodulate(time, current, frequency)
+    _, tau = log_fit(centres, amplitude, 0.3e-6, LENGTH)
+    ringdown = -tau
+    if abs(ringdown / RINGDOWN - 1) > 0.03:
+        raise SimulationError(f"bare ringdown {ringdown * 1e6:.4g} us is more than 3% from 2.03 us")
+    return ringdown, frequency
+
+
+def supply_power(time, columns, vdd, start):
+    """Mean power from vdda and vddp after start (W)."""
+    chosen = time >= start
+    current = -(columns["i(vvdda)"] + columns["i(vvddp)"])
+    return vdd * np.trapezoid(current[chosen], time[chosen]) / (time[chosen][-1] - time[chosen][0])

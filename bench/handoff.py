@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""Settled state handed to the transistors"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from bench import amplifier, closed_loop, pump_state, simulate
+from bench.simulate import figures, report
+from measure.envelope import demodulate, offset_ppm, tone_frequency
+from measure.equilibrium import equilibrium_polarization
+from measure.spectrum import thd_dbc
+
+# The detector's design threshold sets the settled amplitude until the
+# envelope model gives the state.
+SETTLED_VPP = 0.5
+QUALITY = 6000
+
+
+def body(corner):
+    code, magnitude, phase = amplifier.trimmed(corner)
+    vp_eq = equilibrium_polarization(magnitude)
+    report("vp_eq_v", vp_eq)
+
+    # pump state at the settled load
+    _, delivered = pump_state.settle(corner, "pump_delivered", held_vp=vp_eq, length=2e-6)
+    state, _ = pump_state.settle(corner, "pump_loaded", held_vp=vp_eq, load=max(delivered, 0.0), length=1e-6)
+    state["vp"] = vp_eq
+    report("settled_load_ua", delivered * 1e6)
+
+    # motional capacitor voltage for the settled drive amplitude
+    eta = vp_eq / 2.5
+    kick = eta * (SETTLED_VPP / 2) * QUALITY
+    saved, terms = pump_state.stress_vectors(corner)
+    deck, saves = closed_loop.deck(corner, code, pump_state.handed_over(state), kick, saved)
+    found = figures(corner.run("handoff", deck, timeout=3000))
+    time, columns = closed_loop.load_run(corner, saves, found)
+
+    ringdown, bare = closed_loop.bare_reference(time, columns)
+    report("ringdown_tau_us", ringdown * 1e6)
+
+    output = columns["v(res_drive)"]
+    centres, amplitude, _ = demodulate(time, output, bare)
+    start = amplitude[np.argmin(np.abs(centres - 0.2e-6))]
+    report("envelope_start_vpp", 2 * start)
+    report("envelope_end_vpp", 2 * amplitude[-1])
+    report("envelope_change_pct", 100 * abs(amplitude[-1] / start - 1))
+
+    frequency = tone_frequency(time, output, bare, start=0.2e-6)
+    report("frequency_offset_ppm", offset_ppm(frequency, bare))
+    report("power_mw", 1e3 * closed_loop.supply_power(time, columns, corner.vdd, 1e-6))
+    late = time >= closed_loop.LENGTH - 0.5e-6
+    report("thd_dbc", thd_dbc(time[late], output[late], frequency))
+    vp = columns["v(vp)"]
+    report("vp_ripple_mv", 1e3 * (np.max(vp[late]) - np.min(vp[late])))
+
+    drain_source, gate_source = pump_state.worst_stress(columns, terms)
+    report("hv_stress_v", max(drain_source, gate_source))
+    report("hv_gate_stress_v", gate_source)
+
+
+if __name__ == "__main__":
+    simulate.main(body)

@@ -1,0 +1,36 @@
+"""Bench sources and loads shared by the command benches"""
+
+
+def supplies(vdd):
+    """Supplies through 1 nH and 0.2 Ohm, grounds too."""
+    lines = []
+    for net, level in (("vdda", vdd), ("vssa", 0.0), ("vddp", vdd), ("vssp", 0.0)):
+        lines += [
+            f"v{net} {net}_source 0 {level}",
+            f"r{net} {net}_source {net}_wire 0.2",
+            f"l{net} {net}_wire {net} 1n",
+        ]
+    return "\n".join(lines)
+
+
+def trim_pins(code, vdd):
+    """Static trim pins through 50 Ohm."""
+    lines = []
+    for bit in (2, 1, 0):
+        level = vdd if (code >> bit) & 1 else 0.0
+        lines += [f"vtrim{bit} trim{bit}_source 0 {level}", f"rtrim{bit} trim{bit}_source trim{bit} 50"]
+    return "\n".join(lines)
+
+
+def clock(vdd, running=True):
+    """100 MHz pump clock through 50 Ohm with 100 ps edges."""
+    if running:
+        source = f"vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)"
+    else:
+        source = "vclk clk_source 0 0"
+    return source + "\nrclk clk_source clk 50"
+
+
+def macro():
+    """The Apuro macro with its pins on bench nets."""
+    return "xapuro vdda vssa vddp vssp res_sense res_drive vp clk trim2 trim1 trim0 apuro"

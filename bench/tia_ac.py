@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""Amplifier AC bench with trim search"""
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from bench import amplifier, simulate
+from bench.simulate import SimulationError, figures, need, report
+from measure.envelope import demodulate
+from measure.noise import leeson_dbc_hz, loaded_q
+from measure.trim import pick_code
+
+CARRIER = 940e6
+AMPLITUDE = 0.25
+OFFSET = 100e3
+UNLOADED_Q = 6000
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def amplifier_devices(corner):
+    """MOS instances of the amplifier itself, trim array left out."""
+    text = corner.netlist.read_text()
+    body = re.search(r"^\.subckt tia\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise SimulationError("no subckt tia in the netlist")
+    devices = []
+    for line in body.group(0).splitlines():
+        fields = line.split()
+        models = [field for field in fields if field in MOS]
+        if fields and fields[0].lower().startswith("xm") and models:
+            devices.append((fields[0].lower(), models[0]))
+    if not devices:
+        raise SimulationError("no MOS found in the amplifier")
+    return devices
+
+
+def headroom(corner, code):
+    """Least Vds - Vdsat over the amplifier's MOS at the operating point (mV)."""
+    devices = amplifier_devices(corner)
+    control = ["op"]
+    for name, model in devices:
+        probe = f"@n.xapuro.xtia.{name}.n{model}[vsat]"
+        control += [f"let margin = {probe}", f"echo margin_{name} = $&margin"]
+    found = figures(corner.run("headroom", amplifier.deck(corner, code, "\n".join(control))))
+    margins = need(found, *[f"margin_{name}" for name, _ in devices])
+    worst = int(np.argmin(margins))
+    print(f"least saturation margin in {devices[worst][0]}", flush=True)
+    return 1000 * margins[worst]
+
+
+def drive_gain(corner, code, current, name):
+    """Fundamental transimpedance under a sine input current (Ohm)."""
+    control = f"tran 10p 60n 0 10p\nwrdata {name}.txt v(res_drive)"
+    corner.run(name, amplifier.deck(corner, code, control, current=current))
+    time, (output,) = corner.data(f"{name}.txt", 1)
+    _, amplitude, _ = demodulate(time, output, CARRIER, window=20e-9, hop=1e-9)
+    return amplitude[-1] / current
+
+
+def compression(corner, code, magnitude):
+    """Gain lost at 0.6 Vpp out against a tenth of that."""
+    small = drive_gain(corner, code, 0.03 / magnitude, "small")
+    large = drive_gain(corner, code, 0.3 / magnitude, "large")
+    return 20 * np.log10(small / large)
+
+
+def output_noise(corner, code):
+    """Output noise density at the carrier (V^2/Hz)."""
+    control = "\n".join([
+        "noise v(res_drive) iin lin 1 940meg 940meg",
+        "setplot noise1",
+        "let density = onoise_spectrum",
+        "echo output_noise = $&density",
+    ])
+    found = figures(corner.run("noise", amplifier.deck(corner, code, control)))
+    (density,) = need(found, "output_noise")
+    return density ** 2
+
+
+def body(corner):
+    magnitude, phase, inputs = amplifier.sweep_codes(corner)
+    for code in range(8):
+        report(f"transimpedance_code{code}_kohm", magnitude[code] / 1e3)
+        report(f"phase_code{code}_deg", phase[code])
+    code = pick_code(phase)
+    report("trim_code", code)
+    report("transimpedance_kohm", magnitude[code] / 1e3)
+    report("phase_deg", phase[code])
+    report("input_resistance_ohm", inputs[code])
+    output, level = amplifier.output_impedance(corner, code)
+    report("output_resistance_ohm", output.real)
+    report("output_level_v", level)
+    report("headroom_mv", headroom(corner, code))
+    report("compression_db", compression(corner, code, magnitude[code]))
+
+    # Leeson estimate at equilibrium, where Rm equals |Zt|
+    quality = loaded_q(UNLOADED_Q, magnitude[code], inputs[code], output.real)
+    noise = output_noise(corner, code)
+    report("phase_noise_dbc_hz", leeson_dbc_hz(noise, AMPLITUDE, OFFSET, CARRIER, quality))
+
+
+if __name__ == "__main__":
+    simulate.main(body)

@@ -1,0 +1,1 @@
+"""Apuro measurement code shared by the benches."""

@@ -1,0 +1,57 @@
+"""Equilibrium of the amplitude loop"""
+
+import numpy as np
+
+from .waveform import MeasureError
+
+
+def _checked(amplitude, *series):
+    amplitude = np.asarray(amplitude, dtype=float)
+    if amplitude.ndim != 1 or amplitude.size < 2:
+        raise MeasureError("need at least two amplitudes")
+    if not np.all(np.isfinite(amplitude)) or np.any(np.diff(amplitude) <= 0):
+        raise MeasureError("amplitudes must be finite and rising")
+    checked = [amplitude]
+    for values in series:
+        values = np.asarray(values, dtype=float)
+        if values.shape != amplitude.shape or not np.all(np.isfinite(values)):
+            raise MeasureError("each series must match the amplitudes and be finite")
+        checked.append(values)
+    return checked
+
+
+def zero_crossing(amplitude, net_current):
+    """Amplitude where the net pump current first falls through zero.
+
+    The pump delivers positive net current at small amplitude and the
+    detector's load takes over above the threshold.
+    """
+    amplitude, net_current = _checked(amplitude, net_current)
+    sign = np.sign(net_current)
+    falls = np.flatnonzero((sign[:-1] > 0) & (sign[1:] <= 0))
+    if falls.size == 0:
+        raise MeasureError("net current never falls through zero")
+    k = falls[0]
+    a0, a1 = amplitude[k], amplitude[k + 1]
+    i0, i1 = net_current[k], net_current[k + 1]
+    return a0 + (a1 - a0) * i0 / (i0 - i1)
+
+
+def steepness(amplitude, load_current, at):
+    """S = d ln(Iload) / d ln(A) at amplitude `at`, from neighbouring points."""
+    amplitude, load_current = _checked(amplitude, load_current)
+    if not amplitude[0] <= at <= amplitude[-1]:
+        raise MeasureError("amplitude outside the swept range")
+    if np.any(load_current <= 0):
+        raise MeasureError("load current must be positive to take its logarithm")
+    log_a = np.log(amplitude)
+    log_i = np.log(load_current)
+    k = int(np.clip(np.searchsorted(amplitude, at) - 1, 0, amplitude.size - 2))
+    return (log_i[k + 1] - log_i[k]) / (log_a[k + 1] - log_a[k])
+
+
+def equilibrium_polarization(transimpedance, rm_nominal=196.5e3, vp_nominal=2.5):
+    """VP where the loop gain |Zt|/Rm(VP) is one."""
+    if transimpedance <= 0:
+        raise MeasureError("transimpedance must be positive")
+    return vp_nominal * np.sqrt(rm_nominal / transimpedance)
