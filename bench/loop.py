@@ -40,7 +40,9 @@ def body(corner):
     else:
         print(f"envelope decays with a time constant of {-tau * 1e6:.4g} us", flush=True)
     report("envelope_end_mv", amplitude[-1] * 1e3)
-    tone = strongest_tone(time, output, 0.99 * 940e6, 1.01 * 940e6)
+    # judge the tone over the second half, where the oscillation stands above the start-up transient
+    late = time >= closed_loop.LENGTH / 2
+    tone = strongest_tone(time[late], output[late], 0.99 * 940e6, 1.01 * 940e6)
     offset = (tone - bare) / bare * 1e6
     report("tone_offset_ppm", offset)
     report("oscillates", 1 if rate > 0 and abs(offset) <= 1000 else 0)

@@ -4,7 +4,6 @@ import re
 
 from bench.simulate import SimulationError
 
-KIT_MODELS = re.compile(r"^(sg13_\w+|rppd|rhigh|rsil|cap_cmim|cap_rfcmim|npn13G2\w*)$")
 HV_MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 
 
@@ -27,12 +26,13 @@ def device_nodes(fields):
         return fields[1:3]
     if name[0] in "egfh":
         return fields[1:5] if name[0] in "eg" else fields[1:3]
-    nodes = []
+    # a subcircuit call ends its nodes with the model or cell name
+    head = []
     for field in fields[1:]:
-        if "=" in field or KIT_MODELS.match(field):
+        if "=" in field:
             break
-        nodes.append(field)
-    return nodes
+        head.append(field)
+    return head[:-1]
 
 
 def internal_nodes(text, name):

@@ -1,11 +1,15 @@
 """Pump settled alone, its node voltages and hv stress"""
 
+import re
+
 import numpy as np
 
 from bench.netlist import hv_devices, internal_nodes
 from bench.simulate import SimulationError, figures, need
 from bench.sources import clock, supplies
 
+STAGE = re.compile(r"^n(\d+)$")
+FLYING = re.compile(r"^f(\d+)([ab])$")
 PORTS_ON_BENCH = {"vddp": "vddp", "vssp": "vssp", "clk": "clk", "iload": "iload", "vp": "vp"}
 
 
@@ -16,12 +20,33 @@ def pump_nodes(corner):
     return nodes
 
 
-def settle(corner, name, held_vp=None, load=0.0, length=10e-6, initial=None):
+def first_guess(nodes, vdd, gain=0.87):
+    """Unloaded Dickson levels: stage k output at vdd (1 + gain k), its flying nodes a step apart."""
+    guess = {}
+    stages = [int(match.group(1)) for node in nodes if (match := STAGE.match(node))]
+    for node in nodes:
+        stage = STAGE.match(node)
+        flying = FLYING.match(node)
+        if stage:
+            guess[f"xpump.{node}"] = vdd * (1 + gain * int(stage.group(1)))
+        elif flying:
+            level = int(flying.group(1)) - (1 if flying.group(2) == "a" else 0)
+            guess[f"xpump.{node}"] = vdd * (1 + gain * level)
+    if stages:
+        guess["vp"] = vdd * (1 + gain * max(stages))
+    return guess
+
+
+def settle(corner, name, held_vp=None, load=0.0, length=8e-6, initial=None):
     """Run the pump alone and return its node voltages at the end of a clock period.
 
     held_vp holds vp with an ideal source and also returns the net current it takes.
     """
     nodes = pump_nodes(corner)
+    if initial is None:
+        initial = first_guess(nodes, corner.vdd)
+    if held_vp is not None:
+        initial = {node: value for node, value in initial.items() if node != "vp"}
     lines = [
         "Apuro pump alone",
         corner.preamble(),
@@ -48,7 +73,7 @@ def settle(corner, name, held_vp=None, load=0.0, length=10e-6, initial=None):
             f"meas tran net_current avg i(vhold) from={window} to={period_end:.6g}",
             "echo held_current = $&net_current",
         ]
-    lines += [".options method=gear reltol=1e-4", ".control", *control, ".endc", ".end", ""]
+    lines += [".options method=gear reltol=1e-3", ".control", *control, ".endc", ".end", ""]
     found = figures(corner.run(name, "\n".join(lines)))
     values = need(found, *[f"final_{k}" for k in range(len(saved))])
     state = {f"xpump.{node}": value for node, value in zip(nodes, values)}

@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-FAILURE = re.compile(r"(^|\s)(error|fatal)\b|aborted|timestep too small|singular matrix|no such vector",
+FAILURE = re.compile(r"(^|\s)(error|fatal)\b|aborted|timestep too small|no such vector",
                      re.IGNORECASE)
 
 

@@ -2,37 +2,43 @@
 
 import numpy as np
 
-from .waveform import MeasureError, check_series, uniform
+from .waveform import MeasureError, check_series
 
 
-def demodulate(time, signal, frequency, window=200e-9, hop=10e-9, step=None):
+def demodulate(time, signal, frequency, window=200e-9, hop=10e-9):
     """Complex amplitude of the tone at `frequency` over sliding windows.
 
     Returns window centres, peak amplitude and phase (rad). A Hann window
     keeps the DC level of the output (a million times the kick's signal)
-    and tones 40 MHz away from leaking in.
+    and tones 40 MHz away from leaking in. The products are integrated by
+    the trapezoidal rule on the simulator's own time points, because
+    resampling would alias trapezoidal point-to-point ringing into a
+    broadband floor of several microvolts.
     """
     check_series(time, signal)
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
     if frequency <= 0 or window <= 0 or hop <= 0:
         raise MeasureError("frequency, window and hop must be positive")
-    if step is None:
-        step = 1.0 / (frequency * 64)
-    grid, values = uniform(time, signal, step)
-    span = int(round(window / step))
-    stride = max(1, int(round(hop / step)))
-    if span < 8 or span > grid.size:
+    if time[-1] - time[0] < window:
         raise MeasureError("record shorter than one window")
-
-    # weight each window and project it on the carrier
-    weight = np.hanning(span)
-    weight /= weight.sum()
-    starts = np.arange(0, grid.size - span + 1, stride)
-    carrier = np.exp(-2j * np.pi * frequency * grid)
+    starts = np.arange(time[0], time[-1] - window + 0.5 * hop, hop)
+    carrier = np.exp(-2j * np.pi * frequency * time)
     phasor = np.empty(starts.size, dtype=complex)
     for index, start in enumerate(starts):
-        piece = values[start:start + span]
-        phasor[index] = 2.0 * np.dot(weight, (piece - piece.mean()) * carrier[start:start + span])
-    centres = grid[starts] + 0.5 * (span - 1) * step
+        low, high = np.searchsorted(time, [start, start + window])
+        high = min(high + 1, time.size)
+        moments = time[low:high]
+        if moments.size < 8:
+            raise MeasureError("fewer than eight samples in a window")
+
+        # weight the window, remove its mean, project on the carrier
+        weight = 0.5 - 0.5 * np.cos(2 * np.pi * np.clip((moments - start) / window, 0.0, 1.0))
+        area = np.trapezoid(weight, moments)
+        piece = signal[low:high]
+        piece = piece - np.trapezoid(weight * piece, moments) / area
+        phasor[index] = 2.0 * np.trapezoid(weight * piece * carrier[low:high], moments) / area
+    centres = starts + 0.5 * window
     return centres, np.abs(phasor), np.angle(phasor)
 
 

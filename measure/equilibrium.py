@@ -38,16 +38,23 @@ def zero_crossing(amplitude, net_current):
 
 
 def steepness(amplitude, load_current, at):
-    """S = d ln(Iload) / d ln(A) at amplitude `at`, from neighbouring points."""
+    """S = d ln(Iload) / d ln(A) over the step that holds amplitude `at`.
+
+    Below the detector's dead zone the load current is zero and its log has
+    no slope, so when the lower end of that step carries no current the
+    next step up with current at both ends is taken. That reads S low,
+    never high, because S falls as the current rises.
+    """
     amplitude, load_current = _checked(amplitude, load_current)
     if not amplitude[0] <= at <= amplitude[-1]:
         raise MeasureError("amplitude outside the swept range")
-    if np.any(load_current <= 0):
-        raise MeasureError("load current must be positive to take its logarithm")
-    log_a = np.log(amplitude)
-    log_i = np.log(load_current)
     k = int(np.clip(np.searchsorted(amplitude, at) - 1, 0, amplitude.size - 2))
-    return (log_i[k + 1] - log_i[k]) / (log_a[k + 1] - log_a[k])
+    while k < amplitude.size - 1 and min(load_current[k], load_current[k + 1]) <= 0:
+        k += 1
+    if k >= amplitude.size - 1:
+        raise MeasureError("no step above the amplitude carries load current at both ends")
+    return (np.log(load_current[k + 1] / load_current[k])
+            / np.log(amplitude[k + 1] / amplitude[k]))
 
 
 def equilibrium_polarization(transimpedance, rm_nominal=196.5e3, vp_nominal=2.5):

@@ -41,6 +41,16 @@ def test_steepness_of_a_power_law():
         assert steepness(amplitude, load, 0.5) == pytest.approx(power, rel=1e-6)
 
 
+def test_steepness_steps_over_the_dead_zone():
+    amplitude = np.array([0.46, 0.48, 0.50, 0.52, 0.54])
+    load = np.array([0.0, 0.0, 10e-6, 20e-6, 40e-6])
+    expected = np.log(2.0) / np.log(0.52 / 0.50)
+    assert steepness(amplitude, load, 0.49) == pytest.approx(expected)
+    assert steepness(amplitude, load, 0.51) == pytest.approx(expected)
+    with pytest.raises(MeasureError):
+        steepness(amplitude, np.array([0.0, 0.0, 0.0, 0.0, 1e-6]), 0.47)
+
+
 def test_equilibrium_polarization():
     assert equilibrium_polarization(196.5e3) == pytest.approx(2.5)
     assert equilibrium_polarization(4 * 196.5e3) == pytest.approx(1.25)
@@ -64,5 +74,7 @@ def test_bad_tables_fail():
         zero_crossing([0.5, 0.4], [1.0, -1.0])
     with pytest.raises(MeasureError):
         steepness([0.4, 0.5], [0.0, 1e-6], 0.45)
+    with pytest.raises(MeasureError):
+        steepness([0.4, 0.5], [1e-6, 2e-6], 0.6)
     with pytest.raises(MeasureError):
         leeson_dbc_hz(-1.0, 0.25, 1e5, 940e6, 6000)

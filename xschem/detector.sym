@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 -80 140 80 140 {}
+L 4 -80 -20 -80 140 {}
+L 4 80 -20 80 140 {}
+T {@symname} -40 -40 0 0 0.3 0.3 {}
+T {@name} 85 -40 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vdda dir=inout}
+L 7 -100 0 -80 0 {}
+T {vdda} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vssa dir=inout}
+L 7 -100 20 -80 20 {}
+T {vssa} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=in dir=inout}
+L 7 -100 40 -80 40 {}
+T {in} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=vref dir=inout}
+L 7 -100 60 -80 60 {}
+T {vref} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=ibias dir=inout}
+L 7 -100 80 -80 80 {}
+T {ibias} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=iload dir=inout}
+L 7 -100 100 -80 100 {}
+T {iload} -75 94 0 0 0.2 0.2 {}

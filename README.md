@@ -1,0 +1,104 @@
+# Apuro
+
+Apuro is the sustaining and amplitude-control macro for a 940 MHz MEMS reference oscillator in
+IHP SG13G2. It sustains a ring-shape anchored contour-mode disk resonator and holds its drive
+at 0.5 Vpp by moving the resonator's polarization voltage VP. The amplitude loop never touches
+the sustaining amplifier, whose gain and phase are fixed apart from a static 3-bit phase trim,
+so the oscillation stays on the resonator's own zero-phase frequency while its amplitude is
+regulated.
+
+```
+                 res_sense (current)                    res_drive (0.5 Vpp)
+  resonator ───────────────────► [ tia ]──────────────┬─────────────► resonator drive electrode
+  (bench model)                    ▲ trim[2:0]         │
+       ▲                           │                   ▼
+       │ vp                     [ bias ] ──────► [ detector ]
+       │                           │ vref              │ iload (current)
+       └──────── C_vp ◄────────── [ pump ] ◄──────────┘
+                                     ▲ clk (100 MHz, from the bench)
+```
+
+At start-up the detector sinks no current and VP sits at the pump's unloaded output, so the
+loop gain |Zt|/Rm(VP) is large and the oscillation grows. Once the amplitude reaches the
+detector's threshold, the detector sources a load current that the pump mirrors into a sink on
+VP. VP falls until the loop gain is one, where the sink current equals what the pump delivers.
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
+
+| block | source | content |
+|---|---|---|
+| tia | `xschem/tia.sch`, `xschem/tia_trim.sch` | flipped-voltage-follower input and current mirrors, regulated-cascode current-to-voltage stage, cascoded first common-source stage with resistive feedback and the trim array, nMOS source follower, complementary output stage with resistive feedback |
+| detector | `xschem/detector.sch` | AC-coupled pMOS peak hold against a replica held at vref, weak-inversion gain stage, pMOS transconductor and a x20 output mirror to iload |
+| pump | `xschem/pump.sch` | three cross-coupled sg13_hv stages with 0.6 pF flying capacitors, lv drivers, a 78 kOhm output resistor into C_vp (15 pF), and a stacked hv sink mirrored from iload |
+| bias | `xschem/bias.sch` | weak-inversion beta multiplier with cascodes and start-up, 10 uA outputs, and vref from a scaled npn13G2 Vbe plus a PTAT current |
+
+`spice/apuro.spice` holds the four instances and their wiring.
+
+| pin | direction | description |
+|---|---|---|
+| vdda, vssa | supply | 1.2 V for tia, detector and bias |
+| vddp, vssp | supply | 1.2 V for the pump's drivers and sink |
+| res_sense | input | current from the resonator's sense electrode |
+| res_drive | output | amplifier output to the drive electrode |
+| vp | output | polarization to the resonator body, 1.0 to 5.0 V |
+| clk | input | pump clock, 100 MHz, vddp levels |
+| trim2, trim1, trim0 | input | static phase trim code trim[2:0], vdda levels |
+
+## Set-up
+
+You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, GNU make,
+Python 3 with pip, and `signoff`, the sign-off command that judges every row of the
+specification. Its last line is the verdict, and only `SIGNOFF PASS` means signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+On a fresh machine, this runs the main job, the closed loop at the typical corner from the
+1 mV motional kick, and prints its figures:
+
+    bash .ci/setup && make main
+
+This runs the tests, the measurement tests first and then `signoff run` on every configuration
+in `signoff/`, and prints the open items:
+
+    bash .ci/setup && make test
+
+`make` alone netlists the xschem leaves into `build/xschem/`. While designing, run one bench at
+one corner, for example `signoff sim signoff/apuro.toml tia_ac --corner tt`.
+
+## Benches
+
+Every bench feeds supplies through 1 nH and 0.2 Ohm, and the clock and trim pins through
+50 Ohm with 100 ps edges. `bench/resonator.spice` is the resonator model: C0 of 13.35 fF at each
+electrode and a motional branch normalised at 2.5 V and scaled by VP/2.5 V. The command benches
+find their own trim code and VP_eq.
+
+| bench | kind | what it prints |
+|---|---|---|
+| tia_ac | command | transimpedance and phase of every trim code at 940 MHz in the macro, the code nearest 180 degrees, headroom, compression at 0.6 Vpp, Ro, Rin and a Leeson estimate |
+| tia_step | deck | settling after a small input step and the phase margin of each local loop |
+| detector | deck | overshoot, attack and decay after amplitude steps of 0.4, 0.6 and 0.4 Vpp |
+| pump | deck | unloaded output, output resistance, hv stress, ripple and power |
+| bias | deck | start-up after fast and slow supply ramps, vref |
+| equilibrium | command | the amplitude where the pump's net current crosses zero with VP held at VP_eq, and the detector's steepness there |
+| loop | command | 2 us of closed loop from the 1 mV kick with the pump settled first: growth time constant and whether it oscillates |
+| handoff | command | 2 us of closed loop from the settled state: frequency against the bare resonator, power, THD, VP ripple |
+
+The closed-loop benches pin `method=trap` with a 10 ps maximum step, run the bare resonator in
+the same netlist, and fail when its ringdown time constant is more than 3% from 2.03 us or
+when the run stops early. The envelope is demodulated at the bare resonator's frequency over
+200 ns Hann windows, integrated on the simulator's own time points.
+
+## Layout of the project
+
+| folder | content |
+|---|---|
+| `xschem/` | leaf schematics and symbols |
+| `spice/` | the level above |
+| `bench/` | resonator model, decks and command benches |
+| `measure/` | measurement code shared by the benches |
+| `signoff/` | `apuro.toml`, the locked `apuro.limits.toml`, and `pending` |
+| `tests/` | pytest for `measure/`, with `cases/`, `fixtures/` and `faults/` |
+| `doc/` | the design review table and design notes |

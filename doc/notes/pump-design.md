@@ -1,0 +1,128 @@
+# Charge pump design
+
+The pump is a three-stage cross-coupled charge pump in sg13_hv devices, driven from vddp by two
+complementary lv phases. Each stage holds two hv nMOS that refill its flying capacitors from the
+stage input and two hv pMOS that pass the charge on to the stage output. The gate of every switch
+is driven by the opposite flying node, so a stage adds one boosted swing with no threshold loss and
+no device in the chain sees more than about one supply between any two terminals. The nMOS bulks
+are tied to the stage input and the pMOS wells to the stage output, so neither device has body
+effect. Without this the hv nMOS threshold rises by 0.33 V at 2 V of source voltage and by 0.56 V
+at 4 V, which a 1.08 V gate drive cannot overcome in the top stage. The nMOS of each stage therefore
+need an isolated p-well (isolbox) in layout, with its n-well at the stage output. The isolbox
+instances are left out of the schematic, because the kit's isolbox model stops the simulator (see
+pump-cold-start.md). Small reservoirs on n1 and n2 (C7, C8, 0.29 pF) stand in for the well
+capacitance there and steady n1, which biases the sink.
+
+The core output n3 drives vp through a 78 kOhm rppd (R1) into C_vp (C5, 15 pF). The core itself is
+stiff (0.6 pF flying capacitors, about 17 kOhm of output resistance), so R1 sets most of Rout. This
+keeps the pump current linear in vp down to the sink's compliance, keeps the per-stage droop small
+enough that the cross-coupled gate drive holds, and filters the clock ripple on vp to below 0.5 mV.
+It also keeps the core above vddp when vp is pulled below vddp, so the switches never run backwards.
+
+## Unloaded output
+
+The unloaded output is set by the stage count, Vunl = vddp (1 + 3a), where a is the share of the
+phase swing that reaches a flying node (0.86 to 0.9 here, set by the switch and wire capacitance
+against the 0.6 pF flying capacitors). No clamp is used. This gives 3.9 V at 1.08 V and at most
+4.72 V at 1.32 V, -40 C with slow passives, inside the 3.3 V to 5.0 V window.
+
+## Load sink
+
+The detector's current enters iload and is received by M4, an lv nMOS diode of L = 4 um. M5 mirrors
+it at 1:1. M6 (hv, gate at vddp) holds the drain of M5 near 0.25 to 0.6 V, and M7 (hv, gate at n1)
+takes the swing of vp. Because n1 stays at vddp (1 + a) under load, M7 keeps its drain to source
+voltage near 3 V at the highest vp and its gate to source voltage below 2.6 V at the lowest. The
+sink holds its current with vp down to 0.5 V at ss_cold and ff_hot. With iload at zero the gate of
+M4 discharges to vssp and the sink is off.
+
+## Ports and internal nodes
+
+| pin | direction | description |
+|---|---|---|
+| vddp, vssp | supply | 1.2 V pump supply (1.08 to 1.32 V) |
+| clk | input | 100 MHz clock at vddp levels |
+| iload | input | load current from the detector, received by a diode to vssp at 0.31 to 0.47 V |
+| vp | output | polarization voltage, 0.5 V to Vunl |
+
+When you hand a settled pump to a closed-loop bench, set these nodes with `.ic` (no `uic`). The
+levels below are the unloaded ones with clk low (phi1 low, phi2 high), where a is about 0.87.
+
+| node | meaning | unloaded level |
+|---|---|---|
+| n1, n2, n3 | stage outputs (n3 is the core output ahead of R1) | vddp (1 + a), vddp (1 + 2a), vddp (1 + 3a) |
+| f1a, f2a, f3a | flying nodes driven by phi1 | vddp, n1, n2 |
+| f1b, f2b, f3b | flying nodes driven by phi2 | n1, n2, n3 |
+| vp | output on C_vp | n3 less 78 kOhm times the load current |
+| phi1, phi2 | driver phases (phi1 in phase with clk) | driven, need no `.ic` |
+| s1, s2 | sink stack nodes (drain of M6, drain of M5) | set by the sink |
+
+Under load, n3 sits about 17 kOhm times the load current below its unloaded level, and n1 and n2
+drop by a third and two thirds of that.
+
+## Testbench
+
+Run the bench with `signoff sim signoff/apuro.toml pump --corner tt`, which runs it at 1.08 V and
+-40 C for the locked row, and add `--at temp=27 --at vdd=1.2` for the nominal point. The resonator
+body on vp draws no current in the bench model, so the bench leaves it out. It starts the chain near its
+unloaded levels with `.ic`, runs 1.2 us unloaded, then steps the load to 10, 30 and 60 uA for 1 us
+each. Because the output time constant Rout C_vp (1.2 to 1.7 us) is longer than a step, each step's
+settled level is extrapolated from three equal windows by Aitken's method, and a 200 uA kick at the
+start of the 10 and 30 uA steps moves C_vp most of the way first. At ff, slow passives, 1.32 V,
+-40 C, a 4 us run at a constant 30 uA settled at 1.488 V against the extrapolated 1.486 V. The
+bench takes about 35 s of CPU.
+
+| figure | meaning |
+|---|---|
+| unloaded_v | settled vp with no load |
+| vp_10ua_v, vp_30ua_v, vp_60ua_v | settled vp at each load (the 60 uA line reports when vp cannot stay above 0.7 V) |
+| rout_kohm | slope of vp between 10 and 30 uA |
+| tau_us | output time constant at the 10 uA step |
+| ripple_mv | peak-to-peak vp against vssp at 30 uA, drift removed |
+| vssp_bounce_mv | peak-to-peak vssp against the bench ground at 30 uA, from the 1 nH package |
+| power_mw, power_unloaded_mw | supply power at 30 uA and unloaded |
+| iload_pin_v | iload pin voltage at 30 uA |
+| hv_stress_v | largest gate, drain or source voltage difference of any hv device |
+| hv_gate_stress_v | largest gate to source or gate to drain voltage of any hv device |
+
+The stress figures do not include the junctions to the wells and the substrate. The isolated wells
+will see up to Vunl against the substrate, within their rating.
+
+## Results
+
+Schematic, with wire estimates, from `signoff sim` at the three corners and the crossings. The last
+two columns were run with plain ngspice, because no locked corner pairs the process with the
+opposite passives. Power is at 30 uA.
+
+| figure | tt 27 C 1.2 V | ss_cold | ff_hot | ff 1.32 V -40 C | ff 1.08 V 85 C | ss 1.08 V 85 C | tt 1.08 V -40 C | ff, slow passives, 1.32 V -40 C | ss, fast passives, 1.08 V -40 C |
+|---|---|---|---|---|---|---|---|---|---|
+| unloaded_v (V) | 4.30 | 3.96 | 4.61 | 4.63 | 3.80 | 3.93 | 3.90 | 4.72 | 3.90 |
+| vp at 10 uA (V) | 3.26 | 2.95 | 3.58 | 3.62 | 2.82 | 2.86 | 2.93 | 3.56 | 3.01 |
+| vp at 30 uA (V) | 1.35 | 0.89 | 1.73 | 1.80 | 0.99 | 0.81 | 1.00 | 1.49 | 0.85 |
+| vp at 60 uA | below 0.7 V | below 0.7 V | below 0.7 V | below 0.7 V | below 0.7 V | below 0.7 V | below 0.7 V | below 0.7 V | below 0.7 V |
+| rout_kohm | 95.6 | 103.0 | 92.5 | 91.2 | 91.5 | 102.7 | 96.1 | 103.8 | 107.9 |
+| tau_us | 1.44 | 1.70 | 1.23 | 1.19 | 1.21 | 1.73 | 1.45 | 1.65 | 1.27 |
+| ripple_mv | 0.16 | 0.29 | 0.24 | 0.28 | 0.18 | 0.37 | 0.18 | 0.23 | 0.24 |
+| vssp_bounce_mv | 13.9 | 9.0 | 26.8 | 24.9 | 25.0 | 10.5 | 11.0 | 21.1 | 22.4 |
+| power_mw | 0.244 | 0.175 | 0.319 | 0.315 | 0.218 | 0.174 | 0.198 | 0.291 | 0.187 |
+| power_unloaded_mw | 0.122 | 0.089 | 0.165 | 0.161 | 0.104 | 0.091 | 0.095 | 0.160 | 0.091 |
+| iload_pin_v (V) | 0.36 | 0.41 | 0.31 | 0.34 | 0.31 | 0.39 | 0.38 | 0.34 | 0.41 |
+| hv_stress_v (V) | 3.09 | 2.93 | 3.22 | 3.22 | 2.76 | 2.93 | 2.86 | 3.26 | 2.92 |
+| hv_gate_stress_v (V) | 2.20 | 1.98 | 2.44 | 2.45 | 1.99 | 1.97 | 1.98 | 2.42 | 1.98 |
+
+The largest hv stress is the drain to source voltage of M7 during the bench's 210 uA kick at the
+highest vp, a harder case than any detector current. At the equilibrium levels of vp (1.0 to 1.9 V)
+the pump delivers 25 to 35 uA at tt, 20 to 29 uA at ss_cold and 29 to 39 uA at ff_hot.
+
+Settling from cold (all nodes from the operating point, clock started at 0, unloaded, to within 1%
+of the final vp) takes 6.4 us at tt, 7.7 us at ss_cold and 5.5 us at ff_hot. These runs used gear
+integration with reltol 1e-3 and are not part of the testbench.
+
+## Known limits
+
+- The pump cannot hold vp above 0.7 V at 60 uA at any corner. It delivers (Vunl - 0.7 V)/Rout,
+  31 to 42 uA, there, and vp then falls to the sink's compliance.
+- The schematic has no isolbox instances, so it leaves out the isolated wells' leakage and their
+  capacitance to the substrate.
+- The bounce of vssp against the bench ground (8 to 26 mV peak to peak) is set by the 1 nH supply
+  model and the clock edges, not by the pump's own output ripple. vp follows vssp by that amount.
+- Sink ratio is 0.94 to 0.95 at ss_cold and 1.03 to 1.07 at ff_hot.
