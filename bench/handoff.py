@@ -47,7 +47,10 @@ def body(corner):
     start = amplitude[np.argmin(np.abs(centres - 0.2e-6))]
     report("envelope_start_vpp", 2 * start)
     report("envelope_end_vpp", 2 * amplitude[-1])
-    report("envelope_change_pct", 100 * abs(amplitude[-1] / start - 1))
+
+    # The handoff row judges the envelope model's state, so the change from
+    # the design-equation state is printed under its own name.
+    report("envelope_change_design_pct", 100 * abs(amplitude[-1] / start - 1))
 
     frequency = tone_frequency(time, output, bare, start=0.2e-6)
     report("frequency_offset_ppm", offset_ppm(frequency, bare))

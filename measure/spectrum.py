@@ -5,32 +5,46 @@ import numpy as np
 from .waveform import MeasureError, check_series, uniform
 
 
-def strongest_tone(time, signal, low, high, step=None):
-    """Frequency of the strongest tone between low and high (Hann window)."""
+def strongest_tone(time, signal, low, high, resolution=None):
+    """Frequency of the strongest tone between low and high (Hann window).
+
+    The spectrum is integrated by the trapezoidal rule on the simulator's own
+    time points over a grid of frequencies, because resampling a closed-loop
+    waveform aliases its point-to-point ringing and clock edges into the band.
+    """
     check_series(time, signal)
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
     if not 0 < low < high:
         raise MeasureError("band must satisfy 0 < low < high")
-    if step is None:
-        step = 1.0 / (8 * high)
-    grid, values = uniform(time, signal, step)
-    values = values - np.mean(values)
-    padded = 8 * 2 ** int(np.ceil(np.log2(values.size)))
-    spectrum = np.abs(np.fft.rfft(values * np.hanning(values.size), padded))
-    frequencies = np.fft.rfftfreq(padded, step)
-    band = np.flatnonzero((frequencies >= low) & (frequencies <= high))
-    if band.size < 3:
-        raise MeasureError("band holds fewer than three bins")
-    peak = band[np.argmax(spectrum[band])]
-    if spectrum[peak] == 0:
+    span = time[-1] - time[0]
+    if span * low < 8:
+        raise MeasureError("record holds fewer than eight periods")
+    if resolution is None:
+        resolution = 0.05 / span
+    frequencies = np.arange(low, high + resolution, resolution)
+
+    # weight the record and project it on each frequency
+    weight = 0.5 - 0.5 * np.cos(2 * np.pi * (time - time[0]) / span)
+    centred = signal - np.trapezoid(weight * signal, time) / np.trapezoid(weight, time)
+    weighted = weight * centred
+    magnitude = np.empty(frequencies.size)
+    for start in range(0, frequencies.size, 64):
+        chunk = frequencies[start:start + 64, None]
+        products = weighted[None, :] * np.exp(-2j * np.pi * chunk * time[None, :])
+        magnitude[start:start + 64] = np.abs(np.trapezoid(products, time, axis=1))
+    peak = int(np.argmax(magnitude))
+    if magnitude[peak] == 0:
         raise MeasureError("no tone in the band")
 
-    # refine the peak by a parabola through three bins
-    if 0 < peak < spectrum.size - 1:
-        left, centre, right = np.log(spectrum[peak - 1:peak + 2] + 1e-300)
-        shift = 0.5 * (left - right) / (left - 2 * centre + right)
-    else:
-        shift = 0.0
-    return (peak + shift) * (frequencies[1] - frequencies[0])
+    # refine the peak by a parabola through three points
+    shift = 0.0
+    if 0 < peak < magnitude.size - 1:
+        left, centre, right = np.log(magnitude[peak - 1:peak + 2])
+        curvature = left - 2 * centre + right
+        if curvature < 0:
+            shift = 0.5 * (left - right) / curvature
+    return frequencies[peak] + shift * resolution
 
 
 def harmonics(time, signal, fundamental, count=5, periods=None):

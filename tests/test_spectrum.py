@@ -29,7 +29,7 @@ def test_harmonic_amplitudes_are_peak_values():
 
 
 def test_strongest_tone_picks_the_larger_in_both_orders():
-    time = np.arange(0, 2e-6, 10e-12)
+    time = np.arange(0, 1e-6, 20e-12)
     low, high = 935e6, 945e6
     for big, small in ((low, high), (high, low)):
         signal = np.cos(2 * np.pi * big * time) + 0.3 * np.cos(2 * np.pi * small * time)
@@ -46,3 +46,13 @@ def test_bad_inputs_fail():
         strongest_tone(time, signal, 950e6, 930e6)
     with pytest.raises(MeasureError):
         harmonics(time[:100], signal[:100], F0)
+
+
+def test_strongest_tone_ignores_point_to_point_ringing():
+    generator = np.random.default_rng(7)
+    steps = 10e-12 * (0.6 + 0.4 * generator.random(100000))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time < 1e-6]
+    ringing = 1e-3 * (-1.0) ** np.arange(time.size)
+    signal = 5e-6 * np.cos(2 * np.pi * 939.8e6 * time) + ringing + 0.47
+    assert strongest_tone(time, signal, 930.6e6, 949.4e6) == pytest.approx(939.8e6, rel=50e-6)

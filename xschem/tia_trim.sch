@@ -27,10 +27,10 @@ C {sg13g2_pr/rppd.sym} 880 100 0 0 {name=RSEG1 w=0.5e-6 l=9.48e-6 model=rppd bod
 C {lab_pin.sym} 880 70 0 0 {name=l13 lab=seg_c}
 C {lab_pin.sym} 880 130 0 0 {name=l14 lab=seg_d}
 T {1 unit} 810 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1140 100 0 0 {name=RSEG0 w=0.5e-6 l=15.25e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1140 100 0 0 {name=RSEG0 w=0.5e-6 l=8.9e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 70 0 0 {name=l15 lab=seg_d}
 C {lab_pin.sym} 1140 130 0 0 {name=l16 lab=seg_e}
-T {fixed part at code 7} 1070 145 0 0 0.2 0.2 {}
+T {fixed part at code 7, centres code 4} 1070 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 100 0 0 {name=CBOT model=cap_cmim w=18.06e-6 l=18.06e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 70 0 0 {name=l17 lab=seg_e}
 C {lab_pin.sym} 1400 130 0 0 {name=l18 lab=bottom}
