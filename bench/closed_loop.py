@@ -2,7 +2,8 @@
 
 import numpy as np
 
-from bench.simulate import SimulationError
+from bench import pump_state
+from bench.simulate import SimulationError, figures, report
 from bench.sources import clock, macro, supplies, trim_pins
 from measure.envelope import demodulate, log_fit, tone_frequency
 
@@ -68,3 +69,21 @@ def supply_power(time, columns, vdd, start):
     chosen = time >= start
     current = -(columns["i(vvdda)"] + columns["i(vvddp)"])
     return vdd * np.trapezoid(current[chosen], time[chosen]) / (time[chosen][-1] - time[chosen][0])
+
+
+def run(corner, name, code, state, kick):
+    """Closed loop from a handed-over pump state and a motional kick.
+
+    Prints the bare ringdown and the hv stress, and returns the time, the
+    saved waveforms and the bare resonator's frequency.
+    """
+    saved, terms = pump_state.stress_vectors(corner)
+    text, saves = deck(corner, code, pump_state.handed_over(state), kick, saved)
+    found = figures(corner.run(name, text, timeout=3000))
+    time, columns = load_run(corner, saves, found)
+    ringdown, bare = bare_reference(time, columns)
+    report("ringdown_tau_us", ringdown * 1e6)
+    drain_source, gate_source = pump_state.worst_stress(columns, terms)
+    report("hv_stress_v", max(drain_source, gate_source))
+    report("hv_gate_stress_v", gate_source)
+    return time, columns, bare

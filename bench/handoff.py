@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from bench import amplifier, closed_loop, pump_state, simulate
-from bench.simulate import figures, report
+from bench.simulate import report
 from measure.envelope import demodulate, offset_ppm, tone_frequency
 from measure.equilibrium import equilibrium_polarization
 from measure.spectrum import thd_dbc
@@ -34,14 +34,7 @@ def body(corner):
     # motional capacitor voltage for the settled drive amplitude
     eta = vp_eq / 2.5
     kick = eta * (SETTLED_VPP / 2) * QUALITY
-    saved, terms = pump_state.stress_vectors(corner)
-    deck, saves = closed_loop.deck(corner, code, pump_state.handed_over(state), kick, saved)
-    found = figures(corner.run("handoff", deck, timeout=3000))
-    time, columns = closed_loop.load_run(corner, saves, found)
-
-    ringdown, bare = closed_loop.bare_reference(time, columns)
-    report("ringdown_tau_us", ringdown * 1e6)
-
+    time, columns, bare = closed_loop.run(corner, "handoff", code, state, kick)
     output = columns["v(res_drive)"]
     centres, amplitude, _ = demodulate(time, output, bare)
     start = amplitude[np.argmin(np.abs(centres - 0.2e-6))]
@@ -59,10 +52,6 @@ def body(corner):
     report("thd_dbc", thd_dbc(time[late], output[late], frequency))
     vp = columns["v(vp)"]
     report("vp_ripple_mv", 1e3 * (np.max(vp[late]) - np.min(vp[late])))
-
-    drain_source, gate_source = pump_state.worst_stress(columns, terms)
-    report("hv_stress_v", max(drain_source, gate_source))
-    report("hv_gate_stress_v", gate_source)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bench import amplifier, closed_loop, pump_state, simulate
-from bench.simulate import figures, report
+from bench.simulate import report
 from measure.envelope import demodulate, log_fit
 from measure.spectrum import strongest_tone
 
@@ -22,14 +22,7 @@ def body(corner):
     state, _ = pump_state.settle(corner, "pump_alone")
     report("unloaded_vp_v", state["vp"])
 
-    saved, terms = pump_state.stress_vectors(corner)
-    deck, saves = closed_loop.deck(corner, code, pump_state.handed_over(state), KICK, saved)
-    found = figures(corner.run("loop", deck, timeout=3000))
-    time, columns = closed_loop.load_run(corner, saves, found)
-
-    ringdown, bare = closed_loop.bare_reference(time, columns)
-    report("ringdown_tau_us", ringdown * 1e6)
-
+    time, columns, bare = closed_loop.run(corner, "loop", code, state, KICK)
     output = columns["v(res_drive)"]
     centres, amplitude, _ = demodulate(time, output, bare)
     rate, tau = log_fit(centres, amplitude, 0.3e-6, closed_loop.LENGTH)
@@ -40,16 +33,13 @@ def body(corner):
     else:
         print(f"envelope decays with a time constant of {-tau * 1e6:.4g} us", flush=True)
     report("envelope_end_mv", amplitude[-1] * 1e3)
+
     # judge the tone over the second half, where the oscillation stands above the start-up transient
     late = time >= closed_loop.LENGTH / 2
     tone = strongest_tone(time[late], output[late], 0.99 * 940e6, 1.01 * 940e6)
     offset = (tone - bare) / bare * 1e6
     report("tone_offset_ppm", offset)
     report("oscillates", 1 if rate > 0 and abs(offset) <= 1000 else 0)
-
-    drain_source, gate_source = pump_state.worst_stress(columns, terms)
-    report("hv_stress_v", max(drain_source, gate_source))
-    report("hv_gate_stress_v", gate_source)
 
 
 if __name__ == "__main__":

@@ -130,12 +130,13 @@ C {lab_pin.sym} 80 1900 0 0 {name=l70 lab=vbp}
 C {lab_pin.sym} 120 1870 0 1 {name=l71 lab=vdda}
 C {lab_pin.sym} 120 1900 0 1 {name=l72 lab=vdda}
 T {5 uA into Q1} 40 1945 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 520 1900 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 520 1900 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 540 1870 0 1 {name=l73 lab=vx}
 C {lab_pin.sym} 500 1900 0 0 {name=l74 lab=vx}
 C {lab_pin.sym} 540 1930 0 1 {name=l75 lab=vssa}
 C {lab_pin.sym} 540 1900 0 1 {name=l76 lab=vssa}
 T {CTAT Vbe near 0.7 V} 460 1945 0 0 0.2 0.2 {}
+T {self-heating off: 4 uW, and its thermal node stalls the cold operating point} 460 1965 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 940 1900 0 0 {name=R2 w=0.5e-6 l=726.9e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 940 1870 0 1 {name=l77 lab=vx}
 C {lab_pin.sym} 940 1930 0 1 {name=l78 lab=vref}
