@@ -14,6 +14,5 @@ temperature rise is below 0.02 K, but the extra node makes the Newton iteration 
 
 ## Fix
 
-Q1 is instantiated with selft=0. The fault copy and the corners then converged. Note that the
-kit's default must be kept in mind when the block is extracted, because an extracted netlist
-takes the device with its default parameters.
+Q1 is instantiated with selft=0. The fault copy and the corners then converged. When the bias
+block is drawn and extracted, the extracted netlist must carry the same parameter.
