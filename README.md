@@ -26,22 +26,22 @@ VP. VP falls until the loop gain is one, where the sink current equals what the 
 ## Results
 
 <!-- results: written by doc/results_table.py from a signoff run's spec/values.csv -->
-Figures from a whole signoff run -j 8 on this machine, all from the schematic (no layout is drawn yet). A blank cell was not run there.
+Figures from the CI run of .ci/run on a fresh clone (signoff run -j 8, 2026-12-21), all from the schematic (no layout is drawn yet). A blank cell was not run there.
 
 | row | limit | unit | tt | ss_cold | ff_hot | other runs |
 |---|---|---|---|---|---|---|
-| transimpedance | min 300 | kOhm | 404.8 | 313 | 411.6 |  |
-| phase | 170 to 190 | deg | 176.5 | 178.1 | 180.1 |  |
+| transimpedance | min 300 | kOhm | 404.8 | 311.1 | 411.6 |  |
+| phase | 170 to 190 | deg | 176.5 | 177.5 | 180.1 |  |
 | tia_stability | max 50 | ns | 29.01 | 20.99 | 27.78 |  |
 | oscillates_typical | min 1 |  | 1 |  |  |  |
-| oscillates | min 1 |  | 1 | 0 | 1 |  |
-| growth | max 3 | us | 0.4051 | 0.6974 | 0.3199 |  |
-| frequency | -25 to 25 | ppm | -4.23 | -2.097 | 0.9603 |  |
+| oscillates | min 1 |  | 1 | 1 | 1 |  |
+| growth | max 3 | us | 0.4186 | 0.7179 | 0.3317 |  |
+| frequency | -25 to 25 | ppm | -4.231 | -2.09 | 0.9605 |  |
 | amplitude | 0.4 to 0.6 | Vpp | 0.4859 | 0.4811 | 0.5052 |  |
 | amplitude_mismatch | 0.4 to 0.6 | Vpp |  |  |  | 0.453 to 0.53 (16 runs) |
 | pump_unloaded | min 3 | V |  |  |  | 3.833 to 3.955 (3 runs) |
 | detector_stability | max 20 | % | 0.2415 | 0.2294 | 0.2714 |  |
-| bias_startup | max 1 | us | 0.472 | 0.5137 | 0.3824 |  |
+| bias_startup | max 1 | us | 0.4704 | 0.5141 | 0.3839 |  |
 | power | max 5 | mW | 2.37 |  |  |  |
 | settling | max 50 | us |  |  |  | pending |
 | q_sensitivity | max 10 | % |  |  |  | pending |
@@ -49,17 +49,17 @@ Figures from a whole signoff run -j 8 on this machine, all from the schematic (n
 | handoff | max 10 | % |  |  |  | pending |
 | thd (stretch) | max -25 | dBc | -35.03 | -27.45 | -39.94 |  |
 | phase_noise (stretch) | max -110 | dBc/Hz | -102 | -104.9 | -101.3 |  |
-| headroom | min 50 | mV | 57.34 | 55.3 | 59.76 |  |
-| compression | max 1 | dB | 0.3932 | 0.7019 | 0.4195 |  |
+| headroom | min 50 | mV | 57.34 | 55.43 | 59.76 |  |
+| compression | max 1 | dB | 0.3932 | 0.7124 | 0.4195 |  |
 | margin_input | min 50 | deg | 99.43 | 99.75 | 100.2 |  |
 | margin_booster | min 50 | deg | 80.69 | 89.44 | 78.07 |  |
 | margin_stage1 | min 50 | deg | 81.07 | 116.9 | 74.18 |  |
 | margin_stage2 | min 50 | deg | 120.2 | 116 | 124.2 |  |
-| steepness | min 12 |  | 61.07 | 63.68 | 37.6 |  |
+| steepness | min 12 |  | 61.18 | 64.28 | 37.64 |  |
 | pump_stress | max 3.6 | V | 3.095 | 2.934 | 3.222 |  |
 | pump_gate_stress | max 3.3 | V | 2.199 | 1.978 | 2.444 |  |
 | loop_stress | max 3.6 | V | 2.702 | 2.552 | 2.838 |  |
-| handoff_stress | max 3.6 | V | 1.053 | 1.205 | 1.12 |  |
+| handoff_stress | max 3.6 | V | 1.053 | 1.207 | 1.12 |  |
 <!-- end of results -->
 
 ## Blocks
