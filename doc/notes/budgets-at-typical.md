@@ -11,7 +11,7 @@ and each is kept open here until a later revision closes it.
 | trim step | 10 degrees max | 3 to 14 degrees | The binary series chain changes the feedback resistance linearly while the phase follows its logarithm. |
 | input resistance | below 1 kOhm | 1.45 kOhm at 940 MHz | The flipped-voltage-follower input meets it at low frequency only. |
 | VP ripple at the clock | 15 mV p-p | 24 mV p-p | The pump's own ripple is below 0.5 mV. The rest is vssp bounce across the 1 nH package model, which VP follows through C_vp. |
-| CPU of a closed-loop run | 5 min | 7.6 to 11.6 min | About 220,000 points at the 10 ps step with about 130 PSP devices. |
+| CPU of a closed-loop run | 5 min | 6.9 to 10.6 min | About 220,000 points at the 10 ps step with about 130 PSP devices. |
 | Leeson estimate (stretch) | -110 dBc/Hz | -102 dBc/Hz | Set by the amplifier's white output noise at 940 MHz. |
 
 The pump delivers 26 uA at VP_eq at tt, inside the 10 to 60 uA range that the detector was
