@@ -12,4 +12,5 @@ layout is drawn yet, and no figure comes from the envelope model.
 | detector-gain-headroom.md, detector-rectifier-temperature.md | envelope detector |
 | bias-supply-rejection.md, bias-npn-self-heating.md | bias and reference |
 | pump-design.md, pump-gate-drive.md, pump-sink-mirror.md, pump-cold-start.md, pump-bench-runtime.md | charge pump |
-| bench-envelope-floor.md, bench-pump-first-guess.md | closed-loop benches |
+| bench-envelope-floor.md, bench-strongest-tone.md, bench-pump-first-guess.md | closed-loop benches |
+| bench-steepness-dead-zone.md | equilibrium bench |
