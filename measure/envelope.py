@@ -83,3 +83,15 @@ def offset_ppm(frequency, reference):
     if reference <= 0:
         raise MeasureError("reference frequency must be positive")
     return (frequency - reference) / reference * 1e6
+
+
+def envelope_change_pct(amplitude, handed):
+    """Largest deviation of any window, the last included, from the handed-over amplitude (%)."""
+    amplitude = np.asarray(amplitude, dtype=float)
+    if amplitude.ndim != 1 or amplitude.size == 0:
+        raise MeasureError("no envelope windows")
+    if not np.all(np.isfinite(amplitude)):
+        raise MeasureError("envelope holds a non-finite value")
+    if not np.isfinite(handed) or handed <= 0:
+        raise MeasureError("handed-over amplitude must be positive")
+    return 100.0 * float(np.max(np.abs(amplitude / handed - 1.0)))

@@ -51,3 +51,30 @@ def uniform(time, signal, step):
     if grid.size < 2:
         raise MeasureError("record shorter than two steps")
     return grid, np.interp(grid, time, signal)
+
+
+def ripple_pp(time, signal, period, start):
+    """Peak-to-peak of a signal about its moving average over one period, after start.
+
+    The average is taken on the simulator's own time points, so a slow
+    drift or ringing of the level is left out and only the ripple at the
+    period and its harmonics remains.
+    """
+    check_series(time, signal)
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    if time[-1] - max(start, time[0]) < 2 * period:
+        raise MeasureError("record after start shorter than two periods")
+
+    # integrate, then difference over one period for the moving average
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (signal[1:] + signal[:-1]) * np.diff(time))))
+    chosen = time >= max(start, time[0] + period)
+    centre = time[chosen]
+    average = (area[chosen] - np.interp(centre - period, time, area)) / period
+
+    # compare with the signal at the middle of each averaging span
+    middle = np.interp(centre - 0.5 * period, time, signal)
+    residue = middle - average
+    return float(np.max(residue) - np.min(residue))
