@@ -30,7 +30,9 @@ def deck(corner, code, initial, kick, extra_saves):
         f"vbare bare_vp 0 {BARE_VP}",
         initial,
         f".ic v(xresonator.kick)={-kick:.6g} v(xbare.kick)=-1m",
-        ".options method=trap abstol=1e-18 vntol=1e-12 reltol=1e-4",
+        # abstol sits a thousand times under the kick's 1 pA but above the rounding of the
+        # mA supply currents, where 1e-18 A made Newton fail at random clock edges
+        ".options method=trap abstol=1e-15 vntol=1e-12 reltol=1e-4",
         ".control",
         "save " + " ".join(saves),
         f"tran {STEP:.3g} {LENGTH:.3g} 0 {STEP:.3g}",

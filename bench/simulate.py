@@ -14,6 +14,18 @@ FAILURE = re.compile(r"(^|\s)(error|fatal)\b|aborted|timestep too small|no such 
                      re.IGNORECASE)
 
 
+def resonator_model():
+    """The resonator bench model, or a variant named by APURO_RESONATOR for a one-off run."""
+    chosen = os.environ.get("APURO_RESONATOR")
+    if not chosen:
+        return ROOT / "bench/resonator.spice"
+    path = Path(chosen)
+    path = path if path.is_absolute() else ROOT / path
+    if not path.is_file():
+        raise SystemExit(f"resonator variant {path} not found")
+    return path
+
+
 class SimulationError(RuntimeError):
     """An ngspice run that failed or printed an error."""
 
@@ -46,7 +58,7 @@ class Corner:
             f".include {self.header}",
             f".include {self.netlist}",
             f".include {ROOT / 'spice/apuro.spice'}",
-            f".include {ROOT / 'bench/resonator.spice'}",
+            f".include {resonator_model()}",
         ])
 
     def run(self, name, deck, timeout=1800):
