@@ -31,9 +31,11 @@ above the rounding. The pulse clock stays.
 |---|---|
 | `signoff sim signoff/apuro.toml loop --corner ss_hot` | runs to 2 us, bare ringdown 2.028 us, growth 4.12 us with the first amplifier (150 kOhm after trim there) |
 | `APURO_RESONATOR=tests/cases/resonator_feedthrough.spice signoff sim signoff/apuro.toml loop --corner tt` | runs to 2 us, bare ringdown 2.022 us |
+| the same with the feedthrough set to 0.1 fF in a copy of that file | runs to 2 us, bare ringdown 2.017 us, oscillates, growth 0.97 us, tone -139 ppm |
 
 The variant in tests/cases/ adds 0.5 fF between the electrodes. With it the loop at tt does not
 grow (the envelope decays with a 249 us time constant and the strongest tone sits 891 ppm below
 the bare resonator), because 0.5 fF is 339 kOhm at 940 MHz, a path in parallel with the motional
-branch (66 kOhm at the unloaded 4.3 V) that leads it by 90 degrees. A user's board must keep the
-feedthrough well below that. Both runs were made once, outside CI, on the schematic.
+branch (66 kOhm at the unloaded 4.3 V) that leads it by 90 degrees. At 0.1 fF the loop still
+grows, at less than half the rate. The resonator's own feedthrough must therefore stay well under
+0.5 fF. All three runs were made once, outside CI, on the schematic with the first amplifier.
