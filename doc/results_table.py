@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 BEGIN = "<!-- results: written by doc/results_table.py from a signoff run's spec/values.csv -->"
 END = "<!-- end of results -->"
 
@@ -29,13 +29,14 @@ def limit(row):
     return f"max {row['max']:g}"
 
 
-def table(values, run):
+def table(values, sources, run):
     lines = [
         BEGIN,
-        f"Figures from {run}, all from the schematic (no layout is drawn yet). A blank cell was not run there.",
+        f"Figures from {run}. The column 'from' says whether a row's figures come from the schematic or"
+        " the extracted layout. A blank cell was not run there.",
         "",
-        "| row | limit | unit | tt | ss_cold | ff_hot | other runs |",
-        "|---|---|---|---|---|---|---|",
+        "| row | limit | unit | from | " + " | ".join(CORNERS) + " | other runs |",
+        "|---|---|---|---|" + "---|" * len(CORNERS) + "---|",
     ]
     for row in rows():
         measured = values.get(row["name"], {})
@@ -45,7 +46,8 @@ def table(values, run):
         if not measured:
             extra = "pending"
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        lines.append(f"| {name} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {extra} |")
+        source = ", ".join(sorted(sources.get(row["name"], [])))
+        lines.append(f"| {name} | {limit(row)} | {row.get('unit', '')} | {source} | " + " | ".join(cells) + f" | {extra} |")
     lines.append(END)
     return "\n".join(lines)
 
@@ -54,14 +56,16 @@ def main():
     if len(sys.argv) != 3:
         sys.exit("usage: results_table.py VALUES_CSV 'run description'")
     values = {}
+    sources = {}
     with open(sys.argv[1], newline="") as handle:
         for record in csv.DictReader(handle):
-            if record["netlist"] != "schematic":
+            if record["netlist"] not in ("schematic", "extracted"):
                 sys.exit(f"unexpected netlist {record['netlist']} for {record['row']}")
             values.setdefault(record["row"], {})[record["where"]] = float(record["value"])
+            sources.setdefault(record["row"], set()).add(record["netlist"])
     readme = ROOT / "README.md"
     text = readme.read_text()
-    block = table(values, sys.argv[2])
+    block = table(values, sources, sys.argv[2])
     pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.DOTALL)
     if pattern.search(text):
         text = pattern.sub(lambda _: block, text)
