@@ -93,19 +93,19 @@ C {lab_pin.sym} 120 1010 0 1 {name=l47 lab=su}
 C {lab_pin.sym} 80 980 0 0 {name=l48 lab=vssa}
 C {lab_pin.sym} 120 950 0 1 {name=l49 lab=vdda}
 C {lab_pin.sym} 120 980 0 1 {name=l50 lab=vdda}
-T {weak pull-up, tens of nA} 40 1025 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 980 0 0 {name=M10 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak pull-up, below M10's least pull-down (0.7 at ff, 1.32 V, -40 C, slow passives)} 40 1025 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 980 0 0 {name=M10 l=2u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 950 0 1 {name=l51 lab=su}
 C {lab_pin.sym} 500 980 0 0 {name=l52 lab=vbn}
 C {lab_pin.sym} 540 1010 0 1 {name=l53 lab=vssa}
 C {lab_pin.sym} 540 980 0 1 {name=l54 lab=vssa}
-T {pulls su low once the core runs} 460 1025 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 980 0 0 {name=M11 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of M1, holds su below 25 mV once the core runs} 460 1025 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 980 0 0 {name=M11 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 950 0 1 {name=l55 lab=vbp}
 C {lab_pin.sym} 920 980 0 0 {name=l56 lab=su}
 C {lab_pin.sym} 960 1010 0 1 {name=l57 lab=vssa}
 C {lab_pin.sym} 960 980 0 1 {name=l58 lab=vssa}
-T {kicks vbp low while su is high} 880 1025 0 0 0.2 0.2 {}
+T {hv for a 0.6 V threshold: off with su at 25 mV and at 85 C, kicks vbp low while su is high} 880 1025 0 0 0.2 0.2 {}
 C {capa.sym} 1360 980 0 0 {name=C7 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1360 950 0 1 {name=l59 lab=su}
 C {lab_pin.sym} 1360 1010 0 1 {name=l60 lab=vssa}
