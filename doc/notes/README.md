@@ -10,7 +10,8 @@ layout is drawn yet, and no figure comes from the envelope model.
 | budgets-at-typical.md | the plan's budgets against the circuit at tt |
 | tia-design.md | sustaining amplifier |
 | detector-gain-headroom.md, detector-rectifier-temperature.md | envelope detector |
-| bias-supply-rejection.md, bias-npn-self-heating.md | bias and reference |
+| bias-design.md, bias-supply-rejection.md, bias-npn-self-heating.md, bias-startup-kick.md | bias and reference |
 | pump-design.md, pump-gate-drive.md, pump-sink-mirror.md, pump-cold-start.md, pump-bench-runtime.md | charge pump |
 | bench-envelope-floor.md, bench-strongest-tone.md, bench-pump-first-guess.md | closed-loop benches |
+| bench-bias-slow-ramp.md | bias bench |
 | bench-steepness-dead-zone.md | equilibrium bench |

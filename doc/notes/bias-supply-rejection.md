@@ -10,7 +10,7 @@ The core runs in weak inversion, where drain-induced barrier lowering of M2 adds
 
 ## Fix
 
-Cascodes M3 and M4, biased from the diode M8, hold both core drains at the same voltage. The core devices are 2 um long and the pMOS mirrors 4 um long. The pull-up M9 is 40 um long and the sense device M10 mirrors the full core current, so su stays below 90 mV at every corner and supply. vref now moves by 0.5 to 0.7% over the supply range, and the output current by less than 2%.
+Cascodes M3 and M4, biased from the diode M8, hold both core drains at the same voltage. The core devices are 2 um long and the pMOS mirrors 4 um long. The pull-up M9 was made 40 um long against a sense device M10 that mirrored a quarter of the core current, which held su at 25 mV at tt. At the fast cold crossing su still rose to 0.2 V, which the note "Bias: start-up kick left on" covers. vref now moves by 0.5 to 0.7% over the supply range, and the output current by less than 2%.
 
 ## Bench note
 

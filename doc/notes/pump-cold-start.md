@@ -1,18 +1,36 @@
 # Pump: isolbox model and cold start
 
-With an isolbox instance under each stage's nMOS (p-well at the stage input, n-well at the stage
+## What failed
+
+With an isolbox instance under each stage's nMOS (p-well at the stage input, ring at the stage
 output), a run from the operating point without `.ic` stopped with "timestep too small". At tt and
 ff_hot it stopped within the first 15 ns, at the supply nodes, under gear. At -40 C (ss_cold and
-tt) the operating point itself failed, with the isolbox's inner diode (dinner) named. At start-up
-each stage output is below its input, so the isolated p-well to n-well junction is forward biased
-while the chain charges, and the isolbox model, which is made for reverse bias, does not converge
-there. A run with only the isolbox's n-well to substrate diode kept converged. Well selectors
-(two small pMOS per stage that tie the n-well to the higher of input and output) cured the start-up
-at tt and ff_hot but not the operating point at -40 C.
+tt) the operating point itself failed, with the isolbox's inner diode (dinner) named.
 
-The isolbox instances were therefore left out, with the nMOS bulks still tied to the stage inputs,
-and a note in the schematic says that these nMOS need an isolated p-well in layout. Cold starts now
-converge at tt, ss_cold and ff_hot under gear. Leaving the wells out removed their capacitance from
-n1 and n2, which raised the n1 ripple at the gate of M7 and the hv stress at tt from 3.16 to 3.34 V.
-The 0.29 pF reservoirs C7 and C8 on n1 and n2 brought it back to 3.09 V. The unloaded output moved
-by less than 15 mV.
+A second attempt placed three isolbox instances of the planned outline (9.6 by 9.0 um, D1 to D3).
+The pump bench, which starts the chain from its unloaded levels by `.ic`, then ran at the four
+corners and the six crossings, and the closed-loop bench ran at tt. The loop bench at ss_cold
+stopped in its trim search, whose AC operating point of the whole macro (pump clock held) failed
+with "timestep too small" and the reference npn named, and nodes of the pump at NaN. The same
+operating point converges without the isolbox instances.
+
+## Cause
+
+At start-up and with the clock held, each stage output sits below its input, so the p-well to ring
+junction is forward biased. The kit's isolbox model is made for reverse bias. At -40 C its inner
+diode has a saturation current of about 4e-23 A behind 500 kOhm, and the model's leakage diodes
+have emission coefficients of 30 and 100 with temperature exponents of 700 and 2200. The failure is
+one of ill conditioning, not of one element: the operating point at ss_cold converges when either
+leakage diode (dinrevh or dinrevlside) is removed, or the isolbox of stage 2 or stage 3, but not
+when the isolbox of stage 1 is removed. A nodeset of the chain at its unloaded levels did not make
+the macro's operating point converge, and neither did a 1e12 Ohm shunt on every node.
+
+## Fix
+
+None yet. The isolbox instances stay out of the schematic, with the nMOS bulks at the stage inputs
+and a note in the schematic that these nMOS need an isolated p-well in layout. Cold starts converge
+at tt, ss_cold and ff_hot under gear without them. Leaving the wells out removed their capacitance
+from n1 and n2, which raised the n1 ripple at the gate of M7 and the hv stress at tt from 3.16 to
+3.34 V. The 0.29 pF reservoirs C7 and C8 on n1 and n2 brought it back to 3.09 V. With the wells in
+place, runs from the operating point converged at tt (6.3 us to 1% of the final vp) and ff_hot
+(5.5 us), so the open case is the cold operating point alone.
