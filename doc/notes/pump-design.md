@@ -10,7 +10,7 @@ effect. Without this the hv nMOS threshold rises by 0.33 V at 2 V of source volt
 at 4 V, which a 1.08 V gate drive cannot overcome in the top stage. The nMOS of each stage therefore
 need an isolated p-well (isolbox) in layout, with its n-well at the stage output. The isolbox
 instances are left out of the schematic, because the kit's isolbox model stops the simulator (see
-pump-cold-start.md). Small reservoirs on n1 and n2 (C7, C8, 0.29 pF) stand in for the well
+the note "Pump: isolbox model and cold start"). Small reservoirs on n1 and n2 (C7, C8, 0.29 pF) stand in for the well
 capacitance there and steady n1, which biases the sink.
 
 The core output n3 drives vp through a 78 kOhm rppd (R1) into C_vp (C5, 15 pF). The core itself is
@@ -18,6 +18,25 @@ stiff (0.6 pF flying capacitors, about 17 kOhm of output resistance), so R1 sets
 keeps the pump current linear in vp down to the sink's compliance, keeps the per-stage droop small
 enough that the cross-coupled gate drive holds, and filters the clock ripple on vp to below 0.5 mV.
 It also keeps the core above vddp when vp is pulled below vddp, so the switches never run backwards.
+
+## Isolated wells
+
+Each planned well holds the stage's two 10 um nMOS, in two 5 um fingers each (active 5 by 1.96 um),
+with a p-tap between them and about 0.6 um to the ring. That gives a p-well of 7.5 by 6.9 um inside
+the model's 1.05 um ring, or an isolbox of 9.6 by 9.0 um.
+
+| instance | p-well | ring | p-well to ring at 0 V | ring to substrate at 0 V |
+|---|---|---|---|---|
+| D1 | vddp | n1 | 61 fF | 29 fF |
+| D2 | n1 | n2 | 61 fF | 29 fF |
+| D3 | n2 | n3 | 61 fF | 29 fF |
+
+In operation the p-well to ring junction is reverse biased by one stage step (a vddp, up to 1.2 V)
+and the ring to substrate junction by the stage output (up to 4.7 V on n3), far below the model's
+9.7 V and 13.5 V breakdowns. With these three instances the pump bench ran at every corner and
+crossing and moved the unloaded output by less than 6 mV and the hv stress by 11 mV at tt. They are
+still out of the schematic, because the operating point of the whole macro with the pump clock held
+fails at -40 C with them.
 
 ## Unloaded output
 
@@ -89,26 +108,28 @@ will see up to Vunl against the substrate, within their rating.
 
 ## Results
 
-Schematic, with wire estimates, from `signoff sim` at the three corners and the crossings. The last
-two columns were run with plain ngspice, because no locked corner pairs the process with the
-opposite passives. Power is at 30 uA.
+Schematic, with wire estimates, without the isolated wells. The four corners come from
+`signoff sim signoff/apuro.toml pump --corner CORNER` and the crossings from
+`signoff sim bench/crossings.toml pump --corner CORNER`. Each of these runs also runs the bench at
+-40 C and 1.08 V with the corner's process and passives, for the row on the unloaded output, and
+that figure is in the first line. Power is at 30 uA. At 60 uA the pump could not hold vp above
+0.7 V at any corner.
 
-| figure | tt 27 C 1.2 V | ss_cold | ff_hot | ff 1.32 V -40 C | ff 1.08 V 85 C | ss 1.08 V 85 C | tt 1.08 V -40 C | ff, slow passives, 1.32 V -40 C | ss, fast passives, 1.08 V -40 C |
-|---|---|---|---|---|---|---|---|---|---|
-| unloaded_v (V) | 4.30 | 3.96 | 4.61 | 4.63 | 3.80 | 3.93 | 3.90 | 4.72 | 3.90 |
-| vp at 10 uA (V) | 3.26 | 2.95 | 3.58 | 3.62 | 2.82 | 2.86 | 2.93 | 3.56 | 3.01 |
-| vp at 30 uA (V) | 1.35 | 0.89 | 1.73 | 1.80 | 0.99 | 0.81 | 1.00 | 1.49 | 0.85 |
-| vp at 60 uA | below 0.7 V | below 0.7 V | below 0.7 V | below 0.7 V | below 0.7 V | below 0.7 V | below 0.7 V | below 0.7 V | below 0.7 V |
-| rout_kohm | 95.6 | 103.0 | 92.5 | 91.2 | 91.5 | 102.7 | 96.1 | 103.8 | 107.9 |
-| tau_us | 1.44 | 1.70 | 1.23 | 1.19 | 1.21 | 1.73 | 1.45 | 1.65 | 1.27 |
-| ripple_mv | 0.16 | 0.29 | 0.24 | 0.28 | 0.18 | 0.37 | 0.18 | 0.23 | 0.24 |
-| vssp_bounce_mv | 13.9 | 9.0 | 26.8 | 24.9 | 25.0 | 10.5 | 11.0 | 21.1 | 22.4 |
-| power_mw | 0.244 | 0.175 | 0.319 | 0.315 | 0.218 | 0.174 | 0.198 | 0.291 | 0.187 |
-| power_unloaded_mw | 0.122 | 0.089 | 0.165 | 0.161 | 0.104 | 0.091 | 0.095 | 0.160 | 0.091 |
-| iload_pin_v (V) | 0.36 | 0.41 | 0.31 | 0.34 | 0.31 | 0.39 | 0.38 | 0.34 | 0.41 |
-| hv_stress_v (V) | 3.09 | 2.93 | 3.22 | 3.22 | 2.76 | 2.93 | 2.86 | 3.26 | 2.92 |
-| hv_gate_stress_v (V) | 2.20 | 1.98 | 2.44 | 2.45 | 1.99 | 1.97 | 1.98 | 2.42 | 1.98 |
-
+| figure | tt | ss_cold | ss_hot | ff_hot | ff_low_hot | tt_low_hot | ff_cold | ff_cold_slow_passives | ss_cold_fast_passives | ff_hot_slow_passives |
+|---|---|---|---|---|---|---|---|---|---|---|
+| unloaded_v at -40 C, 1.08 V (V) | 3.90 | 3.96 | 3.96 | 3.83 | 3.83 | 3.90 | 3.83 | 3.89 | 3.90 | 3.89 |
+| unloaded_v (V) | 4.30 | 3.96 | 3.93 | 4.61 | 3.80 | 3.87 | 4.63 | 4.72 | 3.90 | 4.69 |
+| vp at 10 uA (V) | 3.26 | 2.95 | 2.86 | 3.58 | 2.82 | 2.85 | 3.62 | 3.56 | 3.01 | 3.52 |
+| vp at 30 uA (V) | 1.35 | 0.89 | 0.81 | 1.73 | 0.99 | 0.91 | 1.80 | 1.49 | 0.85 | 1.41 |
+| rout_kohm | 95.6 | 103.0 | 102.7 | 92.5 | 91.5 | 96.9 | 91.2 | 103.8 | 107.9 | 105.3 |
+| tau_us | 1.44 | 1.70 | 1.73 | 1.23 | 1.21 | 1.47 | 1.19 | 1.65 | 1.27 | 1.70 |
+| ripple_mv | 0.16 | 0.29 | 0.37 | 0.24 | 0.18 | 0.28 | 0.28 | 0.23 | 0.24 | 0.23 |
+| vssp_bounce_mv | 13.9 | 9.0 | 10.5 | 26.8 | 25.0 | 9.0 | 24.9 | 21.1 | 22.4 | 13.4 |
+| power_mw | 0.244 | 0.175 | 0.174 | 0.319 | 0.218 | 0.195 | 0.315 | 0.291 | 0.187 | 0.295 |
+| power_unloaded_mw | 0.122 | 0.089 | 0.091 | 0.165 | 0.104 | 0.097 | 0.161 | 0.160 | 0.091 | 0.163 |
+| iload_pin_v (V) | 0.36 | 0.41 | 0.39 | 0.31 | 0.31 | 0.35 | 0.34 | 0.34 | 0.41 | 0.31 |
+| hv_stress_v (V) | 3.10 | 2.93 | 2.93 | 3.22 | 2.76 | 2.85 | 3.22 | 3.26 | 2.92 | 3.26 |
+| hv_gate_stress_v (V) | 2.20 | 1.98 | 1.97 | 2.44 | 1.99 | 1.98 | 2.45 | 2.42 | 1.98 | 2.42 |
 The largest hv stress is the drain to source voltage of M7 during the bench's 210 uA kick at the
 highest vp, a harder case than any detector current. At the equilibrium levels of vp (1.0 to 1.9 V)
 the pump delivers 25 to 35 uA at tt, 20 to 29 uA at ss_cold and 29 to 39 uA at ff_hot.
