@@ -97,3 +97,112 @@ covers the finding. A row whose covering figure is not met yet is listed in
        voltages are handed over, and ``method=trap`` is pinned.
      - ``loop`` and ``handoff`` print the bare resonator's ``ringdown_tau_us`` and fail
        beyond 3% of 2.03 us or on a run that stops early.
+
+Review of the first circuit
+---------------------------
+
+The first transistor circuit was reviewed by rerunning its benches at points inside the
+specification's ranges and by short simulations of the detector, pump and bias. Each failing
+case below was mended at its cause, and the last column names the row or run that now covers
+it. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 34 8 30 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The amplifier holds its gain only at the three corners first run.
+     - After trim, 150 kOhm at ss, 1.08 V, 85 C (code 7, headroom -29 mV, 1.06 dB of
+       compression), 209 kOhm at tt, 1.08 V, 85 C.
+     - High
+     - FIX_TIA_GAIN
+     - Corner ss_hot in every row; ``tia_ac`` at the crossings (design note on the
+       crossings); ``transimpedance_mismatch`` and ``phase_mismatch``.
+   * - 11
+     - The trim has no spare code at the extremes.
+     - At ss_cold only code 5 lands inside 170 to 190 degrees, at ss_hot only code 7; steps
+       run from 1.6 to 16.4 degrees.
+     - High
+     - FIX_TIA_TRIM
+     - ``tia_ac`` prints every code's phase and the largest step at every corner.
+   * - 12
+     - The phase depends strongly on the capacitance at the amplifier's pins.
+     - Rin of 1.14 to 1.54 kOhm at 940 MHz, so 10 fF at res_sense costs about 5 degrees.
+     - Medium
+     - FIX_TIA_RIN
+     - ``tia_ac`` prints ``input_resistance_ohm`` and the phase per 10 fF on each pin.
+   * - 13
+     - The pump's isolated p-wells are not simulated.
+     - The hv nMOS bulks sit at the stage inputs, so each stage needs an isolated well whose
+       junctions carry the stage voltages, and none of them was in any run.
+     - Medium
+     - FIX_WELLS
+     - ``pump`` and every macro bench with the wells in the schematic.
+   * - 14
+     - The closed loop is numerically fragile.
+     - A fraction of a femtofarad between the resonator's electrodes stopped the loop at tt
+       after 0.11 us, and the loop at ss_hot stopped at 0.395 us, both with 'timestep too
+       small'.
+     - High
+     - The closed-loop runs set abstol to 1e-15 A instead of 1e-18 A, which lay below the
+       rounding of the node sums. The loop runs to 2 us at ss_hot and with a 0.5 fF
+       feedthrough variant of the resonator.
+     - ``loop`` at every corner; the variant in ``tests/cases/``, run once outside CI.
+   * - 15
+     - The fast amplitude loop, where VP acts on the drive at once, is underdamped.
+     - With S of 37 to 64 its crossover sits near 9 MHz; VP rings at 4.67 MHz in handoff, a
+       reduced loop overshoots 60% at tt and holds a 6.3 MHz limit cycle at ff, 1.32 V,
+       -40 C.
+     - High
+     - FIX_FAST_LOOP
+     - ``amplitude_step`` at every corner (project rows on overshoot and settling), run once
+       at the crossings; ``vp_ripple`` (project row, 15 mV max at the clock).
+   * - 16
+     - The bias start-up stays partly on when cold.
+     - At ff, 1.32 V, -40 C with slow passives the start-up node sits at 0.199 V and raises
+       ibias by 7.3% and vref by 2.2%.
+     - Medium
+     - M10 is twice as wide, so it holds the start-up node below 23 mV at every corner and
+       crossing, and the kick device is an hv nMOS, whose higher threshold keeps it off at
+       85 C.
+     - ``bias`` prints ``startup_node_v`` at every corner and crossing.
+   * - 17
+     - Benches load blocks with stand-ins instead of their next stage.
+     - The detector bench loaded iload with a 4/0.5 um nMOS instead of the pump's 24/4 um
+       sink diode; the bias outputs saw small diodes.
+     - Medium
+     - The detector bench loads iload with the pump, and the bias and equilibrium benches
+       load the bias outputs with the amplifier and detector cells.
+     - ``detector``, ``bias`` and ``equilibrium`` at every corner.
+   * - 18
+     - The threshold's mismatch spread is wider than the plan's budget.
+     - 16 samples give -6.8% to +9.1% around 0.486 Vpp at tt, against the plan's 5% and
+       inside the specification's 20%.
+     - Low
+     - FIX_THRESHOLD_SPREAD
+     - ``amplitude_mismatch``.
+   * - 19
+     - The threshold reference can fail to start while every row passes.
+     - ``startup_us`` checked only the bias current, so a vref stuck near 0 V would have
+       passed, with the sink conducting and no oscillation.
+     - High
+     - vref was found to have no feedback loop and so no dead state of its own. The bench
+       now takes the later of the bias currents and vref reaching their forced-start
+       values on both ramps, and prints vref after the ramp.
+     - ``bias_startup`` and ``threshold_reference`` (project row, 0.143 to 0.155 V) at every
+       corner.
+   * - 20
+     - The handoff row could hide a model error above its 10% limit.
+     - A model settled at 0.575 Vpp against transistors at 0.50 Vpp is a change of -13%, but
+       measured from the first 200 ns window, which the loop has already pulled halfway, it
+       reads about -6%.
+     - Medium
+     - The change is the largest deviation of any window, the last included, from the
+       amplitude handed over.
+     - ``handoff`` (its model state is pending with the envelope model).
