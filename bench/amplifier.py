@@ -7,12 +7,15 @@ from bench.sources import clock, macro, supplies, trim_pins
 from measure.trim import pick_code
 
 
+C0 = 13.35e-15
+
+
 def loads(current=None, output_test=False):
     """C0 at both ports, the test current into res_sense, and an optional output probe."""
     drive = f" sin(0 {current} 940meg)" if current else ""
     lines = [
-        "csense res_sense 0 13.35f",
-        "cdrive res_drive 0 13.35f",
+        f"csense res_sense 0 {C0:.6g}",
+        f"cdrive res_drive 0 {C0:.6g}",
         f"iin 0 res_sense dc 0 ac {0 if output_test else 1}{drive}",
     ]
     if output_test:
@@ -40,26 +43,44 @@ def deck(corner, code, control, current=None, output_test=False):
 
 def sweep_codes(corner):
     """|Zt|, phase (deg, 0..360) and input resistance at 940 MHz for every code."""
+    magnitude, phase, inputs, _ = sweep_with_pins(corner, extra=None)
+    return magnitude, phase, inputs
+
+
+def sweep_with_pins(corner, extra=10e-15):
+    """sweep_codes, and each code's phase again with extra capacitance at res_sense, then at res_drive.
+
+    The loaded runs share the deck of the plain ones, because a second deck with other
+    capacitor values can fail its operating point in the bias block's npn.
+    """
+    loads_ = [("", C0, C0)]
+    if extra is not None:
+        loads_ += [("sense_", C0 + extra, C0), ("drive_", C0, C0 + extra)]
     control = []
-    for code in range(8):
-        for bit in (2, 1, 0):
-            level = corner.vdd if (code >> bit) & 1 else 0.0
-            control.append(f"alter vtrim{bit} dc={level}")
-        control += [
-            "ac lin 1 940meg 940meg",
-            "let zmag = mag(v(res_drive))",
-            "let zphase = 180/pi*cph(v(res_drive))",
-            "let zin = real(v(res_sense))",
-            f"echo zmag_{code} = $&zmag",
-            f"echo zphase_{code} = $&zphase",
-            f"echo zin_{code} = $&zin",
-            "destroy all",
-        ]
+    for prefix, sense, drive in loads_:
+        control += [f"alter csense capacitance={sense:.6g}", f"alter cdrive capacitance={drive:.6g}"]
+        for code in range(8):
+            for bit in (2, 1, 0):
+                level = corner.vdd if (code >> bit) & 1 else 0.0
+                control.append(f"alter vtrim{bit} dc={level}")
+            control += [
+                "ac lin 1 940meg 940meg",
+                "let zmag = mag(v(res_drive))",
+                "let zphase = 180/pi*cph(v(res_drive))",
+                "let zin = real(v(res_sense))",
+                f"echo {prefix}zmag_{code} = $&zmag",
+                f"echo {prefix}zphase_{code} = $&zphase",
+                f"echo {prefix}zin_{code} = $&zin",
+                "destroy all",
+            ]
     found = figures(corner.run("codes", deck(corner, 0, "\n".join(control))))
     magnitude = np.array(need(found, *[f"zmag_{code}" for code in range(8)]))
-    phase = np.array(need(found, *[f"zphase_{code}" for code in range(8)]))
+    phase = np.mod(need(found, *[f"zphase_{code}" for code in range(8)]), 360.0)
     inputs = np.array(need(found, *[f"zin_{code}" for code in range(8)]))
-    return magnitude, np.mod(phase, 360.0), inputs
+    loaded = {}
+    for prefix, _, _ in loads_[1:]:
+        loaded[prefix.rstrip("_")] = np.mod(need(found, *[f"{prefix}zphase_{code}" for code in range(8)]), 360.0)
+    return magnitude, phase, inputs, loaded
 
 
 def trimmed(corner):

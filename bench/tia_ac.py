@@ -13,7 +13,7 @@ from bench import amplifier, simulate
 from bench.simulate import SimulationError, figures, need, report
 from measure.envelope import demodulate
 from measure.noise import leeson_dbc_hz, loaded_q
-from measure.trim import pick_code
+from measure.trim import largest_step, phase_shift, pick_code
 
 CARRIER = 940e6
 AMPLITUDE = 0.25
@@ -83,15 +83,18 @@ def output_noise(corner, code):
 
 
 def body(corner):
-    magnitude, phase, inputs = amplifier.sweep_codes(corner)
+    magnitude, phase, inputs, loaded = amplifier.sweep_with_pins(corner)
     for code in range(8):
         report(f"transimpedance_code{code}_kohm", magnitude[code] / 1e3)
         report(f"phase_code{code}_deg", phase[code])
     code = pick_code(phase)
     report("trim_code", code)
+    report("trim_step_max_deg", largest_step(phase))
     report("transimpedance_kohm", magnitude[code] / 1e3)
     report("phase_deg", phase[code])
     report("input_resistance_ohm", inputs[code])
+    report("phase_per_10ff_sense_deg", phase_shift(loaded["sense"][code], phase[code]))
+    report("phase_per_10ff_drive_deg", phase_shift(loaded["drive"][code], phase[code]))
     output, level = amplifier.output_impedance(corner, code)
     report("output_resistance_ohm", output.real)
     report("output_level_v", level)

@@ -1,0 +1,19 @@
+# Sustaining amplifier: trim step law
+
+## What failed
+
+The trim steps grow from 1.6 to 16.4 degrees toward code 7, and the larger steps fall where the corners that need the trim most (ss_hot, ss_cold) pick their code.
+
+## Cause
+
+The trim segments sit in series, in a branch that is DC-blocked by CTOP and CBOT and lies across RFBDC. At tt the phase follows, within a degree over the eight codes,
+
+    phase = 117.6 deg + 640.7 deg / (n + 5.26)
+
+where n is the number of unit segments (9.48 um by 0.5 um rppd) left in the branch, from 1 at code 7 to 8 at code 0. The constant 5.26 units comes from the stage itself and from RFBDC. With a law of this form and equal units, the largest step is K/(x(x + 1)) and the range is 7K/(x(x + 7)), where x is n + 5.26 at code 7 and K is 640.7 degrees times a unit. Steps of 10 degrees or less then give a range of at most 70 (x + 1)/(x + 7) degrees, which is 41 degrees for this stage, against the 68 degrees of corner spread.
+
+## Fix
+
+The segments are now built from one unit, 9.48 um by 0.5 um, repeated in series: four for bit 2, two for bit 1, one for bit 0 and one fixed. They match when drawn. The split adds the contact resistance of the extra instances, and the largest step at ss_hot is 18.5 degrees (signoff sim signoff/apuro.toml tia_ac --corner ss_hot, trim_step_max_deg).
+
+The step law is not fixed. Uniform steps need a trim whose phase is linear in the switched conductance, which needs the constant of the law to be small against the trimmed resistance. That comes with the signal path described in the note on the phase spread.
