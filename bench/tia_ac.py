@@ -33,24 +33,30 @@ def amplifier_devices(corner):
         fields = line.split()
         models = [field for field in fields if field in MOS]
         if fields and fields[0].lower().startswith("xm") and models:
-            devices.append((fields[0].lower(), models[0]))
+            supplied = "vdda" in (fields[1].lower(), fields[3].lower())
+            devices.append((fields[0].lower(), models[0], supplied))
     if not devices:
         raise SimulationError("no MOS found in the amplifier")
     return devices
 
 
-def headroom(corner, code):
-    """Least Vds - Vdsat over the amplifier's MOS at the operating point (mV)."""
+def operating_point(corner, code):
+    """Least Vds - Vdsat over the amplifier's MOS (mV) and the amplifier's vdda power (mW)."""
     devices = amplifier_devices(corner)
     control = ["op"]
-    for name, model in devices:
-        probe = f"@n.xapuro.xtia.{name}.n{model}[vsat]"
-        control += [f"let margin = {probe}", f"echo margin_{name} = $&margin"]
+    for name, model, _ in devices:
+        device = f"@n.xapuro.xtia.{name}.n{model}"
+        control += [f"let margin = {device}[vsat]", f"echo margin_{name} = $&margin",
+                    f"let current = abs({device}[ids])", f"echo current_{name} = $&current"]
     found = figures(corner.run("headroom", amplifier.deck(corner, code, "\n".join(control))))
-    margins = need(found, *[f"margin_{name}" for name, _ in devices])
+    margins = need(found, *[f"margin_{name}" for name, _, _ in devices])
+    currents = need(found, *[f"current_{name}" for name, _, _ in devices])
     worst = int(np.argmin(margins))
     print(f"least saturation margin in {devices[worst][0]}", flush=True)
-    return 1000 * margins[worst]
+
+    # Sum the channel currents of the devices on vdda, since the macro gives the amplifier no pin of its own
+    supply = sum(current for current, (_, _, supplied) in zip(currents, devices) if supplied)
+    return 1000 * margins[worst], 1000 * corner.vdd * supply
 
 
 def drive_gain(corner, code, current, name):
@@ -98,7 +104,9 @@ def body(corner):
     output, level = amplifier.output_impedance(corner, code)
     report("output_resistance_ohm", output.real)
     report("output_level_v", level)
-    report("headroom_mv", headroom(corner, code))
+    margin, power = operating_point(corner, code)
+    report("headroom_mv", margin)
+    report("amplifier_power_mw", power)
     report("compression_db", compression(corner, code, magnitude[code]))
 
     # Leeson estimate at equilibrium, where Rm equals |Zt|

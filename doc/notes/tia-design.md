@@ -30,6 +30,19 @@ within 8%. The input follower sink MFVS has L = 1 um, because at L = 0.5 um its 
 input current 20 to 30 uA over the corners. pbias_ptat blends ibias (MPTR) with a flat share (MPTF) in a wide diode
 for the two places that need a level that tracks temperature: the CS1 cascode gate and the output stage bias.
 
+## Phase trim
+
+The trim array (tia_trim) is a series branch of rppd segments between two cap_cmim DC blocks (CTOP, CBOT), placed across RFBDC in the CS1 feedback. RRET holds the segments at vssa, so the nMOS switches see their full gate drive at 1.08 V. Every segment is built from one unit, 9.48 um by 0.5 um, repeated in series, so the segments match when drawn.
+
+| segment | units | shorted by | pin |
+|---|---|---|---|
+| RSEG4A to RSEG4D | 4 | MSW2 | trim2 |
+| RSEG2A, RSEG2B | 2 | MSW1 | trim1 |
+| RSEG1 | 1 | MSW0 | trim0 |
+| RSEG0 | 1 | fixed | |
+
+A set bit shorts its segment, so code 7 leaves one unit in the branch and gives the least lag. tia_ac sweeps the eight codes and picks the one nearest 180 degrees. The phase follows 117.6 deg + 640.7 deg/(n + 5.26) at tt, where n is the number of units left in the branch, so the steps grow toward code 7 (see the note "Sustaining amplifier: trim step law").
+
 ## Probe nodes
 
 | node | what it shows |
@@ -42,6 +55,61 @@ for the two places that need a level that tracks temperature: the CS1 cascode ga
 | x1.sf_out | follower output |
 | x1.cs2_gp, x1.cs2_gn | output stage gates |
 | x1.vr_a | Vgs of MVT, across RVT |
+
+## Results
+
+All figures are from the schematic. tia_ac runs the whole macro (bias, detector and pump as loads) and was run with
+
+    signoff sim signoff/apuro.toml tia_ac --corner CORNER --samples 0 -j 2        (tt, ss_cold, ss_hot, ff_hot)
+    signoff sim bench/crossings.toml tia_ac --corner CORNER --samples 0 -j 2      (the crossings)
+
+abs(Zt) and phase are at 940 MHz after trim, code 4 is the untrimmed code, and the phase per 10 fF is the change of the picked code's phase with 10 fF more at res_sense or at res_drive. The headroom names the device with the least Vds - Vdsat. The power is the amplifier's own vdda power at the operating point (amplifier_power_mw).
+
+| corner | code | abs(Zt) (kOhm) | phase (deg) | code 4 (kOhm, deg) | largest step (deg) | Rin (kOhm) | Ro (kOhm) | per 10 fF sense, drive (deg) | headroom (mV) | compression (dB) | power (mW) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 409.3 | 175.6 | 409.3, 175.6 | 14.1 | 1.44 | 0.92 | -5.0, -3.0 | 57 (MMO) | 0.39 | 1.99 |
+| ss_cold | 5 | 316.9 | 177.2 | 335.5, 168.8 | 16.3 | 1.15 | 1.02 | -4.4, -3.9 | 56 (MCGS) | 0.71 | 1.46 |
+| ss_hot | 7 | 155.7 | 180.9 | 264.5, 138.7 | 18.5 | 2.01 | 0.96 | -6.9, -3.1 | -29 (MCGS) | 1.06 | 1.47 |
+| ff_hot | 3 | 428.1 | 179.5 | 396.6, 187.9 | 11.0 | 1.54 | 0.81 | -5.3, -2.7 | 60 (MFVC) | 0.42 | 2.79 |
+| ff_low_hot | 5 | 256.3 | 180.9 | 281.0, 173.2 | 12.0 | 1.82 | 0.84 | -6.3, -2.8 | -8 (MCGS) | 0.93 | 1.90 |
+| tt_low_hot | 6 | 212.4 | 176.3 | 276.7, 154.2 | 15.3 | 1.96 | 0.90 | -6.8, -2.9 | -15 (MCGS) | 0.96 | 1.65 |
+| ff_cold | 0 | 554.6 | 186.6 | 468.0, 206.5 | 11.2 | 1.00 | 0.89 | -3.4, -2.9 | 56 | 0.24 | 2.69 |
+| ff_cold_slow_passives | 4 | 594.8 | 183.6 | 594.8, 183.6 | 15.9 | 1.17 | 0.88 | -4.0, -2.9 | 50 | 0.22 | 2.37 |
+| ss_cold_fast_passives | | | | | | | | | | | |
+| ff_hot_slow_passives | 6 | 359.9 | 182.6 | 484.1, 157.5 | 16.8 | 1.88 | 0.84 | -6.5, -2.7 | 47 | 0.36 | 2.39 |
+
+At ss_cold_fast_passives the bench stops: the operating point of one of its AC runs fails with "timestep too small" in the bias block's npn (xapuro.xbias.xq1), once in the run with 10 fF more at res_sense and once in the plain code sweep. The plain sweep's log of the second run gives code 0 at 287 kOhm and 181.2 degrees, code 4 at 255 kOhm and 196.1 degrees, and Rin of 0.98 kOhm.
+
+Under mismatch at tt (signoff sim signoff/apuro.toml tia_ac --corner tt --samples 16 -j 2), abs(Zt) after trim is 326 to 437 kOhm and the phase 173.2 to 184.2 degrees over the 16 samples.
+
+tia_step runs the amplifier alone with a 10 uA bench bias (signoff sim signoff/apuro.toml tia_step --corner CORNER -j 2, and bench/crossings.toml for the crossings). The margins (degrees) come from Blackman's formula: a probe current into one node of each loop, once as built and once with a controlling node of the loop held at AC ground by a 1 F capacitor.
+
+| corner | settle_ns | input | booster | stage 1 | stage 2 |
+|---|---|---|---|---|---|
+| tt | 28.9 | 99.5 | 80.8 | 81.6 | 120.2 |
+| ss_cold | 20.9 | 99.8 | 89.6 | 117.9 | 116.1 |
+| ss_hot | 27.6 | 91.5 | 83.5 | 83.1 | 118.6 |
+| ff_hot | 27.7 | 100.2 | 78.1 | 74.6 | 124.2 |
+| ff_low_hot | 29.3 | 94.4 | 80.5 | 79.4 | 122.2 |
+| tt_low_hot | 33.0 | 92.5 | 82.0 | 80.7 | 120.4 |
+| ff_cold | 20.6 | 107.4 | 76.8 | 94.2 | 123.2 |
+| ff_cold_slow_passives | 26.7 | 107.3 | 77.5 | 92.9 | 122.7 |
+| ss_cold_fast_passives | 15.5 | 105.3 | 93.3 | 121.8 | 116.5 |
+| ff_hot_slow_passives | 35.8 | 97.9 | 78.7 | 72.8 | 123.8 |
+
+## Misses
+
+| figure | target | worst | where |
+|---|---|---|---|
+| abs(Zt) after trim | 400 kOhm (limit 300) | 155.7 kOhm | ss_hot, and 212 to 317 kOhm at ss_cold, ff_low_hot, tt_low_hot, ff_hot_slow_passives |
+| spare code on each side | picked code 1 to 6 | code 7 at ss_hot, code 0 at ff_cold and ss_cold_fast_passives | |
+| largest trim step | 10 deg | 18.5 deg | ss_hot |
+| headroom | 50 mV | -29 mV (MCGS) | ss_hot, also ff_low_hot, tt_low_hot, ff_hot_slow_passives |
+| compression | 1 dB | 1.06 dB | ss_hot |
+| Rin at 940 MHz | 1 kOhm | 2.01 kOhm | ss_hot |
+| Leeson estimate (stretch) | -110 dBc/Hz | -99.3 dBc/Hz | ff_cold_slow_passives |
+
+The untrimmed phase spreads over 68 degrees between ss_hot and ff_cold. At tt the phase at code 4 moves by -8.6 and +7.5 degrees for 1.08 and 1.32 V, by +13 and -13 degrees for -40 and 85 C, by +1.4 and +0.2 degrees for ss and ff devices, and by -13.7 degrees for slow rppd. The notes "Sustaining amplifier: phase spread over corners and crossings", "gain and headroom at low supply and high temperature", "trim step law" and "input resistance at 940 MHz" give the causes, what was tried and why nothing was kept. The amplifier needs a signal path whose lag comes mostly from two integrating nodes, with a trim whose phase is linear in its switched conductance, before these rows can be met.
 
 ## Failures met and their fixes
 
@@ -80,35 +148,3 @@ for the two places that need a level that tracks temperature: the CS1 cascode ga
   move gain and phase together along one line at a given power, so 404.8 kOhm at 176.5 degrees (code 4) is the most
   that is reached at tt within 2.0 mW. Code 5 gives 185.5 degrees at 367 kOhm.
 
-## Results
-
-tia_ac runs the whole macro (bias, detector and pump as loads). tia_step runs the amplifier alone with 10 uA bias.
-
-| corner | code 4 abs(Zt) | code 4 phase | trim code | abs(Zt) | phase | headroom | compression |
-|---|---|---|---|---|---|---|---|
-| tt | 405 kOhm | 176.5 deg | 4 | 404.8 kOhm | 176.5 deg | 57 mV (MMO) | 0.39 dB |
-| ss_cold | 330 kOhm | 168.2 deg | 5 | 313.0 kOhm | 178.1 deg | 55 mV (MCGS) | 0.70 dB |
-| ff_hot | 391 kOhm | 188.6 deg | 3 | 411.6 kOhm | 180.1 deg | 60 mV (MFVC) | 0.42 dB |
-
-The trim covers 155 to 213 degrees at tt, 154 to 208 at ss_cold and 168 to 218 at ff_hot. Rin is 1.45, 1.14 and
-1.54 kOhm and Ro 0.92, 1.01 and 0.82 kOhm (tt, ss_cold, ff_hot). res_drive sits at 0.51, 0.36 and 0.64 V. The
-amplifier draws 1.99 mW at tt (sum of the vdda currents of its devices at the operating point).
-
-| corner | settle_ns | input | booster | stage 1 | stage 2 |
-|---|---|---|---|---|---|
-| tt | 29.0 | 99.4 | 80.7 | 81.1 | 120.2 |
-| ss_cold | 21.0 | 99.8 | 89.4 | 116.9 | 116.0 |
-| ff_hot | 27.8 | 100.2 | 78.1 | 74.2 | 124.2 |
-
-The margins (degrees) come from Blackman's formula: a probe current into one node of each loop, once as built and
-once with a controlling node of the loop held at AC ground by a 1 F capacitor.
-
-## Misses
-
-- The Leeson estimate of tia_ac is -101 to -105 dBc/Hz against the -110 dBc/Hz limit. The design before the flat
-  bias gave -101.5 dBc/Hz at tt, so the floor is set by the amplifier's white output noise, not by the bias lines.
-- The trim steps grow from 3 to 14 degrees toward code 7, because a binary series chain changes the feedback
-  resistance linearly while the phase follows its logarithm.
-- abs(Zt) after trim is 313 kOhm at ss_cold, below the 400 kOhm design target, and 405 kOhm at tt, below the
-  650 kOhm long-term target.
-- Not run: the closed-loop benches with this version.

@@ -1,0 +1,25 @@
+# Sustaining amplifier: gain and headroom at low supply and high temperature
+
+## What failed
+
+At ss_hot (ss, 1.08 V, 85 C, slow passives) the trim picks code 7, abs(Zt) is 156 kOhm at 180.9 degrees, the headroom is -29 mV in MCGS and the compression 1.06 dB. The crossings at 1.08 V and 85 C fail the same way: 256 kOhm at ff_low_hot and 212 kOhm at tt_low_hot, with -8 and -15 mV of headroom in MCGS. The figures are from signoff sim signoff/apuro.toml tia_ac --corner ss_hot and signoff sim bench/crossings.toml tia_ac --corner ff_low_hot (then tt_low_hot), schematic.
+
+## Cause
+
+The signal currents come from flat bias lines, so at 85 C the gm of the short devices falls with mobility. At ss_hot, code 4, the CS1 gain at 940 MHz is 4.7 against 6.1 at tt and the output stage gain 9.5 against 11.3, and the lag grows by 37 degrees. The trim must then go to code 7, where the feedback resistance and the gain are lowest.
+
+MCGS feeds the CS1 cascode gate cs1_cg, which sits at 0.953 V at ss_hot (MCGD plus 9 uA in RCG) and leaves MCGS 0.127 V of Vsd at 1.08 V. A pMOS source in weak inversion needs about 4kT/q plus the 50 mV margin.
+
+## What was tried
+
+| change | result at ss_hot |
+|---|---|
+| MCS1C 24 um, RCG 54 um | MCGS headroom 45 mV, code 4 phase 133.2 deg (was 138.7), ss_cold picks code 6 at 271 kOhm |
+| the same with RCG 50 um | MCGS no longer the least, the operating point at ss_cold stops in the bias block's npn |
+| CS1 current 1.5 times (MPREFH 6 um, MCS1 15 um), MCS1C 24 um, larger ibias share | 200 kOhm at code 6, MCGS headroom -7 mV, ff_hot and ff_cold pick code 0 |
+
+These come from design sweeps of the macro (operating point and AC at 940 MHz, schematic), not from a project bench. Each fix of the cascode gate adds capacitance at cs1_mid or current at cold, and moves the phase of ss_hot further from 180 degrees, so none was kept.
+
+## Fix
+
+Not fixed. The gain at ss_hot needs signal currents that rise with temperature, and the phase spread that this adds at ff_cold has to be taken out of the signal path first (see the note on the phase spread). The cascode gate needs a generator that does not put a pMOS source between cs1_cg and vdda, for example a resistor from vdda, once the CS1 stage has been resized.
