@@ -17,6 +17,8 @@ MCGS feeds the CS1 cascode gate cs1_cg, which sits at 0.953 V at ss_hot (MCGD pl
 | MCS1C 24 um, RCG 54 um | MCGS headroom 45 mV, code 4 phase 133.2 deg (was 138.7), ss_cold picks code 6 at 271 kOhm |
 | the same with RCG 50 um | MCGS no longer the least, the operating point at ss_cold stops in the bias block's npn |
 | CS1 current 1.5 times (MPREFH 6 um, MCS1 15 um), MCS1C 24 um, larger ibias share | 200 kOhm at code 6, MCGS headroom -7 mV, ff_hot and ff_cold pick code 0 |
+| MCS1L and MPBIASH at L = 0.3 um (widths scaled to keep the current) | abs(Zt) at code 4 up by about 30% at every corner (tt 526 kOhm), but code 4 falls to 125.8 deg, 187 kOhm at code 7, and MCS1 keeps 39 mV at ss_cold |
+| MMIR 1.75 times wider, with a larger ibias share | 290 kOhm at code 4 and 181 kOhm at code 7, MCAS headroom -64 mV |
 
 These come from design sweeps of the macro (operating point and AC at 940 MHz, schematic), not from a project bench. Each fix of the cascode gate adds capacitance at cs1_mid or current at cold, and moves the phase of ss_hot further from 180 degrees, so none was kept.
 
