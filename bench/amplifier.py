@@ -43,44 +43,35 @@ def deck(corner, code, control, current=None, output_test=False):
 
 def sweep_codes(corner):
     """|Zt|, phase (deg, 0..360) and input resistance at 940 MHz for every code."""
-    magnitude, phase, inputs, _ = sweep_with_pins(corner, extra=None)
-    return magnitude, phase, inputs
+    magnitude, phase, inputs = sweep_impedances(corner)
+    return magnitude, phase, inputs.real
 
 
-def sweep_with_pins(corner, extra=10e-15):
-    """sweep_codes, and each code's phase again with extra capacitance at res_sense, then at res_drive.
-
-    The loaded runs share the deck of the plain ones, because a second deck with other
-    capacitor values can fail its operating point in the bias block's npn.
-    """
-    loads_ = [("", C0, C0)]
-    if extra is not None:
-        loads_ += [("sense_", C0 + extra, C0), ("drive_", C0, C0 + extra)]
+def sweep_impedances(corner):
+    """|Zt|, phase (deg, 0..360) and complex input impedance at 940 MHz for every code."""
     control = []
-    for prefix, sense, drive in loads_:
-        control += [f"alter csense capacitance={sense:.6g}", f"alter cdrive capacitance={drive:.6g}"]
-        for code in range(8):
-            for bit in (2, 1, 0):
-                level = corner.vdd if (code >> bit) & 1 else 0.0
-                control.append(f"alter vtrim{bit} dc={level}")
-            control += [
-                "ac lin 1 940meg 940meg",
-                "let zmag = mag(v(res_drive))",
-                "let zphase = 180/pi*cph(v(res_drive))",
-                "let zin = real(v(res_sense))",
-                f"echo {prefix}zmag_{code} = $&zmag",
-                f"echo {prefix}zphase_{code} = $&zphase",
-                f"echo {prefix}zin_{code} = $&zin",
-                "destroy all",
-            ]
+    for code in range(8):
+        for bit in (2, 1, 0):
+            level = corner.vdd if (code >> bit) & 1 else 0.0
+            control.append(f"alter vtrim{bit} dc={level}")
+        control += [
+            "ac lin 1 940meg 940meg",
+            "let zmag = mag(v(res_drive))",
+            "let zphase = 180/pi*cph(v(res_drive))",
+            "let zin = real(v(res_sense))",
+            "let zinimag = imag(v(res_sense))",
+            f"echo zmag_{code} = $&zmag",
+            f"echo zphase_{code} = $&zphase",
+            f"echo zin_{code} = $&zin",
+            f"echo zinimag_{code} = $&zinimag",
+            "destroy all",
+        ]
     found = figures(corner.run("codes", deck(corner, 0, "\n".join(control))))
     magnitude = np.array(need(found, *[f"zmag_{code}" for code in range(8)]))
-    phase = np.mod(need(found, *[f"zphase_{code}" for code in range(8)]), 360.0)
-    inputs = np.array(need(found, *[f"zin_{code}" for code in range(8)]))
-    loaded = {}
-    for prefix, _, _ in loads_[1:]:
-        loaded[prefix.rstrip("_")] = np.mod(need(found, *[f"{prefix}zphase_{code}" for code in range(8)]), 360.0)
-    return magnitude, phase, inputs, loaded
+    phase = np.array(need(found, *[f"zphase_{code}" for code in range(8)]))
+    real = np.array(need(found, *[f"zin_{code}" for code in range(8)]))
+    imag = np.array(need(found, *[f"zinimag_{code}" for code in range(8)]))
+    return magnitude, np.mod(phase, 360.0), real + 1j * imag
 
 
 def trimmed(corner):

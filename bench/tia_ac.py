@@ -13,12 +13,13 @@ from bench import amplifier, simulate
 from bench.simulate import SimulationError, figures, need, report
 from measure.envelope import demodulate
 from measure.noise import leeson_dbc_hz, loaded_q
-from measure.trim import largest_step, phase_shift, pick_code
+from measure.trim import largest_step, pick_code, shunt_phase_shift
 
 CARRIER = 940e6
 AMPLITUDE = 0.25
 OFFSET = 100e3
 UNLOADED_Q = 6000
+PIN_LOAD = 10e-15
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
@@ -89,7 +90,7 @@ def output_noise(corner, code):
 
 
 def body(corner):
-    magnitude, phase, inputs, loaded = amplifier.sweep_with_pins(corner)
+    magnitude, phase, inputs = amplifier.sweep_impedances(corner)
     for code in range(8):
         report(f"transimpedance_code{code}_kohm", magnitude[code] / 1e3)
         report(f"phase_code{code}_deg", phase[code])
@@ -98,10 +99,12 @@ def body(corner):
     report("trim_step_max_deg", largest_step(phase))
     report("transimpedance_kohm", magnitude[code] / 1e3)
     report("phase_deg", phase[code])
-    report("input_resistance_ohm", inputs[code])
-    report("phase_per_10ff_sense_deg", phase_shift(loaded["sense"][code], phase[code]))
-    report("phase_per_10ff_drive_deg", phase_shift(loaded["drive"][code], phase[code]))
+    report("input_resistance_ohm", inputs[code].real)
     output, level = amplifier.output_impedance(corner, code)
+
+    # Take the 10 fF pin loads from the port impedances, since more operating points risk the bias npn
+    report("phase_per_10ff_sense_deg", shunt_phase_shift(inputs[code], PIN_LOAD, CARRIER))
+    report("phase_per_10ff_drive_deg", shunt_phase_shift(output, PIN_LOAD, CARRIER))
     report("output_resistance_ohm", output.real)
     report("output_level_v", level)
     margin, power = operating_point(corner, code)
@@ -110,7 +113,7 @@ def body(corner):
     report("compression_db", compression(corner, code, magnitude[code]))
 
     # Leeson estimate at equilibrium, where Rm equals |Zt|
-    quality = loaded_q(UNLOADED_Q, magnitude[code], inputs[code], output.real)
+    quality = loaded_q(UNLOADED_Q, magnitude[code], inputs[code].real, output.real)
     noise = output_noise(corner, code)
     report("phase_noise_dbc_hz", leeson_dbc_hz(noise, AMPLITUDE, OFFSET, CARRIER, quality))
 

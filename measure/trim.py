@@ -41,3 +41,19 @@ def largest_step(phases):
         raise MeasureError("a phase is not finite")
     steps = (np.diff(phases) + 180.0) % 360.0 - 180.0
     return float(np.max(np.abs(steps)))
+
+
+def shunt_phase_shift(impedance, capacitance, frequency):
+    """Phase change (deg) of a port's signal when a capacitance is added across the port.
+
+    impedance is the port's own complex impedance at that frequency. A linear network
+    driven from one source scales the port voltage by 1/(1 + j w C Z), so the loaded
+    run need not be simulated.
+    """
+    impedance = complex(impedance)
+    if not (np.isfinite(impedance.real) and np.isfinite(impedance.imag)):
+        raise MeasureError("the port impedance is not finite")
+    if not (capacitance >= 0 and frequency > 0):
+        raise MeasureError("need a capacitance of zero or more and a positive frequency")
+    factor = 1.0 / (1.0 + 2j * np.pi * frequency * capacitance * impedance)
+    return float(np.degrees(np.angle(factor)))

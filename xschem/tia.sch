@@ -80,7 +80,7 @@ C {lab_pin.sym} 900 350 0 0 {name=l49 lab=pbias_ptat}
 C {lab_pin.sym} 860 320 0 0 {name=l50 lab=pbias_ptat}
 C {lab_pin.sym} 900 290 0 0 {name=l51 lab=vdda}
 C {lab_pin.sym} 900 320 0 0 {name=l52 lab=vdda}
-T {wide pMOS diode, low Vdsat for MCGS} 810 365 0 0 0.2 0.2 {}
+T {wide pMOS diode for the output bias} 810 365 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1140 320 0 0 {name=CBPT model=cap_cmim w=18.06e-6 l=18.06e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 290 0 0 {name=l53 lab=pbias_ptat}
 C {lab_pin.sym} 1140 350 0 0 {name=l54 lab=vdda}
@@ -237,16 +237,14 @@ C {lab_pin.sym} 80 1200 0 0 {name=l148 lab=pbias_hi}
 C {lab_pin.sym} 120 1170 0 0 {name=l149 lab=vdda}
 C {lab_pin.sym} 120 1200 0 0 {name=l150 lab=vdda}
 T {11x MPBIASH, 306 uA} 30 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1200 0 0 {name=MCGS l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 1230 0 0 {name=l151 lab=cs1_cg}
-C {lab_pin.sym} 340 1200 0 0 {name=l152 lab=pbias_ptat}
-C {lab_pin.sym} 380 1170 0 0 {name=l153 lab=vdda}
-C {lab_pin.sym} 380 1200 0 0 {name=l154 lab=vdda}
-T {11 uA cascode bias, 4x MPTD} 290 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 360 1200 0 0 {name=RCGT w=0.5e-6 l=42e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 1170 0 0 {name=l151 lab=vdda}
+C {lab_pin.sym} 360 1230 0 0 {name=l152 lab=cs1_cg}
+T {cascode bias feed, no Vdsat to lose at 1.08 V} 290 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 620 1200 0 0 {name=RCG w=0.5e-6 l=71.98e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 1170 0 0 {name=l155 lab=cs1_cg}
 C {lab_pin.sym} 620 1230 0 0 {name=l156 lab=cs1_cgd}
-T {lifts cs1_mid 0.1 V above vdsat} 550 1245 0 0 0.2 0.2 {}
+T {sets cs1_cg with RCGT and MCGD} 550 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 1200 0 0 {name=MCGD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 1170 0 0 {name=l157 lab=cs1_cgd}
 C {lab_pin.sym} 860 1200 0 0 {name=l158 lab=cs1_cgd}
@@ -265,12 +263,12 @@ C {sg13g2_pr/rppd.sym} 1660 1200 0 0 {name=RFBDC w=0.5e-6 l=115.25e-6 model=rppd
 C {lab_pin.sym} 1660 1170 0 0 {name=l165 lab=fb_a}
 C {lab_pin.sym} 1660 1230 0 0 {name=l166 lab=cs1_in}
 T {DC path, carries the shift current} 1590 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1200 0 0 {name=MSHIFT l=2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1200 0 0 {name=MSHIFT l=2u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 1170 0 0 {name=l167 lab=cs1_in}
 C {lab_pin.sym} 1900 1200 0 0 {name=l168 lab=ibias}
 C {lab_pin.sym} 1940 1230 0 0 {name=l169 lab=vssa}
 C {lab_pin.sym} 1940 1200 0 0 {name=l170 lab=vssa}
-T {about 2 uA, lifts cs1_out 0.13 V for the follower} 1850 1245 0 0 0.2 0.2 {}
+T {about 2.1 uA, lifts cs1_out 0.14 V for the follower sink} 1850 1245 0 0 0.2 0.2 {}
 C {tia_trim.sym} 100 1420 0 0 {name=xtrim }
 C {lab_pin.sym} 0 1430 0 0 {name=l171 lab=fb_a}
 C {lab_pin.sym} 0 1450 0 0 {name=l172 lab=cs1_in}

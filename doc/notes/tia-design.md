@@ -7,8 +7,9 @@ input device 6.4:1 into the nMOS mirror MMD/MMO, whose output feeds rgc_in. The 
 pMOS follower (MBSF) driving an nMOS gain device (MBST), so rgc_in sits between 0.2 and 0.26 V at every corner. The
 cascode load is the pMOS MRGCL, which is a diode at DC through RRGC and a current source at 940 MHz because CLP holds
 its gate. CRGC couples the cascode current into cs1_in. The first stage is a cascoded nMOS common-source stage (MCS1,
-MCS1C) with the feedback RFB + RFBDC and the trim array tia_trim in parallel with RFBDC. MSHIFT pulls about 2 uA
-through RFBDC so that cs1_out sits 0.13 V above cs1_in, which the follower MSF needs at ss_cold. MSF is AC-coupled by
+MCS1C) with the feedback RFB + RFBDC and the trim array tia_trim in parallel with RFBDC. The cascode gate cs1_cg is fed
+from vdda through RCGT into RCG and the diode MCGD. MSHIFT pulls about 2.1 uA through RFBDC so that cs1_out sits 0.14 V
+above cs1_in, which the follower MSF and its sink MSFS need at 1.08 V. MSF is AC-coupled by
 CCN and CCP into the complementary output stage MCS2N/MCS2P, which RF2 self-biases.
 
 The DC sign of Zt is non-inverting (four inversions), so the stage poles must add 180 degrees of lag at 940 MHz.
@@ -22,13 +23,13 @@ and ff_hot). The amplifier does not use it directly for its signal currents. It 
 |---|---|---|---|
 | pbias | MPBIAS | 11.3, 11.3, 12.2 uA | MBSFS, MBSTL, MNBS |
 | nbias | MNB | 11.3, 11.6, 12.7 uA | MFVS, MSFS, MPREFH, MPTF |
-| pbias_ptat | MPTD | 8.3, 11.2, 15.5 uA | MCGS, MCS2DS, MVR1 |
+| pbias_ptat | MPTD | 8.3, 11.2, 15.5 uA | MCS2DS, MVR1 |
 
 The pbias diode carries the sum of a share of ibias (MPREF) and a Vgs/R current (MVF), where MVF forces the Vgs of
 MVT across RVT. The first share rises and the second falls with temperature and with fast process, so the sum is flat
 within 8%. The input follower sink MFVS has L = 1 um, because at L = 0.5 um its channel-length modulation made the
 input current 20 to 30 uA over the corners. pbias_ptat blends ibias (MPTR) with a flat share (MPTF) in a wide diode
-for the two places that need a level that tracks temperature: the CS1 cascode gate and the output stage bias.
+for the output stage bias, which needs a level that tracks temperature.
 
 ## Phase trim
 
@@ -135,8 +136,10 @@ The untrimmed phase spreads over 68 degrees between ss_hot and ff_cold. At tt th
   the gm of L = 0.5 um devices constant. It is the short signal devices whose gm drops at hot. The flat pbias and
   nbias lines and the long MFVS cut the spread at code 4 to 20 degrees.
 - CS1 cascode gate. With a flat current in RCG, cs1_cg was too high for MCGS at ss_cold and too low for MCS1C at
-  ff_hot. With the ibias current the error reversed. A blend of the two in the wide diode MPTD (low Vdsat for MCGS)
-  leaves at least 55 mV on every device.
+  ff_hot. With the ibias current the error reversed. A blend of the two in the wide diode MPTD left 55 mV at the
+  three first corners, but at 1.08 V and 85 C cs1_cg sat 0.127 V below vdda and MCGS lost 29 mV of saturation
+  (ss_hot). RCGT, a resistor from vdda, now feeds cs1_cg, because a resistor has no Vdsat to lose. MSHIFT is 0.85 um
+  wide, which lifts sf_out enough to keep MSFS above 50 mV at 85 C.
 - Narrow mirrors. Devices narrower than 1 um copy with a ratio that changes over the corners (narrow-width
   threshold), so the small shares use w = 1 um and a longer L instead.
 - Output level. With a flat output bias, res_drive sat at 0.30 to 0.34 V at ss_cold and the compression reached 1.0 to

@@ -24,4 +24,6 @@ These come from design sweeps of the macro (operating point and AC at 940 MHz, s
 
 ## Fix
 
-Not fixed. The gain at ss_hot needs signal currents that rise with temperature, and the phase spread that this adds at ff_cold has to be taken out of the signal path first (see the note on the phase spread). The cascode gate needs a generator that does not put a pMOS source between cs1_cg and vdda, for example a resistor from vdda, once the CS1 stage has been resized.
+The headroom is fixed. MCGS is replaced by RCGT, an rppd of 42 um by 0.5 um from vdda to cs1_cg, which has no Vdsat to lose at 1.08 V. cs1_cg then follows vdda by about a third, which MCS1C tolerates at 1.32 V. The follower sink MSFS became the least device at 85 C, so MSHIFT was widened from 0.8 to 0.85 um to lift cs1_out and sf_out by about 10 mV. At 0.9 um abs(Zt) at ss_cold fell below 300 kOhm, and at 0.8 um MSFS kept 48 mV at ss_hot.
+
+The gain and the compression at ss_hot are not fixed. The gain needs signal currents that rise with temperature, and the phase spread that this adds at ff_cold has to be taken out of the signal path first (see the note on the phase spread).
