@@ -64,53 +64,51 @@ All figures are from the schematic. tia_ac runs the whole macro (bias, detector 
     signoff sim signoff/apuro.toml tia_ac --corner CORNER --samples 0 -j 2        (tt, ss_cold, ss_hot, ff_hot)
     signoff sim bench/crossings.toml tia_ac --corner CORNER --samples 0 -j 2      (the crossings)
 
-abs(Zt) and phase are at 940 MHz after trim, code 4 is the untrimmed code, and the phase per 10 fF is the change of the picked code's phase with 10 fF more at res_sense or at res_drive. The headroom names the device with the least Vds - Vdsat. The power is the amplifier's own vdda power at the operating point (amplifier_power_mw).
+abs(Zt) and phase are at 940 MHz after trim, and code 4 is the untrimmed code. The phase per 10 fF is the change of the picked code's phase with 10 fF more at res_sense or at res_drive. tia_ac takes it from the port's own impedance as the angle of 1/(1 + jwCZ), which for the AC analysis equals a run with the capacitor added and needs no further operating point. At tt both ways give -4.97 and -3.01 degrees. The headroom names the device with the least Vds - Vdsat. The power is the amplifier's own vdda power at the operating point (amplifier_power_mw).
 
 | corner | code | abs(Zt) (kOhm) | phase (deg) | code 4 (kOhm, deg) | largest step (deg) | Rin (kOhm) | Ro (kOhm) | per 10 fF sense, drive (deg) | headroom (mV) | compression (dB) | power (mW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4 | 409.3 | 175.6 | 409.3, 175.6 | 14.1 | 1.44 | 0.92 | -5.0, -3.0 | 57 (MMO) | 0.39 | 1.99 |
-| ss_cold | 5 | 316.9 | 177.2 | 335.5, 168.8 | 16.3 | 1.15 | 1.02 | -4.4, -3.9 | 56 (MCGS) | 0.71 | 1.46 |
-| ss_hot | 7 | 155.7 | 180.9 | 264.5, 138.7 | 18.5 | 2.01 | 0.96 | -6.9, -3.1 | -29 (MCGS) | 1.06 | 1.47 |
-| ff_hot | 3 | 428.1 | 179.5 | 396.6, 187.9 | 11.0 | 1.54 | 0.81 | -5.3, -2.7 | 60 (MFVC) | 0.42 | 2.79 |
-| ff_low_hot | 5 | 256.3 | 180.9 | 281.0, 173.2 | 12.0 | 1.82 | 0.84 | -6.3, -2.8 | -8 (MCGS) | 0.93 | 1.90 |
-| tt_low_hot | 6 | 212.4 | 176.3 | 276.7, 154.2 | 15.3 | 1.96 | 0.90 | -6.8, -2.9 | -15 (MCGS) | 0.96 | 1.65 |
-| ff_cold | 0 | 554.6 | 186.6 | 468.0, 206.5 | 11.2 | 1.00 | 0.89 | -3.4, -2.9 | 56 | 0.24 | 2.69 |
-| ff_cold_slow_passives | 4 | 594.8 | 183.6 | 594.8, 183.6 | 15.9 | 1.17 | 0.88 | -4.0, -2.9 | 50 | 0.22 | 2.37 |
-| ss_cold_fast_passives | | | | | | | | | | | |
-| ff_hot_slow_passives | 6 | 359.9 | 182.6 | 484.1, 157.5 | 16.8 | 1.88 | 0.84 | -6.5, -2.7 | 47 | 0.36 | 2.39 |
+| tt | 4 | 409.3 | 175.6 | 409.3, 175.6 | 14.1 | 1.44 | 0.92 | -5.0, -3.0 | 57 (MMO) | 0.39 | 1.98 |
+| ss_cold | 5 | 305.1 | 176.2 | 321.8, 167.6 | 16.7 | 1.14 | 1.02 | -3.9, -3.3 | 54 (MCS1) | 0.73 | 1.45 |
+| ss_hot | 7 | 151.7 | 179.4 | 251.6, 138.1 | 18.3 | 2.01 | 0.96 | -6.9, -3.1 | 55 (MSFS) | 1.07 | 1.46 |
+| ff_hot | 3 | 428.9 | 179.4 | 397.4, 187.8 | 11.0 | 1.54 | 0.81 | -5.3, -2.7 | 60 (MFVC) | 0.42 | 2.77 |
+| ff_low_hot | 5 | 251.9 | 180.0 | 275.6, 172.4 | 12.1 | 1.82 | 0.83 | -6.3, -2.8 | 54 (MSFS) | 0.92 | 1.88 |
+| tt_low_hot | 6 | 207.3 | 175.1 | 267.3, 153.4 | 15.4 | 1.95 | 0.90 | -6.8, -2.9 | 56 (MSFS) | 0.96 | 1.64 |
+| ff_cold | 0 | 568.8 | 187.3 | 477.0, 207.5 | 11.0 | 1.01 | 0.89 | -3.4, -2.9 | 56 (MMO) | 0.24 | 2.67 |
+| ff_cold_slow_passives | 4 | 600.7 | 184.1 | 600.7, 184.1 | 15.8 | 1.17 | 0.88 | -4.0, -2.9 | 50 (MMO) | 0.22 | 2.36 |
+| ss_cold_fast_passives | 0 | 282.6 | 180.1 | 251.4, 195.4 | 11.5 | 0.95 | 1.02 | -3.3, -3.3 | 19 (MBSTL) | 0.97 | 1.71 |
+| ff_hot_slow_passives | 6 | 360.6 | 182.5 | 484.9, 157.5 | 16.8 | 1.88 | 0.84 | -6.5, -2.7 | 51 (MFVC) | 0.36 | 2.37 |
 
-At ss_cold_fast_passives the bench stops: the operating point of one of its AC runs fails with "timestep too small" in the bias block's npn (xapuro.xbias.xq1), once in the run with 10 fF more at res_sense and once in the plain code sweep. The plain sweep's log of the second run gives code 0 at 287 kOhm and 181.2 degrees, code 4 at 255 kOhm and 196.1 degrees, and Rin of 0.98 kOhm.
-
-Under mismatch at tt (signoff sim signoff/apuro.toml tia_ac --corner tt --samples 16 -j 2), abs(Zt) after trim is 326 to 437 kOhm and the phase 173.2 to 184.2 degrees over the 16 samples.
+Under mismatch at tt (signoff sim signoff/apuro.toml tia_ac --corner tt --samples 16 -j 2), abs(Zt) after trim is 337 to 439 kOhm and the phase 174.2 to 184.1 degrees over the 16 samples, with the code picked for each sample.
 
 tia_step runs the amplifier alone with a 10 uA bench bias (signoff sim signoff/apuro.toml tia_step --corner CORNER -j 2, and bench/crossings.toml for the crossings). The margins (degrees) come from Blackman's formula: a probe current into one node of each loop, once as built and once with a controlling node of the loop held at AC ground by a 1 F capacitor.
 
 | corner | settle_ns | input | booster | stage 1 | stage 2 |
 |---|---|---|---|---|---|
 | tt | 28.9 | 99.5 | 80.8 | 81.6 | 120.2 |
-| ss_cold | 20.9 | 99.8 | 89.6 | 117.9 | 116.1 |
-| ss_hot | 27.6 | 91.5 | 83.5 | 83.1 | 118.6 |
-| ff_hot | 27.7 | 100.2 | 78.1 | 74.6 | 124.2 |
-| ff_low_hot | 29.3 | 94.4 | 80.5 | 79.4 | 122.2 |
-| tt_low_hot | 33.0 | 92.5 | 82.0 | 80.7 | 120.4 |
-| ff_cold | 20.6 | 107.4 | 76.8 | 94.2 | 123.2 |
-| ff_cold_slow_passives | 26.7 | 107.3 | 77.5 | 92.9 | 122.7 |
-| ss_cold_fast_passives | 15.5 | 105.3 | 93.3 | 121.8 | 116.5 |
-| ff_hot_slow_passives | 35.8 | 97.9 | 78.7 | 72.8 | 123.8 |
+| ss_cold | 20.7 | 99.2 | 89.8 | 128.3 | 115.8 |
+| ss_hot | 27.5 | 91.5 | 83.7 | 85.8 | 118.5 |
+| ff_hot | 27.8 | 100.1 | 78.1 | 74.8 | 124.3 |
+| ff_low_hot | 29.4 | 94.4 | 80.5 | 78.6 | 122.2 |
+| tt_low_hot | 32.9 | 92.5 | 82.1 | 81.4 | 120.3 |
+| ff_cold | 20.6 | 107.2 | 76.7 | 93.2 | 123.3 |
+| ff_cold_slow_passives | 26.7 | 107.4 | 77.5 | 93.2 | 122.6 |
+| ss_cold_fast_passives | 15.4 | 104.9 | 93.5 | 129.6 | 116.3 |
+| ff_hot_slow_passives | 35.8 | 98.0 | 78.7 | 73.6 | 123.8 |
 
 ## Misses
 
 | figure | target | worst | where |
 |---|---|---|---|
-| abs(Zt) after trim | 400 kOhm (limit 300) | 155.7 kOhm | ss_hot, and 212 to 317 kOhm at ss_cold, ff_low_hot, tt_low_hot, ff_hot_slow_passives |
+| abs(Zt) after trim | 400 kOhm (limit 300) | 151.7 kOhm | ss_hot, and 207 to 305 kOhm at tt_low_hot, ff_low_hot, ss_cold_fast_passives, ss_cold, ff_hot_slow_passives |
 | spare code on each side | picked code 1 to 6 | code 7 at ss_hot, code 0 at ff_cold and ss_cold_fast_passives | |
-| largest trim step | 10 deg | 18.5 deg | ss_hot |
-| headroom | 50 mV | -29 mV (MCGS) | ss_hot, also ff_low_hot, tt_low_hot, ff_hot_slow_passives |
-| compression | 1 dB | 1.06 dB | ss_hot |
-| Rin at 940 MHz | 1 kOhm | 2.01 kOhm | ss_hot |
-| Leeson estimate (stretch) | -110 dBc/Hz | -99.3 dBc/Hz | ff_cold_slow_passives |
+| largest trim step | 10 deg | 18.3 deg | ss_hot, and above 10 deg at every corner |
+| headroom | 50 mV | 19 mV (MBSTL) | ss_cold_fast_passives only |
+| compression | 1 dB | 1.07 dB | ss_hot |
+| Rin at 940 MHz | 1 kOhm | 2.01 kOhm | every corner but ss_cold_fast_passives (0.95 kOhm) |
+| Leeson estimate (stretch) | -110 dBc/Hz | -99.2 dBc/Hz | ff_cold_slow_passives |
 
-The untrimmed phase spreads over 68 degrees between ss_hot and ff_cold. At tt the phase at code 4 moves by -8.6 and +7.5 degrees for 1.08 and 1.32 V, by +13 and -13 degrees for -40 and 85 C, by +1.4 and +0.2 degrees for ss and ff devices, and by -13.7 degrees for slow rppd. The notes "Sustaining amplifier: phase spread over corners and crossings", "gain and headroom at low supply and high temperature", "trim step law" and "input resistance at 940 MHz" give the causes, what was tried and why nothing was kept. The amplifier needs a signal path whose lag comes mostly from two integrating nodes, with a trim whose phase is linear in its switched conductance, before these rows can be met.
+The untrimmed phase spreads over 69 degrees between ss_hot and ff_cold. In design sweeps of the macro (not a project bench), the phase at code 4 at tt moves by -8.6 and +7.5 degrees for 1.08 and 1.32 V, by +13 and -13 degrees for -40 and 85 C, by +1.4 and +0.2 degrees for ss and ff devices, and by -13.7 degrees for slow rppd. The notes "Sustaining amplifier: phase spread over corners and crossings", "gain and headroom at low supply and high temperature", "trim step law" and "input resistance at 940 MHz" give the causes and what was tried. Of those, only the cascode gate feed was kept. The amplifier needs a signal path whose lag comes mostly from two integrating nodes, with a trim whose phase is linear in its switched conductance, before these rows can be met.
 
 ## Failures met and their fixes
 

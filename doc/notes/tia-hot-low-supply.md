@@ -2,7 +2,7 @@
 
 ## What failed
 
-At ss_hot (ss, 1.08 V, 85 C, slow passives) the trim picks code 7, abs(Zt) is 156 kOhm at 180.9 degrees, the headroom is -29 mV in MCGS and the compression 1.06 dB. The crossings at 1.08 V and 85 C fail the same way: 256 kOhm at ff_low_hot and 212 kOhm at tt_low_hot, with -8 and -15 mV of headroom in MCGS. The figures are from signoff sim signoff/apuro.toml tia_ac --corner ss_hot and signoff sim bench/crossings.toml tia_ac --corner ff_low_hot (then tt_low_hot), schematic.
+At ss_hot (ss, 1.08 V, 85 C, slow passives) the trim picks code 7, abs(Zt) was 156 kOhm at 180.9 degrees, the headroom is -29 mV in MCGS and the compression 1.06 dB. The crossings at 1.08 V and 85 C fail the same way: 256 kOhm at ff_low_hot and 212 kOhm at tt_low_hot, with -8 and -15 mV of headroom in MCGS. The figures are from signoff sim signoff/apuro.toml tia_ac --corner ss_hot and signoff sim bench/crossings.toml tia_ac --corner ff_low_hot (then tt_low_hot), schematic.
 
 ## Cause
 

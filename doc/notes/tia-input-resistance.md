@@ -2,7 +2,7 @@
 
 ## What failed
 
-Rin at 940 MHz is 1.0 to 2.0 kOhm over the corners and crossings, against the 1 kOhm of the plan's budget. Each 10 fF more at res_sense moves the trimmed phase by -3.4 to -6.9 degrees, and each 10 fF more at res_drive by -2.7 to -3.1 degrees (tia_ac, phase_per_10ff_sense_deg and phase_per_10ff_drive_deg, schematic).
+Rin at 940 MHz is 0.95 to 2.0 kOhm over the corners and crossings, against the 1 kOhm of the plan's budget, and below 1 kOhm only at ss_cold_fast_passives. Each 10 fF more at res_sense moves the trimmed phase by -3.3 to -6.9 degrees, and each 10 fF more at res_drive by -2.7 to -3.3 degrees (tia_ac, phase_per_10ff_sense_deg and phase_per_10ff_drive_deg, schematic).
 
 ## Cause
 
