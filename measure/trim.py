@@ -24,14 +24,6 @@ def pick_code(phases, target=180.0):
     return int(np.argmin(error))
 
 
-def phase_shift(after, before):
-    """Change from one phase to another in degrees, folded into [-180, 180)."""
-    after, before = float(after), float(before)
-    if not (np.isfinite(after) and np.isfinite(before)):
-        raise MeasureError("a phase is not finite")
-    return (after - before + 180.0) % 360.0 - 180.0
-
-
 def largest_step(phases):
     """Largest phase change between neighbouring codes (deg)."""
     phases = np.asarray(phases, dtype=float)

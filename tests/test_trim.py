@@ -3,29 +3,8 @@
 import numpy as np
 import pytest
 
-from measure.trim import largest_step, phase_shift, shunt_phase_shift
+from measure.trim import largest_step, shunt_phase_shift
 from measure.waveform import MeasureError
-
-
-def test_phase_shift_has_the_sign_of_the_change():
-    print("phase shift: sign and size")
-    assert phase_shift(176.0, 180.0) == pytest.approx(-4.0)
-    assert phase_shift(180.0, 176.0) == pytest.approx(4.0)
-    assert phase_shift(10.0, 5.0) == pytest.approx(5.0)
-
-
-def test_phase_shift_wraps_round_the_circle():
-    print("phase shift: across 0 and 360 degrees")
-    assert phase_shift(2.0, 358.0) == pytest.approx(4.0)
-    assert phase_shift(358.0, 2.0) == pytest.approx(-4.0)
-
-
-def test_phase_shift_rejects_a_missing_phase():
-    print("phase shift: missing input")
-    with pytest.raises(MeasureError):
-        phase_shift(np.nan, 180.0)
-    with pytest.raises((MeasureError, ValueError)):
-        phase_shift("garbled", 180.0)
 
 
 def test_largest_step_in_both_orders():
