@@ -7,12 +7,15 @@ from bench.sources import clock, macro, supplies, trim_pins
 from measure.trim import pick_code
 
 
+C0 = 13.35e-15
+
+
 def loads(current=None, output_test=False):
     """C0 at both ports, the test current into res_sense, and an optional output probe."""
     drive = f" sin(0 {current} 940meg)" if current else ""
     lines = [
-        "csense res_sense 0 13.35f",
-        "cdrive res_drive 0 13.35f",
+        f"csense res_sense 0 {C0:.6g}",
+        f"cdrive res_drive 0 {C0:.6g}",
         f"iin 0 res_sense dc 0 ac {0 if output_test else 1}{drive}",
     ]
     if output_test:
@@ -40,6 +43,12 @@ def deck(corner, code, control, current=None, output_test=False):
 
 def sweep_codes(corner):
     """|Zt|, phase (deg, 0..360) and input resistance at 940 MHz for every code."""
+    magnitude, phase, inputs = sweep_impedances(corner)
+    return magnitude, phase, inputs.real
+
+
+def sweep_impedances(corner):
+    """|Zt|, phase (deg, 0..360) and complex input impedance at 940 MHz for every code."""
     control = []
     for code in range(8):
         for bit in (2, 1, 0):
@@ -50,16 +59,19 @@ def sweep_codes(corner):
             "let zmag = mag(v(res_drive))",
             "let zphase = 180/pi*cph(v(res_drive))",
             "let zin = real(v(res_sense))",
+            "let zinimag = imag(v(res_sense))",
             f"echo zmag_{code} = $&zmag",
             f"echo zphase_{code} = $&zphase",
             f"echo zin_{code} = $&zin",
+            f"echo zinimag_{code} = $&zinimag",
             "destroy all",
         ]
     found = figures(corner.run("codes", deck(corner, 0, "\n".join(control))))
     magnitude = np.array(need(found, *[f"zmag_{code}" for code in range(8)]))
     phase = np.array(need(found, *[f"zphase_{code}" for code in range(8)]))
-    inputs = np.array(need(found, *[f"zin_{code}" for code in range(8)]))
-    return magnitude, np.mod(phase, 360.0), inputs
+    real = np.array(need(found, *[f"zin_{code}" for code in range(8)]))
+    imag = np.array(need(found, *[f"zinimag_{code}" for code in range(8)]))
+    return magnitude, np.mod(phase, 360.0), real + 1j * imag
 
 
 def trimmed(corner):

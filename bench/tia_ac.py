@@ -13,12 +13,13 @@ from bench import amplifier, simulate
 from bench.simulate import SimulationError, figures, need, report
 from measure.envelope import demodulate
 from measure.noise import leeson_dbc_hz, loaded_q
-from measure.trim import pick_code
+from measure.trim import largest_step, pick_code, shunt_phase_shift
 
 CARRIER = 940e6
 AMPLITUDE = 0.25
 OFFSET = 100e3
 UNLOADED_Q = 6000
+PIN_LOAD = 10e-15
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
@@ -33,24 +34,30 @@ def amplifier_devices(corner):
         fields = line.split()
         models = [field for field in fields if field in MOS]
         if fields and fields[0].lower().startswith("xm") and models:
-            devices.append((fields[0].lower(), models[0]))
+            supplied = "vdda" in (fields[1].lower(), fields[3].lower())
+            devices.append((fields[0].lower(), models[0], supplied))
     if not devices:
         raise SimulationError("no MOS found in the amplifier")
     return devices
 
 
-def headroom(corner, code):
-    """Least Vds - Vdsat over the amplifier's MOS at the operating point (mV)."""
+def operating_point(corner, code):
+    """Least Vds - Vdsat over the amplifier's MOS (mV) and the amplifier's vdda power (mW)."""
     devices = amplifier_devices(corner)
     control = ["op"]
-    for name, model in devices:
-        probe = f"@n.xapuro.xtia.{name}.n{model}[vsat]"
-        control += [f"let margin = {probe}", f"echo margin_{name} = $&margin"]
+    for name, model, _ in devices:
+        device = f"@n.xapuro.xtia.{name}.n{model}"
+        control += [f"let margin = {device}[vsat]", f"echo margin_{name} = $&margin",
+                    f"let current = abs({device}[ids])", f"echo current_{name} = $&current"]
     found = figures(corner.run("headroom", amplifier.deck(corner, code, "\n".join(control))))
-    margins = need(found, *[f"margin_{name}" for name, _ in devices])
+    margins = need(found, *[f"margin_{name}" for name, _, _ in devices])
+    currents = need(found, *[f"current_{name}" for name, _, _ in devices])
     worst = int(np.argmin(margins))
     print(f"least saturation margin in {devices[worst][0]}", flush=True)
-    return 1000 * margins[worst]
+
+    # Sum the channel currents of the devices on vdda, since the macro gives the amplifier no pin of its own
+    supply = sum(current for current, (_, _, supplied) in zip(currents, devices) if supplied)
+    return 1000 * margins[worst], 1000 * corner.vdd * supply
 
 
 def drive_gain(corner, code, current, name):
@@ -83,23 +90,30 @@ def output_noise(corner, code):
 
 
 def body(corner):
-    magnitude, phase, inputs = amplifier.sweep_codes(corner)
+    magnitude, phase, inputs = amplifier.sweep_impedances(corner)
     for code in range(8):
         report(f"transimpedance_code{code}_kohm", magnitude[code] / 1e3)
         report(f"phase_code{code}_deg", phase[code])
     code = pick_code(phase)
     report("trim_code", code)
+    report("trim_step_max_deg", largest_step(phase))
     report("transimpedance_kohm", magnitude[code] / 1e3)
     report("phase_deg", phase[code])
-    report("input_resistance_ohm", inputs[code])
+    report("input_resistance_ohm", inputs[code].real)
     output, level = amplifier.output_impedance(corner, code)
+
+    # Take the 10 fF pin loads from the port impedances, since more operating points risk the bias npn
+    report("phase_per_10ff_sense_deg", shunt_phase_shift(inputs[code], PIN_LOAD, CARRIER))
+    report("phase_per_10ff_drive_deg", shunt_phase_shift(output, PIN_LOAD, CARRIER))
     report("output_resistance_ohm", output.real)
     report("output_level_v", level)
-    report("headroom_mv", headroom(corner, code))
+    margin, power = operating_point(corner, code)
+    report("headroom_mv", margin)
+    report("amplifier_power_mw", power)
     report("compression_db", compression(corner, code, magnitude[code]))
 
     # Leeson estimate at equilibrium, where Rm equals |Zt|
-    quality = loaded_q(UNLOADED_Q, magnitude[code], inputs[code], output.real)
+    quality = loaded_q(UNLOADED_Q, magnitude[code], inputs[code].real, output.real)
     noise = output_noise(corner, code)
     report("phase_noise_dbc_hz", leeson_dbc_hz(noise, AMPLITUDE, OFFSET, CARRIER, quality))
 
