@@ -33,9 +33,6 @@ def deck(corner, code, control, current=None, output_test=False):
         clock(corner.vdd, running=False),
         macro(),
         loads(current, output_test),
-        # The idle pump's chain nodes, between the isolated wells' junctions, are too weakly
-        # tied for Newton at -40 C, so every node gets 1e13 Ohm to ground (0.1 pA/V).
-        ".options rshunt=1e13",
         ".control",
         control,
         ".endc",

@@ -73,8 +73,7 @@ def settle(corner, name, held_vp=None, load=0.0, length=8e-6, initial=None):
             f"meas tran net_current avg i(vhold) from={window} to={period_end:.6g}",
             "echo held_current = $&net_current",
         ]
-    # rshunt ties the isolated wells' floating junction nodes for Newton at -40 C (0.1 pA/V)
-    lines += [".options method=gear reltol=1e-3 rshunt=1e13", ".control", *control, ".endc", ".end", ""]
+    lines += [".options method=gear reltol=1e-3", ".control", *control, ".endc", ".end", ""]
     found = figures(corner.run(name, "\n".join(lines)))
     values = need(found, *[f"final_{k}" for k in range(len(saved))])
     state = {f"xpump.{node}": value for node, value in zip(nodes, values)}

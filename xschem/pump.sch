@@ -108,11 +108,9 @@ C {lab_pin.sym} -230 140 0 1 {name=l62 sig_type=std_logic lab=vddp}
 C {lab_pin.sym} -230 110 0 1 {name=l63 sig_type=std_logic lab=vddp}
 C {lab_pin.sym} -270 110 0 0 {name=l64 sig_type=std_logic lab=f1a}
 T {as M1c} -160 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} -250 290 0 0 {name=D1 model=isolbox l=9.6u w=9.0u spiceprefix=X}
-C {lab_pin.sym} -250 230 0 1 {name=lw1a sig_type=std_logic lab=vddp}
-C {lab_pin.sym} -250 290 0 1 {name=lw1b sig_type=std_logic lab=n1}
-C {lab_pin.sym} -250 350 0 1 {name=lw1c sig_type=std_logic lab=vssp}
-T {isolated p-well of M1c, M1d at vddp, n-well ring at n1; 7.5 x 6.9 um inside a 1.05 um ring} -160 280 0 0 0.2 0.2 {}
+T {M1c and M1d sit in an isolated p-well (isolbox) with the p-well at vddp and the n-well at n1.} -270 230 0 0 0.2 0.2 {}
+T {The isolbox is left out of this schematic because its junction model stops the simulator} -270 260 0 0 0.2 0.2 {}
+T {at start-up (forward bias) and in an operating point at -40 C.} -270 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -250 450 0 0 {name=C1a model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -250 420 0 1 {name=l65 sig_type=std_logic lab=f1a}
 C {lab_pin.sym} -250 480 0 1 {name=l66 sig_type=std_logic lab=phi1}
@@ -145,11 +143,9 @@ C {lab_pin.sym} 670 140 0 1 {name=l82 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 670 110 0 1 {name=l83 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 630 110 0 0 {name=l84 sig_type=std_logic lab=f2a}
 T {as M2c} 740 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 650 290 0 0 {name=D2 model=isolbox l=9.6u w=9.0u spiceprefix=X}
-C {lab_pin.sym} 650 230 0 1 {name=lw2a sig_type=std_logic lab=n1}
-C {lab_pin.sym} 650 290 0 1 {name=lw2b sig_type=std_logic lab=n2}
-C {lab_pin.sym} 650 350 0 1 {name=lw2c sig_type=std_logic lab=vssp}
-T {isolated p-well of M2c, M2d at n1, n-well ring at n2; 7.5 x 6.9 um inside a 1.05 um ring} 740 280 0 0 0.2 0.2 {}
+T {M2c and M2d sit in an isolated p-well (isolbox) with the p-well at n1 and the n-well at n2.} 630 230 0 0 0.2 0.2 {}
+T {The isolbox is left out of this schematic because its junction model stops the simulator} 630 260 0 0 0.2 0.2 {}
+T {at start-up (forward bias) and in an operating point at -40 C.} 630 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 650 450 0 0 {name=C2a model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 650 420 0 1 {name=l85 sig_type=std_logic lab=f2a}
 C {lab_pin.sym} 650 480 0 1 {name=l86 sig_type=std_logic lab=phi1}
@@ -182,11 +178,9 @@ C {lab_pin.sym} 1570 140 0 1 {name=l102 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1570 110 0 1 {name=l103 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1530 110 0 0 {name=l104 sig_type=std_logic lab=f3a}
 T {as M3c} 1640 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 1550 290 0 0 {name=D3 model=isolbox l=9.6u w=9.0u spiceprefix=X}
-C {lab_pin.sym} 1550 230 0 1 {name=lw3a sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1550 290 0 1 {name=lw3b sig_type=std_logic lab=n3}
-C {lab_pin.sym} 1550 350 0 1 {name=lw3c sig_type=std_logic lab=vssp}
-T {isolated p-well of M3c, M3d at n2, n-well ring at n3; 7.5 x 6.9 um inside a 1.05 um ring} 1640 280 0 0 0.2 0.2 {}
+T {M3c and M3d sit in an isolated p-well (isolbox) with the p-well at n2 and the n-well at n3.} 1530 230 0 0 0.2 0.2 {}
+T {The isolbox is left out of this schematic because its junction model stops the simulator} 1530 260 0 0 0.2 0.2 {}
+T {at start-up (forward bias) and in an operating point at -40 C.} 1530 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1550 450 0 0 {name=C3a model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1550 420 0 1 {name=l105 sig_type=std_logic lab=f3a}
 C {lab_pin.sym} 1550 480 0 1 {name=l106 sig_type=std_logic lab=phi1}

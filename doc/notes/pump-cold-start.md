@@ -27,14 +27,24 @@ the macro's operating point converge, and neither did a 1e12 Ohm shunt on every 
 
 ## Fix
 
-The three isolbox instances are in the schematic. The decks that solve the macro or the pump from
-an operating point with the clock held or from a first guess (the amplifier's AC runs and the
-pump-alone settling of the closed-loop benches) set `rshunt=1e13`, which ties every node to ground
-through 1e13 Ohm (0.1 pA/V, under a millionth of the pump's smallest current). With it the
-operating point at ss_cold converges, and so does the pump-alone settling run, which had stopped at
-6.6 us with 'timestep too small' at vssp. Then, at ss_cold (`signoff sim signoff/apuro.toml tia_ac`,
-`equilibrium`, `pump` and `loop --corner ss_cold`): 311.6 kOhm at 177.3 degrees after trim,
-0.481 Vpp at S 64, 3.95 V unloaded, and the loop grows with a 0.707 us time constant (0.718 us
-without the wells). The closed-loop runs themselves do not set rshunt: it damps the resonator's
-motional branch, whose capacitor has 1.2 GOhm of reactance at 940 MHz, and with it the bare ringdown
-fell to 1.19 us. A shunt of 1e16 or 1e18 Ohm did not make the operating point converge.
+None yet. The isolbox instances stay out of the schematic, with the nMOS bulks at the stage inputs
+and a note in the schematic that these nMOS need an isolated p-well in layout. Cold starts converge
+at tt, ss_cold and ff_hot under gear without them. Leaving the wells out removed their capacitance
+from n1 and n2, which raised the n1 ripple at the gate of M7 and the hv stress at tt from 3.16 to
+3.34 V. The 0.29 pF reservoirs C7 and C8 on n1 and n2 brought it back to 3.09 V. With the wells in
+place, runs from the operating point converged at tt (6.3 us to 1% of the final vp) and ff_hot
+(5.5 us), so the open case is the cold operating point alone.
+
+A third attempt put the three isolbox instances back and set `rshunt=1e13` (every node tied to
+ground through 1e13 Ohm, 0.1 pA/V) in the decks that solve the macro or the pump from an operating
+point: the amplifier's AC runs and the pump-alone settling of the closed-loop benches. At ss_cold
+everything then ran (`signoff sim signoff/apuro.toml tia_ac`, `equilibrium`, `pump` and `loop`):
+311.6 kOhm at 177.3 degrees after trim, 0.481 Vpp, 3.95 V unloaded, and a growth time constant of
+0.707 us against 0.718 us without the wells. The pump bench held its rows at all four corners. But
+the amplifier's AC operating point at ff_hot then failed in the reference npn: with the wells and
+the shunt, six of the eight code runs failed; without the wells, with or without the shunt, all
+eight ran. rshunt cannot go into the closed-loop runs either, because it damps the resonator's
+motional branch (its capacitor has 1.2 GOhm of reactance at 940 MHz), and the bare ringdown fell
+to 1.19 us. A shunt of 1e16 or 1e18 Ohm did not make the cold operating point converge. The wells
+therefore stay out of the schematic. The next step is a switch arrangement that needs no isolated
+well, or junction models that converge in forward bias.
