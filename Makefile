@@ -7,7 +7,7 @@ LEAVES := tia detector pump bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM_RC := xschem/xschemrc
 
-.PHONY: all netlist main test clean
+.PHONY: all netlist layout main test clean
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
@@ -31,6 +31,18 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@if grep -q 'IS MISSING' $@; then echo "$@: missing symbol"; rm -f $@; exit 1; fi
+
+# draw the amplifier in Magic, then add the rppd EXTBlock
+PYTHON_EXE ?= python3
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/tia.gds
+
+build/layout/tia.gds: layout/tia.tcl layout/extblock.py build/xschem/tia.spice
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/tia.tcl < /dev/null > magic.log 2>&1
+	@grep '^tia:' build/layout/magic.log || { grep -i error build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
 
 clean:
 	rm -rf build

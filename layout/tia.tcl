@@ -1,0 +1,499 @@
+# Sustaining amplifier layout
+
+units microns
+drc off
+cellname rename (UNNAMED) tia
+load tia
+
+set netlist ../xschem/tia.spice
+set row_bottom 0.0
+set cursor 0.0
+set device_gap 1.2
+set drops {}
+set cuts {}
+set claimed {}
+set previous ""
+
+# Read device sizes from the schematic netlist
+proc to_microns {value} {
+    set value [string tolower $value]
+    if {[string index $value end] eq "u"} {
+        return [expr {[string range $value 0 end-1] * 1.0}]
+    }
+    return [expr {$value * 1e6}]
+}
+
+set sizes [dict create]
+set models [dict create]
+set handle [open $netlist]
+foreach line [split [read $handle] "\n"] {
+    if {![regexp -nocase {^x(\S+)\s+(.*)$} $line -> name rest]} continue
+    set words {}
+    foreach word $rest {
+        if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+            dict set sizes $name $key $value
+        } else {
+            lappend words $word
+        }
+    }
+    dict set models $name [lindex $words end]
+}
+close $handle
+
+proc size_of {name key} {
+    global sizes
+    return [dict get $sizes $name $key]
+}
+
+proc on_grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box [on_grid [expr {min($x1,$x2)}]] [on_grid [expr {min($y1,$y2)}]] \
+        [on_grid [expr {max($x1,$x2)}]] [on_grid [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+proc centred {layer x y width height} {
+    paint_box $layer [expr {$x - $width/2.0}] [expr {$y - $height/2.0}] \
+        [expr {$x + $width/2.0}] [expr {$y + $height/2.0}]
+}
+
+# Cuts are painted last, over the finished metal
+proc cut {layer x y {size 0.2}} {
+    global cuts
+    lappend cuts [list $layer $x $y $size]
+}
+
+proc instance_box {name} {
+    select cell $name
+    set values [box values]
+    select clear
+    return $values
+}
+
+# Columns run down to the bus, each at its own x
+proc claim_column {x} {
+    global claimed
+    foreach other $claimed {
+        if {abs($other - $x) < 0.505} {
+            error "column at $x collides with column at $other"
+        }
+    }
+    lappend claimed $x
+}
+
+proc free_column {low high} {
+    global claimed
+    for {set x $low} {$x <= $high} {set x [expr {$x + 0.05}]} {
+        set x [on_grid $x]
+        set clear 1
+        foreach other $claimed {
+            if {abs($other - $x) < 0.6} { set clear 0; break }
+        }
+        if {$clear} { return $x }
+    }
+    error "no free column between $low and $high"
+}
+
+proc add_drop {x top net {layer metal3}} {
+    global drops
+    claim_column $x
+    lappend drops [list $x $top $net $layer]
+}
+
+# Via stack from Metal1 to a Metal3 drop
+proc stack_to_metal3 {x y net} {
+    cut via1 $x $y
+    paint_box metal2 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.395}]
+    cut via2 $x $y
+    add_drop $x $y $net
+}
+
+# Place a MOS with its strips wired to drops
+proc place_mos {name kind width length fingers gate strips bulk} {
+    global cursor row_bottom device_gap previous
+    set pmos [string match *pmos $kind]
+    set gap $device_gap
+    if {$pmos && ($bulk ne "vdda" || $previous eq "odd_well")} {
+        set gap [expr {$gap + 1.0}]
+    }
+    set cursor [expr {$cursor + $gap}]
+
+    set parameters [sg13g2::${kind}_defaults]
+    dict set parameters w $width
+    dict set parameters l $length
+    dict set parameters nf $fingers
+    foreach {key value} {viasrc 0 viadrn 0 viagate 0 conn_gates 1} {
+        dict set parameters $key $value
+    }
+    if {$pmos} { dict set parameters guard 1 }
+    box $cursor $row_bottom $cursor $row_bottom
+    magic::gencell sg13g2::$kind $name {*}$parameters
+    select clear
+
+    # Shift so that the footprint starts at the cursor
+    set step [expr {$length + 0.38}]
+    set bounds [instance_box $name]
+    set centre_x [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 2.0}]
+    set first [expr {$centre_x - $fingers / 2.0 * $step}]
+    set left [expr {min([lindex $bounds 0], $first - 0.75)}]
+    set dx [on_grid [expr {$cursor - $left}]]
+    set dy [on_grid [expr {$row_bottom - [lindex $bounds 1]}]]
+    select cell $name
+    if {$dx != 0} { move e $dx }
+    if {$dy != 0} { move n $dy }
+    select clear
+    set bounds [instance_box $name]
+    set centre_x [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 2.0}]
+    set centre_y [expr {([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]
+    set first [expr {$centre_x - $fingers / 2.0 * $step}]
+    set last [expr {$first + $fingers * $step}]
+    # Gate from the lower gate bar, upper bar widened to Metal1 area
+    set gate_y [expr {$centre_y - ($width / 2.0 + 0.22)}]
+    set upper_y [expr {$centre_y + ($width / 2.0 + 0.22)}]
+    paint_box metal1 $first [expr {$upper_y - 0.11}] $last [expr {$upper_y + 0.11}]
+    set gate_x [expr {$first - 0.6}]
+    paint_box metal1 $first [expr {$gate_y - 0.11}] [expr {$first + 0.3}] [expr {$gate_y + 0.11}]
+    cut via1 [expr {$first + 0.15}] $gate_y
+    paint_box metal2 [expr {$gate_x - 0.15}] [expr {$gate_y - 0.11}] [expr {$first + 0.3}] [expr {$gate_y + 0.11}]
+    cut via2 $gate_x $gate_y
+    add_drop $gate_x $gate_y $gate
+
+    # Source and drain strips: one bar per net on wide fingers, else a drop per strip
+    set nets {}
+    foreach net $strips {
+        if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
+    }
+    set offsets {0.3 -0.3 0.9 -0.9}
+    set use_bars [expr {$fingers > 1}]
+    foreach net $nets offset [lrange $offsets 0 [expr {[llength $nets] - 1}]] {
+        if {abs($offset) + 0.15 > $width / 2.0 - 0.07} { set use_bars 0 }
+        if {$offset < 0 && ($width / 2.0 + 0.22 - 0.11) - (abs($offset) + 0.15) < 0.21} { set use_bars 0 }
+    }
+    if {$use_bars} {
+        foreach net $nets offset $offsets {
+            if {$net eq ""} break
+            set y [expr {$centre_y + $offset}]
+            set xs {}
+            for {set k 0} {$k <= $fingers} {incr k} {
+                if {[lindex $strips $k] eq $net} {
+                    set x [expr {$first + $k * $step}]
+                    lappend xs $x
+                    cut via1 $x $y
+                }
+            }
+            set reach [expr {[llength $xs] > 1 ? 0.15 : 0.25}]
+            paint_box metal2 [expr {[lindex $xs 0] - $reach}] [expr {$y - 0.15}] \
+                [expr {[lindex $xs end] + $reach}] [expr {$y + 0.15}]
+            cut via2 [lindex $xs 0] $y
+            add_drop [lindex $xs 0] $y $net
+        }
+    } else {
+        for {set k 0} {$k <= $fingers} {incr k} {
+            stack_to_metal3 [expr {$first + $k * $step}] $centre_y [lindex $strips $k]
+        }
+    }
+
+    # Well tie ring of a pMOS
+    set right [lindex $bounds 2]
+    if {$pmos} {
+        set ring_x [expr {$last + 0.6}]
+        set ring_y [expr {$centre_y - ($width / 2.0 + 0.59)}]
+        centred metal1 $ring_x $ring_y 0.3 0.3
+        cut via1 $ring_x $ring_y
+        centred metal2 $ring_x $ring_y 0.3 0.5
+        cut via2 $ring_x $ring_y
+        add_drop $ring_x $ring_y $bulk
+        set right [expr {max($right, $ring_x + 0.15)}]
+    } elseif {$bulk ne "vssa"} {
+        error "$name: an nMOS body must be vssa"
+    }
+    set previous [expr {$pmos && $bulk ne "vdda" ? "odd_well" : "device"}]
+    set cursor $right
+}
+
+proc transistor {name drain gate source bulk {fingers {}}} {
+    global models
+    set kind [dict get $models $name]
+    set total [to_microns [size_of $name w]]
+    if {$fingers eq ""} { set fingers [size_of $name ng] }
+    set strips {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend strips [expr {$k % 2 ? $source : $drain}]
+    }
+    place_mos $name $kind [expr {$total / $fingers}] [to_microns [size_of $name l]] \
+        $fingers $gate $strips $bulk
+}
+
+# Two devices with a common gate and source as one interdigitated instance
+proc interdigitated {name first second gate source drains} {
+    global models
+    set kind [dict get $models $first]
+    set fingers [expr {[size_of $first ng] + [size_of $second ng]}]
+    set width [expr {[to_microns [size_of $first w]] / [size_of $first ng]}]
+    set other [expr {[to_microns [size_of $second w]] / [size_of $second ng]}]
+    if {abs($width - $other) > 1e-6} { error "$first and $second differ in finger width" }
+    set strips {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend strips [expr {$k % 2 ? $source : [lindex $drains [expr {$k / 2}]]}]
+    }
+    place_mos $name $kind $width [to_microns [size_of $first l]] $fingers $gate $strips vssa
+}
+
+# Place an rppd standing on the row, terminals wired to drops
+proc resistor {name top bottom} {
+    global cursor row_bottom previous device_gap
+    set cursor [expr {$cursor + ($previous eq "resistor" ? 0.6 : $device_gap) + 0.45}]
+    set width [to_microns [size_of $name w]]
+    set length [to_microns [size_of $name l]]
+    box [expr {$cursor - $width / 2.0}] [expr {$row_bottom + 0.3}] \
+        [expr {$cursor - $width / 2.0}] [expr {$row_bottom + 0.3}]
+    set parameters [sg13g2::rppd_defaults]
+    foreach {key value} [list w $width l $length guard 0 bar 0 vias 0] {
+        dict set parameters $key $value
+    }
+    magic::gencell sg13g2::rppd $name {*}$parameters
+    select clear
+    set bounds [instance_box $name]
+    set x [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 2.0}]
+    set y [expr {([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]
+    set top_y [expr {$y + $length / 2.0 + 0.28}]
+    set bottom_y [expr {$y - $length / 2.0 - 0.28}]
+    foreach end [list $top_y $bottom_y] {
+        centred metal1 $x $end 0.46 0.32
+        cut via1 $x $end
+    }
+    centred metal2 $x $bottom_y 0.3 0.5
+    cut via2 $x $bottom_y
+    add_drop $x $bottom_y $bottom
+    paint_box metal2 [expr {$x - 0.15}] [expr {$top_y - 0.15}] [expr {$x + 0.75}] [expr {$top_y + 0.15}]
+    cut via2 [expr {$x + 0.6}] $top_y
+    add_drop [expr {$x + 0.6}] $top_y $top
+    set previous resistor
+    set cursor [expr {$x + 0.75}]
+}
+
+# Place a cap_cmim with its plates brought down on Metal4 risers
+proc capacitor {name top bottom x y} {
+    set width [to_microns [size_of $name w]]
+    set length [to_microns [size_of $name l]]
+    box $x $y $x $y
+    set parameters [sg13g2::cap_cmim_defaults]
+    dict set parameters w $width
+    dict set parameters l $length
+    magic::gencell sg13g2::cap_cmim $name {*}$parameters
+    select clear
+    set side [expr {$width + 1.2}]
+
+    # Bottom plate: via4 in the plate margin below the MIM
+    set bottom_x [free_column [expr {$x + 4.0}] [expr {$x + $side - 0.5}]]
+    cut via4 $bottom_x [expr {$y + 0.3}]
+    add_drop $bottom_x [expr {$y + 0.3}] $bottom metal4
+
+    # Top plate: TopMetal1 tab down to a Metal5 pad below the plate
+    set tab_x [expr {$x + 1.82}]
+    set pad_y [expr {$y - 1.05}]
+    set top_x [free_column [expr {$tab_x + 0.8}] [expr {$x + $side - 0.5}]]
+    paint_box metal6 [expr {$tab_x - 0.82}] [expr {$y - 1.75}] [expr {$tab_x + 0.82}] [expr {$y + 1.5}]
+    paint_box metal5 [expr {$tab_x - 0.41}] [expr {$y - 1.4}] [expr {$top_x + 0.25}] [expr {$y - 0.7}]
+    cut via5 $tab_x $pad_y 0.62
+    cut via4 $top_x $pad_y
+    add_drop $top_x $pad_y $top metal4
+    return $side
+}
+
+# Bias
+transistor MBIAS ibias ibias vssa vssa
+transistor MPREF pbias ibias vssa vssa
+transistor MPTR pbias_ptat ibias vssa vssa
+transistor MSHIFT cs1_in ibias vssa vssa
+transistor MPTF pbias_ptat nbias vssa vssa
+transistor MNB nbias nbias vssa vssa
+transistor MPREFH pbias_hi nbias vssa vssa
+transistor MVT vr_d vr_a vssa vssa
+transistor MVF pbias vr_d vr_a vssa
+resistor RVT vr_a vssa
+transistor MVR1 vr_d pbias_ptat vdda vdda
+transistor MNBS nbias pbias vdda vdda
+transistor MPBIAS pbias pbias vdda vdda
+transistor MPBIASH pbias_hi pbias_hi vdda vdda
+transistor MPTD pbias_ptat pbias_ptat vdda vdda
+
+# Input follower and its replica
+transistor MREPD fvf_rep fvf_rep vdda vdda 8
+transistor MREPC fvf_bias fvf_bias fvf_rep vdda
+resistor RREP fvf_bias vssa
+transistor MFVS fvf_gate nbias vssa vssa
+transistor MFVC fvf_gate fvf_bias res_sense vdda
+transistor MIN res_sense fvf_gate vdda vdda
+transistor MMIR mirror_n fvf_gate vdda vdda
+
+# Mirror and regulated cascode
+interdigitated MMDO MMD MMO mirror_n vssa {mirror_n rgc_in mirror_n}
+transistor MCAS rgc_out rgc_gate rgc_in vssa
+transistor MBST rgc_gate rgc_shift vssa vssa
+transistor MBSF vssa rgc_in rgc_shift rgc_shift
+transistor MBSFS rgc_shift pbias vdda vdda
+transistor MBSTL rgc_gate pbias vdda vdda
+transistor MRGCL rgc_out rgc_lp vdda vdda
+resistor RRGC rgc_out rgc_lp
+
+# First stage, feedback and trim
+transistor MCS1 cs1_mid cs1_in vssa vssa
+transistor MCS1C cs1_out cs1_cg cs1_mid vssa
+transistor MCS1L cs1_out pbias_hi vdda vdda
+transistor MCGS cs1_cg pbias_ptat vdda vdda
+transistor MCGD cs1_cgd cs1_cgd vssa vssa
+resistor RCG cs1_cg cs1_cgd
+resistor RFB cs1_out fb_a
+resistor RFBDC fb_a cs1_in
+transistor MSW2 seg_a trim2 seg_b vssa
+transistor MSW1 seg_b trim1 seg_c vssa
+transistor MSW0 seg_c trim0 seg_d vssa
+resistor RSEG4A seg_a seg_a1
+resistor RSEG4B seg_a1 seg_a2
+resistor RSEG4C seg_a2 seg_a3
+resistor RSEG4D seg_a3 seg_b
+resistor RSEG2A seg_b seg_b1
+resistor RSEG2B seg_b1 seg_c
+resistor RSEG1 seg_c seg_d
+resistor RSEG0 seg_d seg_e
+resistor RRET seg_e vssa
+
+# Follower and output stage
+transistor MSF vdda cs1_out sf_out vssa
+transistor MSFS sf_out nbias vssa vssa
+transistor MCS2D cs2_bn cs2_bn vssa vssa
+transistor MCS2DS cs2_bn pbias_ptat vdda vdda
+resistor RBN cs2_bn cs2_gn
+transistor MCS2N res_drive cs2_gn vssa vssa
+transistor MCS2P res_drive cs2_gp vdda vdda
+resistor RF2 res_drive cs2_gp
+set row_right [expr {$cursor + 1.0}]
+set row_left -1.0
+
+# Capacitors over the devices, in rows
+set cap_x [expr {$row_left + 1.0}]
+set cap_y [expr {$row_bottom + 2.0}]
+set row_height 0.0
+foreach {name top bottom} {
+    CBN nbias vssa   CBP pbias vdda   CBPH pbias_hi vdda   CBPT pbias_ptat vdda
+    CVR vr_d vssa   CBF fvf_bias vdda   CLP rgc_lp vdda   CRGC rgc_out cs1_in
+    CBCG cs1_cg vssa   CTOP fb_a seg_a   CBOT seg_e cs1_in   CCN sf_out cs2_gn
+    CCP sf_out cs2_gp
+} {
+    set side [expr {[to_microns [size_of $name w]] + 1.2}]
+    if {$cap_x + $side > $row_right} {
+        set cap_x [expr {$row_left + 1.0}]
+        set cap_y [expr {$cap_y + $row_height + 2.8}]
+        set row_height 0.0
+    }
+    capacitor $name $top $bottom $cap_x $cap_y
+    set cap_x [expr {$cap_x + $side + 1.0}]
+    set row_height [expr {max($row_height, $side)}]
+}
+
+# Substrate tap under the row, tied to vssa
+set tap_y [expr {$row_bottom - 1.2}]
+box [on_grid $row_left] [on_grid [expr {$tap_y - 0.15}]] [on_grid $row_right] [on_grid [expr {$tap_y + 0.15}]]
+sg13g2::subconn_draw
+for {set x [expr {$row_left + 0.5}]} {$x < $row_right - 10.0} {set x [expr {$x + 10.0}]} {
+    if {[catch {free_column $x [expr {$x + 9.0}]} tap_x]} continue
+    cut via1 $tap_x $tap_y
+    centred metal2 $tap_x $tap_y 0.3 0.5
+    cut via2 $tap_x $tap_y
+    add_drop $tap_x $tap_y vssa
+}
+
+# Bus: one Metal2 track per net span, packed from the left
+set spans [dict create]
+foreach drop $drops {
+    lassign $drop x top net
+    if {[dict exists $spans $net]} {
+        lassign [dict get $spans $net] low high
+        dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set spans $net [list $x $x]
+    }
+}
+set supplies {vssa vdda}
+set signals {}
+dict for {net span} $spans {
+    if {[lsearch -exact $supplies $net] < 0} { lappend signals [list $net {*}$span] }
+}
+set signals [lsort -real -index 1 $signals]
+set track_ends {}
+set track_of [dict create]
+foreach entry $signals {
+    lassign $entry net low high
+    set high [expr {max($high, $low + 1.0)}]
+    set index 0
+    foreach end $track_ends {
+        if {$end + 0.75 <= $low} break
+        incr index
+    }
+    if {$index == [llength $track_ends]} {
+        lappend track_ends $high
+    } else {
+        lset track_ends $index $high
+    }
+    dict set track_of $net [list $index $low $high 0.3]
+}
+set bus_top [expr {$tap_y - 0.8}]
+set track_y [dict create]
+for {set index 0} {$index < [llength $track_ends]} {incr index} {
+    dict set track_y $index [expr {$bus_top - 0.15 - 0.6 * $index}]
+}
+set supply_y [expr {$bus_top - 0.6 * [llength $track_ends] - 0.6}]
+foreach net $supplies {
+    lassign [dict get $spans $net] low high
+    dict set track_of $net [list $net $row_left $row_right 1.0]
+    dict set track_y $net $supply_y
+    set supply_y [expr {$supply_y - 1.4}]
+}
+dict for {net track} $track_of {
+    lassign $track index low high width
+    set y [dict get $track_y $index]
+    paint_box metal2 [expr {$low - 0.15}] [expr {$y - $width / 2.0}] [expr {$high + 0.15}] [expr {$y + $width / 2.0}]
+}
+
+# Drops down to their tracks
+foreach drop $drops {
+    lassign $drop x top net layer
+    set y [dict get $track_y [lindex [dict get $track_of $net] 0]]
+    paint_box $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$top + 0.15}]
+    if {$layer eq "metal4"} {
+        cut via3 $x $y
+        centred metal3 $x $y 0.3 0.5
+    }
+    cut via2 $x $y
+}
+
+# Ports and probed nets, labelled on their tracks
+proc label_track {net is_port} {
+    global track_of track_y
+    lassign [dict get $track_of $net] index low high
+    set y [dict get $track_y $index]
+    box [on_grid [expr {$low - 0.1}]] [on_grid [expr {$y - 0.1}]] [on_grid [expr {$low + 0.1}]] [on_grid [expr {$y + 0.1}]]
+    label $net c metal2
+    if {$is_port} { port make }
+}
+foreach net {vdda vssa res_sense res_drive trim2 trim1 trim0 ibias} {
+    label_track $net 1
+}
+foreach net {fvf_gate rgc_in rgc_out rgc_shift cs1_in cs1_mid cs1_out sf_out cs2_gp cs2_gn vr_a} {
+    label_track $net 0
+}
+
+foreach entry $cuts {
+    lassign $entry layer x y size
+    centred $layer $x $y $size $size
+}
+
+select top cell
+puts "tia: [llength $drops] drops, [llength $track_ends] signal tracks, bounding box [box values]"
+save tia
+gds write tia.gds
+quit -noprompt
