@@ -13,6 +13,8 @@ set drops {}
 set cuts {}
 set claimed {}
 set previous ""
+set row_top 0.0
+set unit_limit 40.0
 
 # Read device sizes from the schematic netlist
 proc to_microns {value} {
@@ -86,11 +88,11 @@ proc claim_column {x} {
 
 proc free_column {low high} {
     global claimed
-    for {set x $low} {$x <= $high} {set x [expr {$x + 0.05}]} {
+    for {set x $low} {$x <= $high} {set x [expr {$x + 0.005}]} {
         set x [on_grid $x]
         set clear 1
         foreach other $claimed {
-            if {abs($other - $x) < 0.6} { set clear 0; break }
+            if {abs($other - $x) < 0.595} { set clear 0; break }
         }
         if {$clear} { return $x }
     }
@@ -242,37 +244,63 @@ proc interdigitated {name first second gate source drains} {
     place_mos $name $kind $width [to_microns [size_of $first l]] $fingers $gate $strips vssa
 }
 
-# Place an rppd standing on the row, terminals wired to drops
+# Place an rppd as equal units standing on the row, in series, ends wired to drops
 proc resistor {name top bottom} {
-    global cursor row_bottom previous device_gap
-    set cursor [expr {$cursor + ($previous eq "resistor" ? 0.6 : $device_gap) + 0.45}]
+    global cursor row_bottom row_top previous device_gap unit_limit
     set width [to_microns [size_of $name w]]
     set length [to_microns [size_of $name l]]
-    box [expr {$cursor - $width / 2.0}] [expr {$row_bottom + 0.3}] \
-        [expr {$cursor - $width / 2.0}] [expr {$row_bottom + 0.3}]
+    set units [expr {int(ceil($length / $unit_limit - 1e-9))}]
+    set piece [on_grid [expr {$length / $units}]]
     set parameters [sg13g2::rppd_defaults]
-    foreach {key value} [list w $width l $length guard 0 bar 0 vias 0] {
+    foreach {key value} [list w $width l $piece guard 0 bar 0 vias 0] {
         dict set parameters $key $value
     }
-    magic::gencell sg13g2::rppd $name {*}$parameters
-    select clear
-    set bounds [instance_box $name]
-    set x [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 2.0}]
-    set y [expr {([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]
-    set top_y [expr {$y + $length / 2.0 + 0.28}]
-    set bottom_y [expr {$y - $length / 2.0 - 0.28}]
-    foreach end [list $top_y $bottom_y] {
-        centred metal1 $x $end 0.46 0.32
-        cut via1 $x $end
+    set xs {}
+    for {set unit 0} {$unit < $units} {incr unit} {
+        set cursor [expr {$cursor + ($previous eq "resistor" ? 0.6 : $device_gap) + 0.45}]
+        set corner [on_grid [expr {$cursor - $width / 2.0}]]
+        box $corner [expr {$row_bottom + 0.3}] $corner [expr {$row_bottom + 0.3}]
+        magic::gencell sg13g2::rppd [expr {$units > 1 ? "${name}_$unit" : $name}] {*}$parameters
+        select clear
+        set bounds [instance_box [expr {$units > 1 ? "${name}_$unit" : $name}]]
+        set x [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 2.0}]
+        set y [expr {([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]
+        set top_y [expr {$y + $piece / 2.0 + 0.28}]
+        set bottom_y [expr {$y - $piece / 2.0 - 0.28}]
+        foreach end [list $top_y $bottom_y] {
+            centred metal1 $x $end 0.46 0.32
+        }
+        lappend xs $x
+        set previous resistor
+        set cursor [expr {$x + 0.75}]
     }
+
+    # Join the units alternately at top and bottom
+    for {set unit 1} {$unit < $units} {incr unit} {
+        set end [expr {$unit % 2 ? $top_y : $bottom_y}]
+        paint_box metal1 [expr {[lindex $xs [expr {$unit - 1}]] - 0.23}] [expr {$end - 0.16}] \
+            [expr {[lindex $xs $unit] + 0.23}] [expr {$end + 0.16}]
+    }
+
+    # First unit's bottom and the last unit's free end go down to the bus
+    set x [lindex $xs 0]
     centred metal2 $x $bottom_y 0.3 0.5
+    cut via1 $x $bottom_y
     cut via2 $x $bottom_y
     add_drop $x $bottom_y $bottom
-    paint_box metal2 [expr {$x - 0.15}] [expr {$top_y - 0.15}] [expr {$x + 0.75}] [expr {$top_y + 0.15}]
-    cut via2 [expr {$x + 0.6}] $top_y
-    add_drop [expr {$x + 0.6}] $top_y $top
-    set previous resistor
-    set cursor [expr {$x + 0.75}]
+    set x [lindex $xs end]
+    if {$units % 2} {
+        paint_box metal2 [expr {$x - 0.15}] [expr {$top_y - 0.15}] [expr {$x + 0.75}] [expr {$top_y + 0.15}]
+        cut via1 $x $top_y
+        cut via2 [expr {$x + 0.6}] $top_y
+        add_drop [expr {$x + 0.6}] $top_y $top
+    } else {
+        centred metal2 $x $bottom_y 0.3 0.5
+        cut via1 $x $bottom_y
+        cut via2 $x $bottom_y
+        add_drop $x $bottom_y $top
+    }
+    set row_top [expr {max($row_top, $top_y)}]
 }
 
 # Place a cap_cmim with its plates brought down on Metal4 risers
@@ -308,7 +336,6 @@ proc capacitor {name top bottom x y} {
 transistor MBIAS ibias ibias vssa vssa
 transistor MPREF pbias ibias vssa vssa
 transistor MPTR pbias_ptat ibias vssa vssa
-transistor MSHIFT cs1_in ibias vssa vssa
 transistor MPTF pbias_ptat nbias vssa vssa
 transistor MNB nbias nbias vssa vssa
 transistor MPREFH pbias_hi nbias vssa vssa
@@ -341,6 +368,7 @@ transistor MRGCL rgc_out rgc_lp vdda vdda
 resistor RRGC rgc_out rgc_lp
 
 # First stage, feedback and trim
+transistor MSHIFT cs1_in ibias vssa vssa
 transistor MCS1 cs1_mid cs1_in vssa vssa
 transistor MCS1C cs1_out cs1_cg cs1_mid vssa
 transistor MCS1L cs1_out pbias_hi vdda vdda
@@ -374,25 +402,53 @@ resistor RF2 res_drive cs2_gp
 set row_right [expr {$cursor + 1.0}]
 set row_left -1.0
 
-# Capacitors over the devices, in rows
-set cap_x [expr {$row_left + 1.0}]
-set cap_y [expr {$row_bottom + 2.0}]
-set row_height 0.0
+# Capacitors over the devices, stacked in columns above the nets they serve
+proc preferred_x {nets} {
+    global drops
+    set sum 0.0
+    set count 0
+    foreach drop $drops {
+        lassign $drop x top net
+        if {[lsearch -exact $nets $net] >= 0} {
+            set sum [expr {$sum + $x}]
+            incr count
+        }
+    }
+    return [expr {$sum / $count}]
+}
+
+set capacitors {}
 foreach {name top bottom} {
     CBN nbias vssa   CBP pbias vdda   CBPH pbias_hi vdda   CBPT pbias_ptat vdda
     CVR vr_d vssa   CBF fvf_bias vdda   CLP rgc_lp vdda   CRGC rgc_out cs1_in
     CBCG cs1_cg vssa   CTOP fb_a seg_a   CBOT seg_e cs1_in   CCN sf_out cs2_gn
     CCP sf_out cs2_gp
 } {
+    set signals [lsearch -all -inline -not -regexp [list $top $bottom] {^vdd|^vss}]
+    lappend capacitors [list $name $top $bottom [preferred_x $signals]]
+}
+set largest 0.0
+foreach entry $capacitors {
+    set largest [expr {max($largest, [to_microns [size_of [lindex $entry 0] w]] + 1.2)}]
+}
+set cap_top [expr {$row_bottom + 2.0 + 2 * ($largest + 2.8)}]
+set column_x $row_left
+set column_y [expr {$row_bottom + 2.0}]
+set column_width 0.0
+foreach entry [lsort -real -index 3 $capacitors] {
+    lassign $entry name top bottom wanted
     set side [expr {[to_microns [size_of $name w]] + 1.2}]
-    if {$cap_x + $side > $row_right} {
-        set cap_x [expr {$row_left + 1.0}]
-        set cap_y [expr {$cap_y + $row_height + 2.8}]
-        set row_height 0.0
+    if {$column_y + $side > $cap_top} {
+        set column_x [expr {$column_x + $column_width + 1.0}]
+        set column_y [expr {$row_bottom + 2.0}]
+        set column_width 0.0
     }
-    capacitor $name $top $bottom $cap_x $cap_y
-    set cap_x [expr {$cap_x + $side + 1.0}]
-    set row_height [expr {max($row_height, $side)}]
+    if {$column_width == 0.0} {
+        set column_x [expr {min(max($column_x, $wanted - $side / 2.0), $row_right - $side)}]
+    }
+    capacitor $name $top $bottom $column_x $column_y
+    set column_y [expr {$column_y + $side + 2.8}]
+    set column_width [expr {max($column_width, $side)}]
 }
 
 # Substrate tap under the row, tied to vssa
@@ -492,6 +548,7 @@ foreach entry $cuts {
     centred $layer $x $y $size $size
 }
 
+foreach entry [lsort -real -decreasing -index 1 [lmap {net span} $spans {list $net [expr {[lindex $span 1] - [lindex $span 0]}]}]] { puts "span $entry" }
 select top cell
 puts "tia: [llength $drops] drops, [llength $track_ends] signal tracks, bounding box [box values]"
 save tia
