@@ -9,6 +9,8 @@ set netlist ../xschem/tia.spice
 set row_bottom 0.0
 set cursor 0.0
 set device_gap 1.2
+set wire 0.22
+set track_pitch 0.9
 set drops {}
 set cuts {}
 set claimed {}
@@ -113,6 +115,13 @@ proc stack_to_metal3 {x y net} {
     add_drop $x $y $net
 }
 
+# Tie a pMOS source to its well ring on the right, in place of a drop
+proc tie_to_ring {x y last} {
+    paint_box metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$last + 0.66}] [expr {$y + 0.15}]
+    paint_box metal1 [expr {$last + 0.38}] [expr {$y - 0.15}] [expr {$last + 0.64}] [expr {$y + 0.15}]
+    cut via1 [expr {$last + 0.51}] $y
+}
+
 # Place a MOS with its strips wired to drops
 proc place_mos {name kind width length fingers gate strips bulk} {
     global cursor row_bottom device_gap previous
@@ -186,6 +195,10 @@ proc place_mos {name kind width length fingers gate strips bulk} {
                     cut via1 $x $y
                 }
             }
+            if {$pmos && $net eq $bulk} {
+                tie_to_ring [lindex $xs 0] $y $last
+                continue
+            }
             set reach [expr {[llength $xs] > 1 ? 0.15 : 0.25}]
             paint_box metal2 [expr {[lindex $xs 0] - $reach}] [expr {$y - 0.15}] \
                 [expr {[lindex $xs end] + $reach}] [expr {$y + 0.15}]
@@ -194,7 +207,13 @@ proc place_mos {name kind width length fingers gate strips bulk} {
         }
     } else {
         for {set k 0} {$k <= $fingers} {incr k} {
-            stack_to_metal3 [expr {$first + $k * $step}] $centre_y [lindex $strips $k]
+            set x [expr {$first + $k * $step}]
+            if {$pmos && $k == $fingers && [lindex $strips $k] eq $bulk} {
+                cut via1 $x $centre_y
+                tie_to_ring $x $centre_y $last
+                continue
+            }
+            stack_to_metal3 $x $centre_y [lindex $strips $k]
         }
     }
 
@@ -229,6 +248,15 @@ proc transistor {name drain gate source bulk {fingers {}}} {
         $fingers $gate $strips $bulk
 }
 
+# Shorted dummy beside a matched device, sized like one of its fingers
+proc dummy_mos {name like} {
+    global models
+    set kind [dict get $models $like]
+    set supply [expr {[string match *pmos $kind] ? "vdda" : "vssa"}]
+    set width [expr {[to_microns [size_of $like w]] / [size_of $like ng]}]
+    place_mos $name $kind $width [to_microns [size_of $like l]] 1 $supply [list $supply $supply] $supply
+}
+
 # Two devices with a common gate and source as one interdigitated instance
 proc interdigitated {name first second gate source drains} {
     global models
@@ -245,10 +273,11 @@ proc interdigitated {name first second gate source drains} {
 }
 
 # Place an rppd as equal units standing on the row, in series, ends wired to drops
-proc resistor {name top bottom} {
+proc resistor {name top bottom {like ""}} {
     global cursor row_bottom row_top previous device_gap unit_limit
-    set width [to_microns [size_of $name w]]
-    set length [to_microns [size_of $name l]]
+    if {$like eq ""} { set like $name }
+    set width [to_microns [size_of $like w]]
+    set length [to_microns [size_of $like l]]
     set units [expr {int(ceil($length / $unit_limit - 1e-9))}]
     set piece [on_grid [expr {$length / $units}]]
     set parameters [sg13g2::rppd_defaults]
@@ -358,7 +387,9 @@ transistor MIN res_sense fvf_gate vdda vdda
 transistor MMIR mirror_n fvf_gate vdda vdda
 
 # Mirror and regulated cascode
+dummy_mos MDUMMY1 MMD
 interdigitated MMDO MMD MMO mirror_n vssa {mirror_n rgc_in mirror_n}
+dummy_mos MDUMMY2 MMD
 transistor MCAS rgc_out rgc_gate rgc_in vssa
 transistor MBST rgc_gate rgc_shift vssa vssa
 transistor MBSF vssa rgc_in rgc_shift rgc_shift
@@ -380,6 +411,7 @@ resistor RFBDC fb_a cs1_in
 transistor MSW2 seg_a trim2 seg_b vssa
 transistor MSW1 seg_b trim1 seg_c vssa
 transistor MSW0 seg_c trim0 seg_d vssa
+resistor RDUMMY1 vssa vssa RSEG0
 resistor RSEG4A seg_a seg_a1
 resistor RSEG4B seg_a1 seg_a2
 resistor RSEG4C seg_a2 seg_a3
@@ -388,6 +420,7 @@ resistor RSEG2A seg_b seg_b1
 resistor RSEG2B seg_b1 seg_c
 resistor RSEG1 seg_c seg_d
 resistor RSEG0 seg_d seg_e
+resistor RDUMMY2 vssa vssa RSEG0
 resistor RRET seg_e vssa
 
 # Follower and output stage
@@ -479,7 +512,19 @@ set signals {}
 dict for {net span} $spans {
     if {[lsearch -exact $supplies $net] < 0} { lappend signals [list $net {*}$span] }
 }
-set signals [lsort -real -index 1 $signals]
+# Pack the signal path first, so that it takes the shortest drops
+set signal_path {res_sense fvf_gate mirror_n rgc_in rgc_shift rgc_gate rgc_out cs1_in cs1_mid
+    cs1_out fb_a seg_a seg_e sf_out cs2_gn cs2_gp res_drive}
+set first_pass {}
+set second_pass {}
+foreach entry [lsort -real -index 1 $signals] {
+    if {[lsearch -exact $signal_path [lindex $entry 0]] >= 0} {
+        lappend first_pass $entry
+    } else {
+        lappend second_pass $entry
+    }
+}
+set signals [concat $first_pass $second_pass]
 set track_ends {}
 set track_of [dict create]
 foreach entry $signals {
@@ -495,14 +540,14 @@ foreach entry $signals {
     } else {
         lset track_ends $index $high
     }
-    dict set track_of $net [list $index $low $high 0.3]
+    dict set track_of $net [list $index $low $high $wire]
 }
 set bus_top [expr {$tap_y - 0.8}]
 set track_y [dict create]
 for {set index 0} {$index < [llength $track_ends]} {incr index} {
-    dict set track_y $index [expr {$bus_top - 0.15 - 0.6 * $index}]
+    dict set track_y $index [expr {$bus_top - 0.15 - $track_pitch * $index}]
 }
-set supply_y [expr {$bus_top - 0.6 * [llength $track_ends] - 0.6}]
+set supply_y [expr {$bus_top - $track_pitch * [llength $track_ends] - 0.6}]
 foreach net $supplies {
     lassign [dict get $spans $net] low high
     dict set track_of $net [list $net $row_left $row_right 1.0]
@@ -515,16 +560,25 @@ dict for {net track} $track_of {
     paint_box metal2 [expr {$low - 0.15}] [expr {$y - $width / 2.0}] [expr {$high + 0.15}] [expr {$y + $width / 2.0}]
 }
 
-# Drops down to their tracks
+# Drops down to their tracks, vssa drops only down to the substrate tap
 foreach drop $drops {
     lassign $drop x top net layer
-    set y [dict get $track_y [lindex [dict get $track_of $net] 0]]
-    paint_box $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$top + 0.15}]
+    set to_tap [expr {$net eq "vssa" && $top > $tap_y}]
+    if {$to_tap} {
+        set y $tap_y
+    } else {
+        set y [dict get $track_y [lindex [dict get $track_of $net] 0]]
+    }
+    paint_box $layer [expr {$x - $wire / 2.0}] [expr {$y - 0.15}] [expr {$x + $wire / 2.0}] [expr {$top + 0.15}]
     if {$layer eq "metal4"} {
         cut via3 $x $y
         centred metal3 $x $y 0.3 0.5
     }
     cut via2 $x $y
+    if {$to_tap} {
+        centred metal2 $x $y 0.3 0.5
+        cut via1 $x $y
+    }
 }
 
 # Ports and probed nets, labelled on their tracks
@@ -548,7 +602,6 @@ foreach entry $cuts {
     centred $layer $x $y $size $size
 }
 
-foreach entry [lsort -real -decreasing -index 1 [lmap {net span} $spans {list $net [expr {[lindex $span 1] - [lindex $span 0]}]}]] { puts "span $entry" }
 select top cell
 puts "tia: [llength $drops] drops, [llength $track_ends] signal tracks, bounding box [box values]"
 save tia
