@@ -122,7 +122,9 @@ proc tie_to_ring {x y last} {
     cut via1 [expr {$last + 0.51}] $y
 }
 
-# Place a MOS with its strips wired to drops
+# Place a MOS with its strips wired to drops. The kit's generator puts strip k at
+# (k - nf/2)(l + 0.38) from the centre, the gate bars at w/2 + 0.22 above and below it,
+# and the lower edge of a pMOS well ring at w/2 + 0.59; the wiring below follows from that.
 proc place_mos {name kind width length fingers gate strips bulk} {
     global cursor row_bottom device_gap previous
     set pmos [string match *pmos $kind]
@@ -161,6 +163,7 @@ proc place_mos {name kind width length fingers gate strips bulk} {
     set centre_y [expr {([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]
     set first [expr {$centre_x - $fingers / 2.0 * $step}]
     set last [expr {$first + $fingers * $step}]
+
     # Gate from the lower gate bar, upper bar widened to Metal1 area
     set gate_y [expr {$centre_y - ($width / 2.0 + 0.22)}]
     set upper_y [expr {$centre_y + ($width / 2.0 + 0.22)}]
@@ -378,7 +381,7 @@ transistor MPBIASH pbias_hi pbias_hi vdda vdda
 transistor MPTD pbias_ptat pbias_ptat vdda vdda
 
 # Input follower and its replica
-transistor MREPD fvf_rep fvf_rep vdda vdda 8
+transistor MREPD fvf_rep fvf_rep vdda vdda 8  ;# twice the schematic's fingers, to keep the row low
 transistor MREPC fvf_bias fvf_bias fvf_rep vdda
 resistor RREP fvf_bias vssa
 transistor MFVS fvf_gate nbias vssa vssa
@@ -603,7 +606,12 @@ foreach entry $cuts {
 }
 
 select top cell
-puts "tia: [llength $drops] drops, [llength $track_ends] signal tracks, bounding box [box values]"
+set lengths {}
+foreach net {res_sense res_drive} {
+    lassign [dict get $spans $net] low high
+    lappend lengths "$net [format %.1f [expr {$high - $low}]] um"
+}
+puts "tia: [llength $drops] drops, [llength $track_ends] signal tracks, [join $lengths {, }], bounding box [box values]"
 save tia
 gds write tia.gds
 quit -noprompt

@@ -2,13 +2,15 @@
 
 Each note records a design failure met while the first transistor circuit was built, with its
 cause and fix. Every figure in them comes from the schematic, either from the project's benches
-(named in the note) or from design sweeps of the block that are not part of the project. No
-layout is drawn yet, and no figure comes from the envelope model.
+(named in the note) or from design sweeps of the block that are not part of the project, except in
+tia-layout.md, whose figures come from the extracted layout of the amplifier. No figure comes from
+the envelope model.
 
 | note | block |
 |---|---|
 | budgets-at-typical.md | the plan's budgets against the circuit at tt |
 | tia-design.md | sustaining amplifier |
+| tia-layout.md | sustaining amplifier layout |
 | detector-gain-headroom.md, detector-rectifier-temperature.md | envelope detector |
 | bias-supply-rejection.md, bias-npn-self-heating.md | bias and reference |
 | pump-design.md, pump-gate-drive.md, pump-sink-mirror.md, pump-cold-start.md, pump-bench-runtime.md | charge pump |
