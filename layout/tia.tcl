@@ -238,14 +238,22 @@ proc place_mos {name kind width length fingers gate strips bulk} {
     set cursor $right
 }
 
+# Place a device; the outer strips take the supply side, or else the source, so that
+# a signal drain sits on shared inner strips with the least junction
 proc transistor {name drain gate source bulk {fingers {}}} {
     global models
     set kind [dict get $models $name]
     set total [to_microns [size_of $name w]]
     if {$fingers eq ""} { set fingers [size_of $name ng] }
+    set outer $source
+    set inner $drain
+    if {[regexp {^vdd|^vss} $drain] && ![regexp {^vdd|^vss} $source]} {
+        set outer $drain
+        set inner $source
+    }
     set strips {}
     for {set k 0} {$k <= $fingers} {incr k} {
-        lappend strips [expr {$k % 2 ? $source : $drain}]
+        lappend strips [expr {$k % 2 ? $inner : $outer}]
     }
     place_mos $name $kind [expr {$total / $fingers}] [to_microns [size_of $name l]] \
         $fingers $gate $strips $bulk
@@ -356,7 +364,7 @@ proc capacitor {name top bottom x y} {
     set tab_x [expr {$x + 1.82}]
     set pad_y [expr {$y - 1.05}]
     set top_x [free_column [expr {$tab_x + 0.8}] [expr {$x + $side - 0.5}]]
-    paint_box metal6 [expr {$tab_x - 0.82}] [expr {$y - 1.75}] [expr {$tab_x + 0.82}] [expr {$y + 1.5}]
+    paint_box metal6 [expr {$tab_x - 0.85}] [expr {$y - 1.75}] [expr {$tab_x + 0.85}] [expr {$y + 1.5}]
     paint_box metal5 [expr {$tab_x - 0.41}] [expr {$y - 1.4}] [expr {$top_x + 0.25}] [expr {$y - 0.7}]
     cut via5 $tab_x $pad_y 0.62
     cut via4 $top_x $pad_y
@@ -396,16 +404,16 @@ dummy_mos MDUMMY2 MMD
 transistor MCAS rgc_out rgc_gate rgc_in vssa
 transistor MBST rgc_gate rgc_shift vssa vssa
 transistor MBSF vssa rgc_in rgc_shift rgc_shift
-transistor MBSFS rgc_shift pbias vdda vdda
-transistor MBSTL rgc_gate pbias vdda vdda
+transistor MBSFS rgc_shift pbias vdda vdda 2  ;# two fingers put the booster nodes on one inner strip
+transistor MBSTL rgc_gate pbias vdda vdda 2
 transistor MRGCL rgc_out rgc_lp vdda vdda
 resistor RRGC rgc_out rgc_lp
 
 # First stage, feedback and trim
 transistor MSHIFT cs1_in ibias vssa vssa
 transistor MCS1 cs1_mid cs1_in vssa vssa
-transistor MCS1C cs1_out cs1_cg cs1_mid vssa
-transistor MCS1L cs1_out pbias_hi vdda vdda
+transistor MCS1C cs1_out cs1_cg cs1_mid vssa 4  ;# even finger counts put cs1_out on inner strips only
+transistor MCS1L cs1_out pbias_hi vdda vdda 4
 transistor MCGS cs1_cg pbias_ptat vdda vdda
 transistor MCGD cs1_cgd cs1_cgd vssa vssa
 resistor RCG cs1_cg cs1_cgd
@@ -480,7 +488,7 @@ foreach entry [lsort -real -index 3 $capacitors] {
         set column_width 0.0
     }
     if {$column_width == 0.0} {
-        set column_x [expr {min(max($column_x, $wanted - $side / 2.0), $row_right - $side)}]
+        set column_x [on_grid [expr {max($column_x, min($wanted - $side / 2.0, $row_right - $side))}]]
     }
     capacitor $name $top $bottom $column_x $column_y
     set column_y [expr {$column_y + $side + 2.8}]
