@@ -283,64 +283,105 @@ proc interdigitated {name first second gate source drains} {
     place_mos $name $kind $width [to_microns [size_of $first l]] $fingers $gate $strips vssa
 }
 
-# Place an rppd as equal units standing on the row, in series, ends wired to drops
-proc resistor {name top bottom {like ""}} {
-    global cursor row_bottom row_top previous device_gap unit_limit
-    if {$like eq ""} { set like $name }
-    set width [to_microns [size_of $like w]]
-    set length [to_microns [size_of $like l]]
-    set units [expr {int(ceil($length / $unit_limit - 1e-9))}]
-    set piece [on_grid [expr {$length / $units}]]
-    set parameters [sg13g2::rppd_defaults]
-    foreach {key value} [list w $width l $piece guard 0 bar 0 vias 0] {
-        dict set parameters $key $value
-    }
+# Place rppd units side by side on the row, joined in series at alternate ends.
+# Each unit is {instance w l}; nets names the first end, each joint and the last
+# end, and an empty name leaves a joint without a drop.
+proc rppd_chain {units nets} {
+    global cursor row_bottom row_top previous device_gap
     set xs {}
-    for {set unit 0} {$unit < $units} {incr unit} {
+    set tops {}
+    set bottoms {}
+    foreach unit $units {
+        lassign $unit instance width length
         set cursor [expr {$cursor + ($previous eq "resistor" ? 0.6 : $device_gap) + 0.45}]
         set corner [on_grid [expr {$cursor - $width / 2.0}]]
         box $corner [expr {$row_bottom + 0.3}] $corner [expr {$row_bottom + 0.3}]
-        magic::gencell sg13g2::rppd [expr {$units > 1 ? "${name}_$unit" : $name}] {*}$parameters
+        set parameters [sg13g2::rppd_defaults]
+        foreach {key value} [list w $width l $length guard 0 bar 0 vias 0] {
+            dict set parameters $key $value
+        }
+        magic::gencell sg13g2::rppd $instance {*}$parameters
         select clear
-        set bounds [instance_box [expr {$units > 1 ? "${name}_$unit" : $name}]]
+        set bounds [instance_box $instance]
         set x [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 2.0}]
         set y [expr {([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]
-        set top_y [expr {$y + $piece / 2.0 + 0.28}]
-        set bottom_y [expr {$y - $piece / 2.0 - 0.28}]
-        foreach end [list $top_y $bottom_y] {
-            centred metal1 $x $end 0.46 0.32
-        }
         lappend xs $x
+        lappend tops [expr {$y + $length / 2.0 + 0.28}]
+        lappend bottoms [expr {$y - $length / 2.0 - 0.28}]
+        centred metal1 $x [lindex $tops end] 0.46 0.32
+        centred metal1 $x [lindex $bottoms end] 0.46 0.32
         set previous resistor
         set cursor [expr {$x + 0.75}]
+        set row_top [expr {max($row_top, [lindex $tops end])}]
     }
 
-    # Join the units alternately at top and bottom
-    for {set unit 1} {$unit < $units} {incr unit} {
-        set end [expr {$unit % 2 ? $top_y : $bottom_y}]
-        paint_box metal1 [expr {[lindex $xs [expr {$unit - 1}]] - 0.23}] [expr {$end - 0.16}] \
-            [expr {[lindex $xs $unit] + 0.23}] [expr {$end + 0.16}]
+    # Join the units, top after an even unit, bottom after an odd one
+    for {set k 1} {$k < [llength $xs]} {incr k} {
+        set ends [expr {$k % 2 ? $tops : $bottoms}]
+        if {abs([lindex $ends $k] - [lindex $ends [expr {$k - 1}]]) > 0.001} {
+            error "rppd units [lindex $units $k 0] and [lindex $units [expr {$k - 1}] 0] differ in length"
+        }
+        set y [lindex $ends $k]
+        set left [lindex $xs [expr {$k - 1}]]
+        set right [lindex $xs $k]
+        paint_box metal1 [expr {$left - 0.23}] [expr {$y - 0.16}] [expr {$right + 0.23}] [expr {$y + 0.16}]
+        set net [lindex $nets $k]
+        if {$net ne ""} {
+            set x [expr {($left + $right) / 2.0}]
+            centred metal2 $x $y 0.3 0.5
+            cut via1 $x $y
+            cut via2 $x $y
+            add_drop $x $y $net
+        }
     }
 
     # First unit's bottom and the last unit's free end go down to the bus
     set x [lindex $xs 0]
-    centred metal2 $x $bottom_y 0.3 0.5
-    cut via1 $x $bottom_y
-    cut via2 $x $bottom_y
-    add_drop $x $bottom_y $bottom
+    set y [lindex $bottoms 0]
+    centred metal2 $x $y 0.3 0.5
+    cut via1 $x $y
+    cut via2 $x $y
+    add_drop $x $y [lindex $nets 0]
     set x [lindex $xs end]
-    if {$units % 2} {
-        paint_box metal2 [expr {$x - 0.15}] [expr {$top_y - 0.15}] [expr {$x + 0.75}] [expr {$top_y + 0.15}]
-        cut via1 $x $top_y
-        cut via2 [expr {$x + 0.6}] $top_y
-        add_drop [expr {$x + 0.6}] $top_y $top
+    if {[llength $xs] % 2} {
+        set y [lindex $tops end]
+        paint_box metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.75}] [expr {$y + 0.15}]
+        cut via1 $x $y
+        cut via2 [expr {$x + 0.6}] $y
+        add_drop [expr {$x + 0.6}] $y [lindex $nets end]
     } else {
-        centred metal2 $x $bottom_y 0.3 0.5
-        cut via1 $x $bottom_y
-        cut via2 $x $bottom_y
-        add_drop $x $bottom_y $top
+        set y [lindex $bottoms end]
+        centred metal2 $x $y 0.3 0.5
+        cut via1 $x $y
+        cut via2 $x $y
+        add_drop $x $y [lindex $nets end]
     }
-    set row_top [expr {max($row_top, $top_y)}]
+}
+
+# One resistor of the schematic, as equal units of at most unit_limit
+proc resistor {name top bottom {like ""}} {
+    global unit_limit
+    if {$like eq ""} { set like $name }
+    set width [to_microns [size_of $like w]]
+    set length [to_microns [size_of $like l]]
+    set count [expr {int(ceil($length / $unit_limit - 1e-9))}]
+    set piece [on_grid [expr {$length / $count}]]
+    set units {}
+    set nets [list $bottom]
+    for {set k 0} {$k < $count} {incr k} {
+        lappend units [list [expr {$count > 1 ? "${name}_$k" : $name}] $width $piece]
+        lappend nets ""
+    }
+    rppd_chain $units [lreplace $nets end end $top]
+}
+
+# Several resistors of the schematic in series, one unit each
+proc series {names nets} {
+    set units {}
+    foreach name $names {
+        lappend units [list $name [to_microns [size_of $name w]] [to_microns [size_of $name l]]]
+    }
+    rppd_chain $units $nets
 }
 
 # Place a cap_cmim with its plates brought down on Metal4 risers
@@ -423,14 +464,7 @@ transistor MSW2 seg_a trim2 seg_b vssa
 transistor MSW1 seg_b trim1 seg_c vssa
 transistor MSW0 seg_c trim0 seg_d vssa
 resistor RDUMMY1 vssa vssa RSEG0
-resistor RSEG4A seg_a seg_a1
-resistor RSEG4B seg_a1 seg_a2
-resistor RSEG4C seg_a2 seg_a3
-resistor RSEG4D seg_a3 seg_b
-resistor RSEG2A seg_b seg_b1
-resistor RSEG2B seg_b1 seg_c
-resistor RSEG1 seg_c seg_d
-resistor RSEG0 seg_d seg_e
+series {RSEG4A RSEG4B RSEG4C RSEG4D RSEG2A RSEG2B RSEG1 RSEG0} {seg_a {} {} {} seg_b {} seg_c seg_d seg_e}
 resistor RDUMMY2 vssa vssa RSEG0
 resistor RRET seg_e vssa
 
