@@ -18,6 +18,11 @@ set previous ""
 set row_top 0.0
 set unit_limit 40.0
 
+# Nets that cost the most transimpedance per fF at 940 MHz, then the rest of the signal path
+set sensitive {cs1_in rgc_out cs1_out fvf_gate fb_a}
+set signal_path {res_sense mirror_n rgc_in rgc_shift rgc_gate cs1_mid seg_a seg_e sf_out
+    cs2_gn cs2_gp res_drive}
+
 # Read device sizes from the schematic netlist
 proc to_microns {value} {
     set value [string tolower $value]
@@ -364,7 +369,11 @@ proc resistor {name top bottom {like ""}} {
     if {$like eq ""} { set like $name }
     set width [to_microns [size_of $like w]]
     set length [to_microns [size_of $like l]]
-    set count [expr {int(ceil($length / $unit_limit - 1e-9))}]
+    set count 1
+    if {$length > $unit_limit / 4.0} {
+        # An even count brings both ends down at the foot of the row
+        set count [expr {2 * int(ceil($length / (2.0 * $unit_limit) - 1e-9))}]
+    }
     set piece [on_grid [expr {$length / $count}]]
     set units {}
     set nets [list $bottom]
@@ -510,23 +519,42 @@ foreach entry $capacitors {
     set largest [expr {max($largest, [to_microns [size_of [lindex $entry 0] w]] + 1.2)}]
 }
 set cap_top [expr {$row_bottom + 2.0 + 2 * ($largest + 2.8)}]
-set column_x $row_left
-set column_y [expr {$row_bottom + 2.0}]
-set column_width 0.0
+# Group the capacitors into columns, with one on a sensitive net at the foot of its
+# column, where its risers are shortest
+set columns {}
+set column {}
+set height 0.0
 foreach entry [lsort -real -index 3 $capacitors] {
-    lassign $entry name top bottom wanted
-    set side [expr {[to_microns [size_of $name w]] + 1.2}]
-    if {$column_y + $side > $cap_top} {
-        set column_x [expr {$column_x + $column_width + 1.0}]
-        set column_y [expr {$row_bottom + 2.0}]
-        set column_width 0.0
+    set side [expr {[to_microns [size_of [lindex $entry 0] w]] + 1.2}]
+    if {$height + $side > $cap_top - $row_bottom - 2.0} {
+        lappend columns $column
+        set column {}
+        set height 0.0
     }
-    if {$column_width == 0.0} {
-        set column_x [on_grid [expr {max($column_x, min($wanted - $side / 2.0, $row_right - $side))}]]
+    if {[lsearch -exact $sensitive [lindex $entry 1]] >= 0 || [lsearch -exact $sensitive [lindex $entry 2]] >= 0} {
+        set column [linsert $column 0 $entry]
+    } else {
+        lappend column $entry
     }
-    capacitor $name $top $bottom $column_x $column_y
-    set column_y [expr {$column_y + $side + 2.8}]
-    set column_width [expr {max($column_width, $side)}]
+    set height [expr {$height + $side + 2.8}]
+}
+lappend columns $column
+
+set column_x $row_left
+foreach column $columns {
+    set width 0.0
+    foreach entry $column {
+        set width [expr {max($width, [to_microns [size_of [lindex $entry 0] w]] + 1.2)}]
+    }
+    set wanted [lindex $column 0 3]
+    set column_x [on_grid [expr {max($column_x, min($wanted - $width / 2.0, $row_right - $width))}]]
+    set column_y [expr {$row_bottom + 2.0}]
+    foreach entry $column {
+        lassign $entry name top bottom
+        set side [capacitor $name $top $bottom $column_x $column_y]
+        set column_y [expr {$column_y + $side + 2.8}]
+    }
+    set column_x [expr {$column_x + $width + 1.0}]
 }
 
 # Substrate tap under the row, tied to vssa
@@ -557,19 +585,15 @@ set signals {}
 dict for {net span} $spans {
     if {[lsearch -exact $supplies $net] < 0} { lappend signals [list $net {*}$span] }
 }
-# Pack the signal path first, so that it takes the shortest drops
-set signal_path {res_sense fvf_gate mirror_n rgc_in rgc_shift rgc_gate rgc_out cs1_in cs1_mid
-    cs1_out fb_a seg_a seg_e sf_out cs2_gn cs2_gp res_drive}
-set first_pass {}
-set second_pass {}
+# Pack the sensitive nets first and the rest of the signal path next, so that they
+# take the tracks nearest the row
+set passes [list {} {} {}]
 foreach entry [lsort -real -index 1 $signals] {
-    if {[lsearch -exact $signal_path [lindex $entry 0]] >= 0} {
-        lappend first_pass $entry
-    } else {
-        lappend second_pass $entry
-    }
+    set net [lindex $entry 0]
+    set pass [expr {[lsearch -exact $sensitive $net] >= 0 ? 0 : ([lsearch -exact $signal_path $net] >= 0 ? 1 : 2)}]
+    lset passes $pass [concat [lindex $passes $pass] [list $entry]]
 }
-set signals [concat $first_pass $second_pass]
+set signals [concat {*}$passes]
 set track_ends {}
 set track_of [dict create]
 foreach entry $signals {
@@ -588,11 +612,18 @@ foreach entry $signals {
     dict set track_of $net [list $index $low $high $wire]
 }
 set bus_top [expr {$tap_y - 0.8}]
-set track_y [dict create]
-for {set index 0} {$index < [llength $track_ends]} {incr index} {
-    dict set track_y $index [expr {$bus_top - 0.15 - $track_pitch * $index}]
+# A track that carries a sensitive net keeps a free track's space below it
+set quiet {}
+foreach net $sensitive {
+    if {[dict exists $track_of $net]} { lappend quiet [lindex [dict get $track_of $net] 0] }
 }
-set supply_y [expr {$bus_top - $track_pitch * [llength $track_ends] - 0.6}]
+set track_y [dict create]
+set y [expr {$bus_top - 0.15}]
+for {set index 0} {$index < [llength $track_ends]} {incr index} {
+    dict set track_y $index $y
+    set y [expr {$y - $track_pitch * ([lsearch -exact $quiet $index] >= 0 ? 2 : 1)}]
+}
+set supply_y [expr {$y - 0.6}]
 foreach net $supplies {
     lassign [dict get $spans $net] low high
     dict set track_of $net [list $net $row_left $row_right 1.0]
@@ -648,6 +679,7 @@ foreach entry $cuts {
 }
 
 select top cell
+foreach drop $drops { if {[lsearch {cs1_in rgc_out cs1_out fvf_gate fb_a} [lindex $drop 2]] >= 0} { puts "DROP $drop" } }
 set lengths {}
 foreach net {res_sense res_drive} {
     lassign [dict get $spans $net] low high
