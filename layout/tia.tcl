@@ -679,7 +679,6 @@ foreach entry $cuts {
 }
 
 select top cell
-foreach drop $drops { if {[lsearch {cs1_in rgc_out cs1_out fvf_gate fb_a} [lindex $drop 2]] >= 0} { puts "DROP $drop" } }
 set lengths {}
 foreach net {res_sense res_drive} {
     lassign [dict get $spans $net] low high

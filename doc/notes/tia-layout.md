@@ -5,7 +5,7 @@ in `build/layout/` from `make layout`. Every device comes from the kit's generat
 `magic::gencell`, and the wiring is plain rectangles. `layout/extblock.py` then adds EXTBlock (111/0)
 over each rppd, which Magic does not write. The script reads every size (w, l, ng of the MOS, w and l of
 the rppd and cap_cmim) from `build/xschem/tia.spice` and holds only the connectivity, the order of the
-row and one finger count, so a resize needs `make netlist layout` and no edit. This was checked by
+row and a few finger counts, so a resize needs `make netlist layout` and no edit. This was checked by
 changing nine sizes in a copy of the netlist (finger counts, widths, lengths, one MIM and the trim
 unit), which gave a layout that was again DRC clean and matched.
 
@@ -17,18 +17,26 @@ The picture is made by `$PYTHON_EXE doc/layout_png.py` from `build/layout/tia.gd
 
 The devices stand in one row on a common baseline, in signal order: bias, input follower and its
 replica, the mirror and the regulated cascode, the first stage with its feedback and trim, then the
-follower and the output stage. Resistors stand in the same row, each split into equal rppd units of
-at most 40 um joined in series at alternate ends. The trim segments are eight equal 9.48 um units side
-by side. The capacitors sit above the row, two high, in columns placed over the nets that they serve.
+follower and the output stage. Resistors stand in the same row as equal rppd units of at most 40 um,
+joined in series at alternate ends. A resistor longer than 10 um has an even number of units, so that
+both of its ends come down at the foot of the row. The eight trim segments are one chain of equal
+9.48 um units, and only the joints that the switches and capacitors use are brought out. The
+capacitors sit above the row, two high, in columns placed over the nets that they serve.
 
 Every device terminal leaves on its own vertical Metal3 drop to a Metal2 bus under the row. The bus
-has one track per net span, packed from the left, and the nets of the signal path are packed first so
-that they take the tracks nearest the row. A substrate tap strip runs between the row and the bus and
-takes every vssa drop directly. A pMOS source at the potential of its well is tied to its own guard
-ring and needs no drop. The MIM plates come down on Metal4 risers, the bottom plate from its margin
-and the top plate through a TopMetal1 tab to a Metal5 pad below the plate. The eight ports and the
-probed nets (fvf_gate, rgc_in, rgc_out, rgc_shift, cs1_in, cs1_mid, cs1_out, sf_out, cs2_gp, cs2_gn,
-vr_a) are labelled on their tracks in the top cell.
+has one 0.22 um track per net span at 0.9 um pitch, packed from the left. The five nets that cost the
+most transimpedance per fF (cs1_in, rgc_out, cs1_out, fvf_gate, fb_a) are packed first, take the
+tracks nearest the row, and keep an empty track below them. The rest of the signal path is packed
+next. A substrate tap strip runs between the row and the bus and takes every vssa drop directly, and a
+pMOS source at the potential of its well is tied to its own guard ring. The MIM plates come down on
+Metal4 risers, the bottom plate from its margin and the top plate through a TopMetal1 tab to a Metal5
+pad below the plate, and a capacitor on a sensitive net stands at the foot of its column. The eight
+ports and the probed nets (fvf_gate, rgc_in, rgc_out, rgc_shift, cs1_in, cs1_mid, cs1_out, sf_out,
+cs2_gp, cs2_gn, vr_a) are labelled on their tracks in the top cell.
+
+A device's signal drain sits on inner strips, which each serve two fingers, and its supply side or
+source takes the outer strips. MCS1C, MCS1L, MBSFS and MBSTL are drawn with an even finger count for
+this (4, 4, 2 and 2), and MREPD with 8 fingers to keep the row low.
 
 ## Matching
 
@@ -38,7 +46,7 @@ vr_a) are labelled on their tracks in the top cell.
 | MIN, MMIR | side by side in the same orientation (unequal finger widths, so no common instance) |
 | MCS1, MCS1C and MMO, MCAS | side by side, same orientation |
 | trim segments | eight equal units in a row with a shorted dummy unit at each end |
-| res_sense, res_drive | MFVC and MIN adjacent (4.7 um of track), MCS2N, MCS2P and RF2 adjacent (12.5 um) |
+| res_sense, res_drive | MFVC and MIN adjacent (4.7 um of track), MCS2N, MCS2P and RF2 adjacent (13.1 um) |
 
 LVS drops the shorted dummies.
 
@@ -49,14 +57,14 @@ the wire estimates CW0 to CW14 were deleted from `build/xschem/tia.spice` (see b
 
 | figure | value |
 |---|---|
-| area | 17,674 um2 (239.7 x 73.7 um) |
-| wiring capacitance (tia.wiring_fF) | 699 fF |
+| area | 19,346 um2 (249.7 x 77.5 um) |
+| wiring capacitance (tia.wiring_fF) | 694 fF |
 | DRC | no violation |
 | LVS | 72 devices and 8 ports match |
 
 | corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| tia_step settle_ns, extracted | 29.7 | 21.3 | 38.4 | 28.5 |
+| tia_step settle_ns, extracted | 29.4 | 21.2 | 37.3 | 28.1 |
 | tia_step settle_ns, schematic | 29.0 | 20.9 | 27.6 | 27.8 |
 
 The schematic values come from `signoff sim signoff/tia.toml tia_step --corner CORNER --schematic`
@@ -68,21 +76,21 @@ where it does no harm.
 
 | net | all (fF) | without the coupling across its own MIM (fF) |
 |---|---|---|
-| res_sense | 8.1 | 8.1 |
-| fvf_gate | 13.9 | 13.9 |
-| mirror_n | 8.8 | 8.8 |
-| rgc_in | 9.4 | 9.4 |
-| rgc_shift | 7.7 | 7.7 |
-| rgc_gate | 8.0 | 8.0 |
-| rgc_out | 27.1 | 21.0 |
-| cs1_in | 34.8 | 25.3 |
-| cs1_mid | 7.5 | 7.5 |
-| cs1_out | 20.7 | 20.7 |
-| fb_a | 13.8 | 11.6 |
-| sf_out | 28.8 | 21.7 |
-| cs2_gn | 20.8 | 15.6 |
-| cs2_gp | 17.1 | 15.1 |
-| res_drive | 14.8 | 14.8 |
+| res_sense | 10.2 | 10.2 |
+| fvf_gate | 10.3 | 10.3 |
+| mirror_n | 9.1 | 9.1 |
+| rgc_in | 11.6 | 11.6 |
+| rgc_shift | 7.9 | 7.9 |
+| rgc_gate | 8.1 | 8.1 |
+| rgc_out | 16.4 | 13.4 |
+| cs1_in | 33.3 | 28.6 |
+| cs1_mid | 8.4 | 8.4 |
+| cs1_out | 15.9 | 15.9 |
+| fb_a | 9.4 | 7.6 |
+| sf_out | 27.7 | 23.2 |
+| cs2_gn | 18.8 | 15.9 |
+| cs2_gp | 15.9 | 14.2 |
+| res_drive | 10.3 | 10.3 |
 
 ## Failures met
 
@@ -91,25 +99,39 @@ where it does no harm.
   matched against a copy of the netlist without them. The schematic has to drop them now that the
   block is drawn.
 - Gain at 940 MHz against the wire estimates. With the layout key added to a copy of apuro.toml,
-  `signoff sim signoff/apuro.toml tia_ac --corner tt --samples 0` gave 128 kOhm at 115 degrees at
-  code 4 (101 kOhm at 119 degrees at ss_cold, 149 kOhm at 123 degrees at ff_hot), against 405 kOhm
-  at 176.5 degrees from the schematic. The first layout gave 99 kOhm. The cause is 8 to 35 fF on each
-  signal net against 2 fF in the schematic. A copy of the schematic with the extracted totals as its
-  wire estimates reproduced the loss, and putting any one of cs1_in, fvf_gate, rgc_out or cs1_out back
-  to 2 fF recovered 30 to 50 kOhm. Part of the load cannot be routed away. A 25.62 um MIM carries
-  8.1 fF on its bottom plate and 3.6 fF on its top plate, an 18.06 um MIM 4.8 and 2.5 fF, and the
-  device cells' own strips and gate bars carry up to a few fF per net. Placing the capacitors over the
-  nets they serve, narrowing the bus to 0.22 um wires at 0.9 um pitch, tying supply sources locally and
-  giving the signal path the nearest tracks took the loss from 99 to 128 kOhm. The rest needs the
-  amplifier sized against the extracted loads of the table above. The same run ends with "no MOS
-  found in the amplifier", because bench/tia_ac.py looks up the headroom probes by device name, which
-  the extracted netlist does not keep.
+  `signoff sim signoff/apuro.toml tia_ac --corner tt --samples 0` on the first layout gave 99 kOhm at
+  code 4, against 405 kOhm at 176.5 degrees from the schematic. The cause is 8 to 35 fF on each signal
+  net against 2 fF in the schematic. A copy of the schematic with the extracted totals as its wire
+  estimates reproduced the loss. From the 171 kOhm that such a copy gave for an intermediate layout,
+  putting one net back to 2 fF recovered 70 kOhm for cs1_in, 42 kOhm for rgc_out, 31 kOhm for
+  cs1_out, 26 kOhm for fvf_gate and 16 kOhm for fb_a, and less than 5 kOhm for res_drive, res_sense,
+  rgc_in, sf_out, cs2_gn, rgc_lp and cs1_cg. These five nets now get the nearest and most widely spaced tracks and the
+  shortest risers, signal drains sit on inner strips, supply sources are tied locally, the trim joints
+  stay off the bus, and no long resistor brings an end down from the top of the row. The layout now
+  gives 201 kOhm at 127 degrees at code 4 at tt (153 kOhm at 131 degrees at ss_cold, 232 kOhm at 136
+  degrees at ff_hot), and at the code that the bench picks, 186 kOhm at 166 degrees, 156 kOhm at 160
+  degrees and 190 kOhm at 178 degrees. That is still below the 300 kOhm row. Part of the load cannot be
+  routed away. A 25.62 um MIM carries 8.1 fF on its bottom plate and 3.6 fF on its top plate, an
+  18.06 um MIM 4.8 and 2.5 fF, so cs1_in carries 12.9 fF from the bottom plates of CRGC and CBOT
+  alone. The amplifier has to be sized against the extracted loads of the table above. The same run
+  ends with "no MOS found in the amplifier", because bench/tia_ac.py looks up its headroom probes by
+  device name, which the extracted netlist does not keep.
+- Drains on the outer strips. The first layout put every drain on the even strips, which are the
+  outer ones, so a two-finger device had two drain strips with a full junction each where the
+  schematic's model assumes one shared inner strip. Swapping the strips raised code 4 at tt from 128
+  to 159 kOhm.
+- Coupling from cs1_out to cs1_in. Adjacent tracks put 1.65 fF of routing capacitance (Magic's
+  extraction of the top cell alone) between the two ends of the first stage's feedback, which at
+  940 MHz is a reactance of the order of RFBDC. The empty track under each sensitive track cut it to
+  0.79 fF.
 - Metal1 area. The upper gate bar of a one-finger, 0.13 um device is 0.51 x 0.16 um, below 0.09 um2.
   The script widens every upper gate bar to 0.22 um.
 - Metal2 area. A bar over a single strip and a stacked via pad of 0.30 x 0.48 um (0.144 um2, the
   limit itself) failed M2.d. Such pads are now 0.5 um long.
 - Metal5 space. The top-plate pad 0.5 um below a bottom plate failed M5.f, which asks 0.6 um next to
   metal wider than 5 um. The pad now sits 0.7 um below the plate.
+- TopMetal1 width. A 1.64 um tab at an off-grid capacitor position rounded to 1.635 um and failed
+  TM1.a. The tab is now 1.70 um wide and the capacitors sit on the 5 nm grid.
 - Riser search off the grid. Risers are placed in the 1.2 um gaps between resistor units. A search in
   50 nm steps from an arbitrary start never landed at the centre of such a gap, so it now steps by
   the 5 nm grid.
@@ -122,9 +144,11 @@ where it does no harm.
   reaches 0.46 um left of and below it), so the script measures each instance and moves it onto the
   row.
 - netgen adds the widths of parallel fingers and ignores ng, so the layout may use another finger
-  count (MREPD has eight where the schematic has four). It also adds the lengths of series rppd
-  units. In the kit's model every unit has two contact ends of rzspec/w (70 Ohm at w = 0.5 um), so
-  the three units of RFBDC simulate about 280 Ohm, or 0.5%, above one piece.
+  count. It also adds the lengths of series rppd units. In the kit's model every unit has two contact
+  ends of rzspec/w (70 Ohm at w = 0.5 um), so the four units of RFBDC simulate about 420 Ohm, or
+  0.7%, above one piece.
+- Magic extracts each finger as its own device, with the junction of the strips it actually has, so
+  the choice of inner and outer strips reaches the simulation.
 - LVS drops a MOS whose terminals all sit on one supply, and an rppd with both ends on vssa.
 - Painting metal over a via keeps the via, and the kit's deck accepts via1 stacked on via2.
 - A guarded pMOS's strips are boxed in by the gate bars and the ring, so they leave on Metal2. A
