@@ -464,9 +464,9 @@ transistor MSHIFT cs1_in ibias vssa vssa
 transistor MCS1 cs1_mid cs1_in vssa vssa
 transistor MCS1C cs1_out cs1_cg cs1_mid vssa 4  ;# even finger counts put cs1_out on inner strips only
 transistor MCS1L cs1_out pbias_hi vdda vdda 4
-transistor MCGS cs1_cg pbias_ptat vdda vdda
 transistor MCGD cs1_cgd cs1_cgd vssa vssa
 resistor RCG cs1_cg cs1_cgd
+resistor RCGT cs1_cg vdda
 resistor RFB cs1_out fb_a
 resistor RFBDC fb_a cs1_in
 transistor MSW2 seg_a trim2 seg_b vssa

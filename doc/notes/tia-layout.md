@@ -57,18 +57,17 @@ the wire estimates CW0 to CW14 were deleted from `build/xschem/tia.spice` (see b
 
 | figure | value |
 |---|---|
-| area | 19,346 um2 (249.7 x 77.5 um) |
+| area | 19,109 um2 (246.6 x 77.5 um) |
 | wiring capacitance (tia.wiring_fF) | 694 fF |
 | DRC | no violation |
 | LVS | 72 devices and 8 ports match |
 
 | corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| tia_step settle_ns, extracted | 29.4 | 21.2 | 37.3 | 28.1 |
-| tia_step settle_ns, schematic | 29.0 | 20.9 | 27.6 | 27.8 |
+| tia_step settle_ns, extracted | 29.4 | 21.0 | 27.9 | 28.2 |
+| tia_step settle_ns, schematic | 28.9 | 20.7 | 27.5 | 27.8 |
 
-The schematic values come from `signoff sim signoff/tia.toml tia_step --corner CORNER --schematic`
-(tt and ff_hot from the design notes of the amplifier).
+The schematic values come from `signoff sim signoff/tia.toml tia_step --corner CORNER --schematic`.
 
 Extracted capacitance of the signal path, summed over the net in the extracted netlist. The second
 column leaves out what couples across the net's own coupling capacitor (CRGC, CCN, CCP, CTOP, CBOT),
@@ -82,15 +81,15 @@ where it does no harm.
 | rgc_in | 11.6 | 11.6 |
 | rgc_shift | 7.9 | 7.9 |
 | rgc_gate | 8.1 | 8.1 |
-| rgc_out | 16.4 | 13.4 |
-| cs1_in | 33.3 | 28.6 |
+| rgc_out | 15.9 | 13.3 |
+| cs1_in | 32.6 | 28.1 |
 | cs1_mid | 8.4 | 8.4 |
-| cs1_out | 15.9 | 15.9 |
-| fb_a | 9.4 | 7.6 |
-| sf_out | 27.7 | 23.2 |
-| cs2_gn | 18.8 | 15.9 |
+| cs1_out | 15.6 | 15.6 |
+| fb_a | 9.5 | 7.7 |
+| sf_out | 28.1 | 23.6 |
+| cs2_gn | 18.6 | 15.7 |
 | cs2_gp | 15.9 | 14.2 |
-| res_drive | 10.3 | 10.3 |
+| res_drive | 10.6 | 10.6 |
 
 ## Failures met
 
@@ -100,17 +99,18 @@ where it does no harm.
   block is drawn.
 - Gain at 940 MHz against the wire estimates. With the layout key added to a copy of apuro.toml,
   `signoff sim signoff/apuro.toml tia_ac --corner tt --samples 0` on the first layout gave 99 kOhm at
-  code 4, against 405 kOhm at 176.5 degrees from the schematic. The cause is 8 to 35 fF on each signal
+  code 4, against 405 kOhm at 176.5 degrees from the schematic of that day. The cause is 8 to 35 fF on each signal
   net against 2 fF in the schematic. A copy of the schematic with the extracted totals as its wire
   estimates reproduced the loss. From the 171 kOhm that such a copy gave for an intermediate layout,
   putting one net back to 2 fF recovered 70 kOhm for cs1_in, 42 kOhm for rgc_out, 31 kOhm for
   cs1_out, 26 kOhm for fvf_gate and 16 kOhm for fb_a, and less than 5 kOhm for res_drive, res_sense,
   rgc_in, sf_out, cs2_gn, rgc_lp and cs1_cg. These five nets now get the nearest and most widely spaced tracks and the
   shortest risers, signal drains sit on inner strips, supply sources are tied locally, the trim joints
-  stay off the bus, and no long resistor brings an end down from the top of the row. The layout now
-  gives 201 kOhm at 127 degrees at code 4 at tt (153 kOhm at 131 degrees at ss_cold, 232 kOhm at 136
-  degrees at ff_hot), and at the code that the bench picks, 186 kOhm at 166 degrees, 156 kOhm at 160
-  degrees and 190 kOhm at 178 degrees. That is still below the 300 kOhm row. Part of the load cannot be
+  stay off the bus, and no long resistor brings an end down from the top of the row. For the present
+  schematic (409 kOhm at 175.6 degrees at code 4 at tt), the layout gives 204 kOhm at 128 degrees at
+  code 4 at tt (154 kOhm at 131 degrees at ss_cold, 236 kOhm at 137 degrees at ff_hot), and at the
+  code that the bench picks, 188 kOhm at 167 degrees, 152 kOhm at 160 degrees and 191 kOhm at 179
+  degrees. That is still below the 300 kOhm row. Part of the load cannot be
   routed away. A 25.62 um MIM carries 8.1 fF on its bottom plate and 3.6 fF on its top plate, an
   18.06 um MIM 4.8 and 2.5 fF, so cs1_in carries 12.9 fF from the bottom plates of CRGC and CBOT
   alone. The amplifier has to be sized against the extracted loads of the table above. The same run
