@@ -585,6 +585,7 @@ set signals {}
 dict for {net span} $spans {
     if {[lsearch -exact $supplies $net] < 0} { lappend signals [list $net {*}$span] }
 }
+
 # Pack the sensitive nets first and the rest of the signal path next, so that they
 # take the tracks nearest the row
 set passes [list {} {} {}]
@@ -612,6 +613,7 @@ foreach entry $signals {
     dict set track_of $net [list $index $low $high $wire]
 }
 set bus_top [expr {$tap_y - 0.8}]
+
 # A track that carries a sensitive net keeps a free track's space below it
 set quiet {}
 foreach net $sensitive {
@@ -625,7 +627,6 @@ for {set index 0} {$index < [llength $track_ends]} {incr index} {
 }
 set supply_y [expr {$y - 0.6}]
 foreach net $supplies {
-    lassign [dict get $spans $net] low high
     dict set track_of $net [list $net $row_left $row_right 1.0]
     dict set track_y $net $supply_y
     set supply_y [expr {$supply_y - 1.4}]
@@ -673,11 +674,13 @@ foreach net {fvf_gate rgc_in rgc_out rgc_shift cs1_in cs1_mid cs1_out sf_out cs2
     label_track $net 0
 }
 
+# Paint the collected cuts
 foreach entry $cuts {
     lassign $entry layer x y size
     centred $layer $x $y $size $size
 }
 
+# Report and write the cell
 select top cell
 set lengths {}
 foreach net {res_sense res_drive} {
