@@ -393,8 +393,9 @@ proc series {names nets} {
     rppd_chain $units $nets
 }
 
-# Place a cap_cmim with its plates brought down on Metal4 risers
-proc capacitor {name top bottom x y} {
+# Place a cap_cmim with its plates brought down on Metal4 risers, either under its
+# own plate or, for one stacked above another, in the gap on its left
+proc capacitor {name top bottom x y {aside 0}} {
     set width [to_microns [size_of $name w]]
     set length [to_microns [size_of $name l]]
     box $x $y $x $y
@@ -405,17 +406,32 @@ proc capacitor {name top bottom x y} {
     select clear
     set side [expr {$width + 1.2}]
 
-    # Bottom plate: via4 in the plate margin below the MIM
-    set bottom_x [free_column [expr {$x + 4.0}] [expr {$x + $side - 0.5}]]
+    # Bottom plate: via4 in the plate margin below the MIM, or on a tab to the left
+    # when the gap there has two free columns
+    if {$aside} {
+        set aside [expr {![catch {free_column [expr {$x - 2.0}] [expr {$x - 0.9}]} first]
+            && ![catch {free_column [expr {$first + 0.6}] [expr {$x - 0.3}]}]}]
+    }
+    if {$aside} {
+        set bottom_x [free_column [expr {$x - 2.0}] [expr {$x - 0.3}]]
+        paint_box metal5 [expr {$bottom_x - 0.25}] [expr {$y + 0.05}] [expr {$x + 0.1}] [expr {$y + 0.55}]
+    } else {
+        set bottom_x [free_column [expr {$x + 4.0}] [expr {$x + $side - 0.5}]]
+    }
     cut via4 $bottom_x [expr {$y + 0.3}]
     add_drop $bottom_x [expr {$y + 0.3}] $bottom metal4
 
     # Top plate: TopMetal1 tab down to a Metal5 pad below the plate
     set tab_x [expr {$x + 1.82}]
     set pad_y [expr {$y - 1.05}]
-    set top_x [free_column [expr {$tab_x + 0.8}] [expr {$x + $side - 0.5}]]
+    if {$aside} {
+        set top_x [free_column [expr {$x - 2.0}] [expr {$x - 0.3}]]
+        paint_box metal5 [expr {$top_x - 0.25}] [expr {$y - 1.4}] [expr {$tab_x + 0.41}] [expr {$y - 0.7}]
+    } else {
+        set top_x [free_column [expr {$tab_x + 0.8}] [expr {$x + $side - 0.5}]]
+        paint_box metal5 [expr {$tab_x - 0.41}] [expr {$y - 1.4}] [expr {$top_x + 0.25}] [expr {$y - 0.7}]
+    }
     paint_box metal6 [expr {$tab_x - 0.85}] [expr {$y - 1.75}] [expr {$tab_x + 0.85}] [expr {$y + 1.5}]
-    paint_box metal5 [expr {$tab_x - 0.41}] [expr {$y - 1.4}] [expr {$top_x + 0.25}] [expr {$y - 0.7}]
     cut via5 $tab_x $pad_y 0.62
     cut via4 $top_x $pad_y
     add_drop $top_x $pad_y $top metal4
@@ -540,7 +556,7 @@ foreach entry [lsort -real -index 3 $capacitors] {
 }
 lappend columns $column
 
-set column_x $row_left
+set column_x [expr {$row_left + 1.6}]
 foreach column $columns {
     set width 0.0
     foreach entry $column {
@@ -551,10 +567,10 @@ foreach column $columns {
     set column_y [expr {$row_bottom + 2.0}]
     foreach entry $column {
         lassign $entry name top bottom
-        set side [capacitor $name $top $bottom $column_x $column_y]
+        set side [capacitor $name $top $bottom $column_x $column_y [expr {$column_y > $row_bottom + 2.0}]]
         set column_y [expr {$column_y + $side + 2.8}]
     }
-    set column_x [expr {$column_x + $width + 1.0}]
+    set column_x [expr {$column_x + $width + 2.6}]
 }
 
 # Substrate tap under the row, tied to vssa
