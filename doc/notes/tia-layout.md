@@ -30,7 +30,8 @@ tracks nearest the row, and keep an empty track below them. The rest of the sign
 next. A substrate tap strip runs between the row and the bus and takes every vssa drop directly, and a
 pMOS source at the potential of its well is tied to its own guard ring. The MIM plates come down on
 Metal4 risers, the bottom plate from its margin and the top plate through a TopMetal1 tab to a Metal5
-pad below the plate, and a capacitor on a sensitive net stands at the foot of its column. The eight
+pad below the plate. A capacitor on a sensitive net stands at the foot of its column, and the one
+above it brings its risers down in the gap on the column's left where that gap has room. The eight
 ports and the probed nets (fvf_gate, rgc_in, rgc_out, rgc_shift, cs1_in, cs1_mid, cs1_out, sf_out,
 cs2_gp, cs2_gn, vr_a) are labelled on their tracks in the top cell.
 
@@ -58,13 +59,13 @@ the wire estimates CW0 to CW14 were deleted from `build/xschem/tia.spice` (see b
 | figure | value |
 |---|---|
 | area | 19,109 um2 (246.6 x 77.5 um) |
-| wiring capacitance (tia.wiring_fF) | 694 fF |
+| wiring capacitance (tia.wiring_fF) | 691 fF |
 | DRC | no violation |
 | LVS | 72 devices and 8 ports match |
 
 | corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| tia_step settle_ns, extracted | 29.4 | 21.0 | 27.9 | 28.2 |
+| tia_step settle_ns, extracted | 29.4 | 20.9 | 27.9 | 28.2 |
 | tia_step settle_ns, schematic | 28.9 | 20.7 | 27.5 | 27.8 |
 
 The schematic values come from `signoff sim signoff/tia.toml tia_step --corner CORNER --schematic`.
@@ -77,18 +78,18 @@ where it does no harm.
 |---|---|---|
 | res_sense | 10.2 | 10.2 |
 | fvf_gate | 10.3 | 10.3 |
-| mirror_n | 9.1 | 9.1 |
-| rgc_in | 11.6 | 11.6 |
-| rgc_shift | 7.9 | 7.9 |
-| rgc_gate | 8.1 | 8.1 |
-| rgc_out | 15.9 | 13.3 |
-| cs1_in | 32.6 | 28.1 |
+| mirror_n | 9.2 | 9.2 |
+| rgc_in | 11.7 | 11.7 |
+| rgc_shift | 8.0 | 8.0 |
+| rgc_gate | 8.3 | 8.3 |
+| rgc_out | 15.9 | 13.2 |
+| cs1_in | 28.9 | 24.3 |
 | cs1_mid | 8.4 | 8.4 |
-| cs1_out | 15.6 | 15.6 |
-| fb_a | 9.5 | 7.7 |
-| sf_out | 28.1 | 23.6 |
-| cs2_gn | 18.6 | 15.7 |
-| cs2_gp | 15.9 | 14.2 |
+| cs1_out | 15.7 | 15.7 |
+| fb_a | 9.7 | 7.8 |
+| sf_out | 27.3 | 23.3 |
+| cs2_gn | 16.8 | 14.4 |
+| cs2_gp | 16.0 | 14.3 |
 | res_drive | 10.6 | 10.6 |
 
 ## Failures met
@@ -106,14 +107,16 @@ where it does no harm.
   cs1_out, 26 kOhm for fvf_gate and 16 kOhm for fb_a, and less than 5 kOhm for res_drive, res_sense,
   rgc_in, sf_out, cs2_gn, rgc_lp and cs1_cg. These five nets now get the nearest and most widely spaced tracks and the
   shortest risers, signal drains sit on inner strips, supply sources are tied locally, the trim joints
-  stay off the bus, and no long resistor brings an end down from the top of the row. For the present
-  schematic (409 kOhm at 175.6 degrees at code 4 at tt), the layout gives 204 kOhm at 128 degrees at
-  code 4 at tt (154 kOhm at 131 degrees at ss_cold, 236 kOhm at 137 degrees at ff_hot), and at the
-  code that the bench picks, 188 kOhm at 167 degrees, 152 kOhm at 160 degrees and 191 kOhm at 179
-  degrees. That is still below the 300 kOhm row. Part of the load cannot be
+  stay off the bus, no long resistor brings an end down from the top of the row, and the risers of a
+  stacked capacitor pass beside the plate below instead of under it. For the present schematic
+  (409 kOhm at 175.6 degrees at code 4 at tt), the layout gives 213 kOhm at 129 degrees at code 4 at
+  tt (158 kOhm at 132 degrees at ss_cold, 245 kOhm at 138 degrees at ff_hot), and at the code that
+  the bench picks, 193 kOhm at 169 degrees, 160 kOhm at 162 degrees and 194 kOhm at 181 degrees.
+  That is still below the 300 kOhm row. Part of the load cannot be
   routed away. A 25.62 um MIM carries 8.1 fF on its bottom plate and 3.6 fF on its top plate, an
   18.06 um MIM 4.8 and 2.5 fF, so cs1_in carries 12.9 fF from the bottom plates of CRGC and CBOT
-  alone. The amplifier has to be sized against the extracted loads of the table above. The same run
+  alone, and the risers of a capacitor stacked above CRGC added 3.7 fF more until they were moved
+  beside it. The amplifier has to be sized against the extracted loads of the table above. The same run
   ends with "no MOS found in the amplifier", because bench/tia_ac.py looks up its headroom probes by
   device name, which the extracted netlist does not keep.
 - Drains on the outer strips. The first layout put every drain on the even strips, which are the
