@@ -92,37 +92,48 @@ where it does no harm.
 | cs2_gp | 16.0 | 14.3 |
 | res_drive | 10.6 | 10.6 |
 
+## Gain at 940 MHz
+
+The layout costs the amplifier half of its transimpedance. With the layout key added to a copy of
+apuro.toml, `signoff sim signoff/apuro.toml tia_ac --corner CORNER --samples 0` gives the following,
+on the copy of the project without the wire estimates. The schematic column is the same command on
+the project as it stands.
+
+| corner | code 4, schematic | code 4, extracted | picked code, extracted |
+|---|---|---|---|
+| tt | 409 kOhm, 175.6 deg | 213 kOhm, 129 deg | 193 kOhm, 169 deg (code 7) |
+| ss_cold | 322 kOhm, 167.6 deg | 158 kOhm, 132 deg | 160 kOhm, 162 deg (code 7) |
+| ff_hot | 397 kOhm, 187.8 deg | 245 kOhm, 138 deg | 194 kOhm, 181 deg (code 7) |
+
+The cause is 8 to 30 fF on each signal net, against the 2 fF that the schematic estimates. A copy of
+the schematic with the extracted totals as its wire estimates reproduced the loss. From the 171 kOhm
+that such a copy gave for an intermediate layout, putting one net back to 2 fF recovered 70 kOhm for
+cs1_in, 42 kOhm for rgc_out, 31 kOhm for cs1_out, 26 kOhm for fvf_gate and 16 kOhm for fb_a, and less
+than 5 kOhm for res_drive, res_sense, rgc_in, sf_out, cs2_gn, rgc_lp or cs1_cg. The first layout gave
+99 kOhm at code 4 at tt, and each step below raised it to the present figure.
+
+Part of the load cannot be routed away. A 25.62 um MIM carries 8.1 fF on its bottom plate and 3.6 fF
+on its top plate, and an 18.06 um MIM 4.8 and 2.5 fF, so cs1_in carries 12.9 fF from the bottom
+plates of CRGC and CBOT alone. The device cells' own strips and gate bars add a few fF per net. The
+amplifier has to be sized against the extracted loads of the table above.
+
+The same run ends with "no MOS found in the amplifier", because bench/tia_ac.py looks up its headroom
+probes by device name, which the extracted netlist does not keep.
+
 ## Failures met
 
 - Wire estimates in the schematic. The schematic carries CW0 to CW14, 2 fF ideal capacitors, and LVS
   refuses ideal elements, so signoff/tia.toml fails LVS on the schematic as it stands. The layout was
   matched against a copy of the netlist without them. The schematic has to drop them now that the
   block is drawn.
-- Gain at 940 MHz against the wire estimates. With the layout key added to a copy of apuro.toml,
-  `signoff sim signoff/apuro.toml tia_ac --corner tt --samples 0` on the first layout gave 99 kOhm at
-  code 4, against 405 kOhm at 176.5 degrees from the schematic of that day. The cause is 8 to 35 fF on each signal
-  net against 2 fF in the schematic. A copy of the schematic with the extracted totals as its wire
-  estimates reproduced the loss. From the 171 kOhm that such a copy gave for an intermediate layout,
-  putting one net back to 2 fF recovered 70 kOhm for cs1_in, 42 kOhm for rgc_out, 31 kOhm for
-  cs1_out, 26 kOhm for fvf_gate and 16 kOhm for fb_a, and less than 5 kOhm for res_drive, res_sense,
-  rgc_in, sf_out, cs2_gn, rgc_lp and cs1_cg. These five nets now get the nearest and most widely spaced tracks and the
-  shortest risers, signal drains sit on inner strips, supply sources are tied locally, the trim joints
-  stay off the bus, no long resistor brings an end down from the top of the row, and the risers of a
-  stacked capacitor pass beside the plate below instead of under it. For the present schematic
-  (409 kOhm at 175.6 degrees at code 4 at tt), the layout gives 213 kOhm at 129 degrees at code 4 at
-  tt (158 kOhm at 132 degrees at ss_cold, 245 kOhm at 138 degrees at ff_hot), and at the code that
-  the bench picks, 193 kOhm at 169 degrees, 160 kOhm at 162 degrees and 194 kOhm at 181 degrees.
-  That is still below the 300 kOhm row. Part of the load cannot be
-  routed away. A 25.62 um MIM carries 8.1 fF on its bottom plate and 3.6 fF on its top plate, an
-  18.06 um MIM 4.8 and 2.5 fF, so cs1_in carries 12.9 fF from the bottom plates of CRGC and CBOT
-  alone, and the risers of a capacitor stacked above CRGC added 3.7 fF more until they were moved
-  beside it. The amplifier has to be sized against the extracted loads of the table above. The same run
-  ends with "no MOS found in the amplifier", because bench/tia_ac.py looks up its headroom probes by
-  device name, which the extracted netlist does not keep.
+- Loads on the sensitive nets. The first layout packed the bus by position alone and ran the risers of
+  upper capacitors under the plates below. The five sensitive nets now get the nearest, widely spaced
+  tracks and the shortest risers, supply sources are tied locally, the trim joints stay off the bus,
+  no long resistor brings an end down from the top of the row, and a stacked capacitor's risers pass
+  beside the plate below. The last step alone took 3.7 fF off cs1_in.
 - Drains on the outer strips. The first layout put every drain on the even strips, which are the
-  outer ones, so a two-finger device had two drain strips with a full junction each where the
-  schematic's model assumes one shared inner strip. Swapping the strips raised code 4 at tt from 128
-  to 159 kOhm.
+  outer ones, so a two-finger device had two drain strips, each with a full junction, in place of one
+  inner strip shared by both fingers. Swapping the strips raised code 4 at tt from 128 to 159 kOhm.
 - Coupling from cs1_out to cs1_in. Adjacent tracks put 1.65 fF of routing capacitance (Magic's
   extraction of the top cell alone) between the two ends of the first stage's feedback, which at
   940 MHz is a reactance of the order of RFBDC. The empty track under each sensitive track cut it to
