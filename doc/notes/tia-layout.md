@@ -1,0 +1,170 @@
+# Sustaining amplifier: layout
+
+The amplifier and its trim array are drawn as one flat cell, tia, by `layout/tia.tcl`, which Magic runs
+in `build/layout/` from `make layout`. Every device comes from the kit's generators through
+`magic::gencell`, and the wiring is plain rectangles. `layout/extblock.py` then adds EXTBlock (111/0)
+over each rppd, which Magic does not write. The script reads every size (w, l, ng of the MOS, w and l of
+the rppd and cap_cmim) from `build/xschem/tia.spice` and holds only the connectivity, the order of the
+row and a few finger counts, so a resize needs `make netlist layout` and no edit. This was checked by
+changing nine sizes in a copy of the netlist (finger counts, widths, lengths, one MIM and the trim
+unit), which gave a layout that was again DRC clean and matched.
+
+![layout](../tia_layout.png)
+
+The picture is made by `$PYTHON_EXE doc/layout_png.py` from `build/layout/tia.gds`.
+
+## Floorplan
+
+The devices stand in one row on a common baseline, in signal order: bias, input follower and its
+replica, the mirror and the regulated cascode, the first stage with its feedback and trim, then the
+follower and the output stage. Resistors stand in the same row as equal rppd units of at most 40 um,
+joined in series at alternate ends. A resistor longer than 10 um has an even number of units, so that
+both of its ends come down at the foot of the row. The eight trim segments are one chain of equal
+9.48 um units, and only the joints that the switches and capacitors use are brought out. The
+capacitors sit above the row, two high, in columns placed over the nets that they serve.
+
+Every device terminal leaves on its own vertical Metal3 drop to a Metal2 bus under the row. The bus
+has one 0.22 um track per net span at 0.9 um pitch, packed from the left. The five nets that cost the
+most transimpedance per fF (cs1_in, rgc_out, cs1_out, fvf_gate, fb_a) are packed first, take the
+tracks nearest the row, and keep an empty track below them. The rest of the signal path is packed
+next. A substrate tap strip runs between the row and the bus and takes every vssa drop directly, and a
+pMOS source at the potential of its well is tied to its own guard ring. The MIM plates come down on
+Metal4 risers, the bottom plate from its margin and the top plate through a TopMetal1 tab to a Metal5
+pad below the plate. A capacitor on a sensitive net stands at the foot of its column, and the one
+above it brings its risers down in the gap on the column's left where that gap has room. The eight
+ports and the probed nets (fvf_gate, rgc_in, rgc_out, rgc_shift, cs1_in, cs1_mid, cs1_out, sf_out,
+cs2_gp, cs2_gn, vr_a) are labelled on their tracks in the top cell.
+
+A device's signal drain sits on inner strips, which each serve two fingers, and its supply side or
+source takes the outer strips. MCS1C, MCS1L, MBSFS and MBSTL are drawn with an even finger count for
+this (4, 4, 2 and 2), and MREPD with 8 fingers to keep the row low.
+
+## Matching
+
+| devices | arrangement |
+|---|---|
+| MMD, MMO | one four-finger instance, drains in ABBA order, common gate and source, a shorted dummy on each side |
+| MIN, MMIR | side by side in the same orientation (unequal finger widths, so no common instance) |
+| MCS1, MCS1C and MMO, MCAS | side by side, same orientation |
+| trim segments | eight equal units in a row with a shorted dummy unit at each end |
+| res_sense, res_drive | MFVC and MIN adjacent (4.7 um of track), MCS2N, MCS2P and RF2 adjacent (13.1 um) |
+
+LVS drops the shorted dummies.
+
+## Results
+
+From the extracted layout, by `signoff run signoff/tia.toml`, run on a copy of the project in which
+the wire estimates CW0 to CW14 were deleted from `build/xschem/tia.spice` (see below).
+
+| figure | value |
+|---|---|
+| area | 19,109 um2 (246.6 x 77.5 um) |
+| wiring capacitance (tia.wiring_fF) | 691 fF |
+| DRC | no violation |
+| LVS | 72 devices and 8 ports match |
+
+| corner | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| tia_step settle_ns, extracted | 29.4 | 20.9 | 27.9 | 28.2 |
+| tia_step settle_ns, schematic | 28.9 | 20.7 | 27.5 | 27.8 |
+
+The schematic values come from `signoff sim signoff/tia.toml tia_step --corner CORNER --schematic`.
+
+Extracted capacitance of the signal path, summed over the net in the extracted netlist. The second
+column leaves out what couples across the net's own coupling capacitor (CRGC, CCN, CCP, CTOP, CBOT),
+where it does no harm.
+
+| net | all (fF) | without the coupling across its own MIM (fF) |
+|---|---|---|
+| res_sense | 10.2 | 10.2 |
+| fvf_gate | 10.3 | 10.3 |
+| mirror_n | 9.2 | 9.2 |
+| rgc_in | 11.7 | 11.7 |
+| rgc_shift | 8.0 | 8.0 |
+| rgc_gate | 8.3 | 8.3 |
+| rgc_out | 15.9 | 13.2 |
+| cs1_in | 28.9 | 24.3 |
+| cs1_mid | 8.4 | 8.4 |
+| cs1_out | 15.7 | 15.7 |
+| fb_a | 9.7 | 7.8 |
+| sf_out | 27.3 | 23.3 |
+| cs2_gn | 16.8 | 14.4 |
+| cs2_gp | 16.0 | 14.3 |
+| res_drive | 10.6 | 10.6 |
+
+## Gain at 940 MHz
+
+The layout costs the amplifier half of its transimpedance. With the layout key added to a copy of
+apuro.toml, `signoff sim signoff/apuro.toml tia_ac --corner CORNER --samples 0` gives the following,
+on the copy of the project without the wire estimates. The schematic column is the same command on
+the project as it stands.
+
+| corner | code 4, schematic | code 4, extracted | picked code, extracted |
+|---|---|---|---|
+| tt | 409 kOhm, 175.6 deg | 213 kOhm, 129 deg | 193 kOhm, 169 deg (code 7) |
+| ss_cold | 322 kOhm, 167.6 deg | 158 kOhm, 132 deg | 160 kOhm, 162 deg (code 7) |
+| ff_hot | 397 kOhm, 187.8 deg | 245 kOhm, 138 deg | 194 kOhm, 181 deg (code 7) |
+
+The cause is 8 to 30 fF on each signal net, against the 2 fF that the schematic estimates. A copy of
+the schematic with the extracted totals as its wire estimates reproduced the loss. From the 171 kOhm
+that such a copy gave for an intermediate layout, putting one net back to 2 fF recovered 70 kOhm for
+cs1_in, 42 kOhm for rgc_out, 31 kOhm for cs1_out, 26 kOhm for fvf_gate and 16 kOhm for fb_a, and less
+than 5 kOhm for res_drive, res_sense, rgc_in, sf_out, cs2_gn, rgc_lp or cs1_cg. The first layout gave
+99 kOhm at code 4 at tt, and each step below raised it to the present figure.
+
+Part of the load cannot be routed away. A 25.62 um MIM carries 8.1 fF on its bottom plate and 3.6 fF
+on its top plate, and an 18.06 um MIM 4.8 and 2.5 fF, so cs1_in carries 12.9 fF from the bottom
+plates of CRGC and CBOT alone. The device cells' own strips and gate bars add a few fF per net. The
+amplifier has to be sized against the extracted loads of the table above.
+
+The same run ends with "no MOS found in the amplifier", because bench/tia_ac.py looks up its headroom
+probes by device name, which the extracted netlist does not keep.
+
+## Failures met
+
+- Wire estimates in the schematic. The schematic carries CW0 to CW14, 2 fF ideal capacitors, and LVS
+  refuses ideal elements, so signoff/tia.toml fails LVS on the schematic as it stands. The layout was
+  matched against a copy of the netlist without them. The schematic has to drop them now that the
+  block is drawn.
+- Loads on the sensitive nets. The first layout packed the bus by position alone and ran the risers of
+  upper capacitors under the plates below. The five sensitive nets now get the nearest, widely spaced
+  tracks and the shortest risers, supply sources are tied locally, the trim joints stay off the bus,
+  no long resistor brings an end down from the top of the row, and a stacked capacitor's risers pass
+  beside the plate below. The last step alone took 3.7 fF off cs1_in.
+- Drains on the outer strips. The first layout put every drain on the even strips, which are the
+  outer ones, so a two-finger device had two drain strips, each with a full junction, in place of one
+  inner strip shared by both fingers. Swapping the strips raised code 4 at tt from 128 to 159 kOhm.
+- Coupling from cs1_out to cs1_in. Adjacent tracks put 1.65 fF of routing capacitance (Magic's
+  extraction of the top cell alone) between the two ends of the first stage's feedback, which at
+  940 MHz is a reactance of the order of RFBDC. The empty track under each sensitive track cut it to
+  0.79 fF.
+- Metal1 area. The upper gate bar of a one-finger, 0.13 um device is 0.51 x 0.16 um, below 0.09 um2.
+  The script widens every upper gate bar to 0.22 um.
+- Metal2 area. A bar over a single strip and a stacked via pad of 0.30 x 0.48 um (0.144 um2, the
+  limit itself) failed M2.d. Such pads are now 0.5 um long.
+- Metal5 space. The top-plate pad 0.5 um below a bottom plate failed M5.f, which asks 0.6 um next to
+  metal wider than 5 um. The pad now sits 0.7 um below the plate.
+- TopMetal1 width. A 1.64 um tab at an off-grid capacitor position rounded to 1.635 um and failed
+  TM1.a. The tab is now 1.70 um wide and the capacitors sit on the 5 nm grid.
+- Riser search off the grid. Risers are placed in the 1.2 um gaps between resistor units. A search in
+  50 nm steps from an arbitrary start never landed at the centre of such a gap, so it now steps by
+  the 5 nm grid.
+
+## Tool facts
+
+- Magic exits with 0 when its Tcl script fails. The make target deletes the GDS first and checks for
+  the script's closing summary line.
+- The generators do not put the same corner of every device at the box (a guarded pMOS's well
+  reaches 0.46 um left of and below it), so the script measures each instance and moves it onto the
+  row.
+- netgen adds the widths of parallel fingers and ignores ng, so the layout may use another finger
+  count. It also adds the lengths of series rppd units. In the kit's model every unit has two contact
+  ends of rzspec/w (70 Ohm at w = 0.5 um), so the four units of RFBDC simulate about 420 Ohm, or
+  0.7%, above one piece.
+- Magic extracts each finger as its own device, with the junction of the strips it actually has, so
+  the choice of inner and outer strips reaches the simulation.
+- LVS drops a MOS whose terminals all sit on one supply, and an rppd with both ends on vssa.
+- Painting metal over a via keeps the via, and the kit's deck accepts via1 stacked on via2.
+- A guarded pMOS's strips are boxed in by the gate bars and the ring, so they leave on Metal2. A
+  source bar extended over the ring's inner edge, with a via1 on a 0.26 um Metal1 pad there, ties the
+  source to the well.
