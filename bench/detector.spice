@@ -10,20 +10,31 @@ rsup sup_r vdda 0.2
 vsupb supplyb 0 {vdd}
 lsupb supplyb supb_r 1n
 rsupb supb_r vddb 0.2
+vsupp supplyp 0 {vdd}
+lsupp supplyp supp_r 1n
+rsupp supp_r vddp 0.2
 
-* bias cell with a stand-in for the amplifier bias input
+* bias cell loaded by the amplifier, code 0, its ports loaded by C0
 x2 vddb 0 ibias_tia ibias_det vref bias
-xtia ibias_tia ibias_tia 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xtia vddb 0 tia_sense tia_output trim2 trim1 trim0 ibias_tia tia
+rtrim2 trim2 0 50
+rtrim1 trim1 0 50
+rtrim0 trim0 0 50
+csense tia_sense 0 13.35f
+coutput tia_output 0 13.35f
 
 * amplifier output: 0.6 V DC, amplitude steps 0.4, 0.6, 0.4, 0.5 Vpp
 vamp amp 0 pwl(0 0 5n 0.2 250n 0.2 252n 0.3 500n 0.3 502n 0.2 750n 0.2 752n 0.25 950n 0.25)
 bsig source 0 v = 0.6 + v(amp)*sin(2*pi*freq*time)
 rout source in {rout_tia}
 
-* detector loaded by the pump input diode
+* detector loaded by the pump, its clock running and vp held inside the VP_eq range
 x1 vdda 0 in vref ibias_det iload detector
 viload iload pump_in 0
-xpump pump_in pump_in 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+rclk clk_source clk 50
+xpump vddp 0 clk pump_in vp pump
+vhold vp 0 1.5
 
 * filter the 940 MHz ripple off the held peak for the step figures
 epeak peak_buffer 0 x1.pk 0 1
