@@ -11,21 +11,21 @@ import numpy as np
 from bench import amplifier, pump_state, simulate
 from bench.netlist import internal_nodes
 from bench.simulate import figures, need, report
-from bench.sources import clock, supplies, trim_pins
+from bench.sources import clock, supplies
 from measure.equilibrium import equilibrium_polarization
 from measure.step import clock_mean, overshoot_pct, settling_time, window_mean
 
 FREQUENCY = 940e6
 CLOCK_PERIOD = 10e-9
 DESIGN_VPP = 0.5
-FIND_LENGTH = 1.2e-6
-STEP_AT = 0.4e-6
-LENGTH = 2.4e-6
+FIND_LENGTH = 1.0e-6
+STEP_AT = 0.3e-6
+LENGTH = 1.5e-6
 STEP = 1.03
 WINDOW = 0.2e-6
 
 
-def deck(corner, code, gain, source_resistance, level, initial, length, step_at):
+def deck(corner, gain, source_resistance, level, initial, length, step_at):
     """Bias, detector and pump closing the fast loop through a source whose amplitude is gain V(vp)."""
     if step_at is None:
         envelope = "venvelope envelope 0 1"
@@ -40,11 +40,8 @@ def deck(corner, code, gain, source_resistance, level, initial, length, step_at)
         "xdetector vdda vssa res_drive vref ibias_det iload_detector detector",
         "vsense iload_detector iload 0",
         "xpump vddp vssp clk iload vp pump",
-        "* amplifier on ibias_tia as its next stage, its own ports loaded by C0",
-        trim_pins(code, corner.vdd),
-        "xtia vdda vssa tia_sense tia_output trim2 trim1 trim0 ibias_tia tia",
-        "csense tia_sense 0 13.35f",
-        "coutput tia_output 0 13.35f",
+        "* the amplifier's bias input diode, the exact device of its cell, loads ibias_tia",
+        "xmirror ibias_tia ibias_tia vssa vssa sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
         "* amplifier output as a source behind its output resistance, its amplitude following vp",
         envelope,
         f"bsource drive_source 0 v = {level:.6g} + {gain:.6g}*v(envelope)*v(vp)*sin(2*pi*{FREQUENCY:.6g}*time)",
@@ -81,9 +78,9 @@ def initial_line(state, vp):
         + f" v(vp)={vp:.6g}"
 
 
-def run(corner, name, code, gain, output, level, initial, length, step_at=None):
+def run(corner, name, gain, output, level, initial, length, step_at=None):
     """One run of the reduced loop: its waveforms and the state at its end."""
-    text = deck(corner, code, gain, output.real, level, initial, length, step_at)
+    text = deck(corner, gain, output.real, level, initial, length, step_at)
     found = figures(corner.run(name, text))
     if found.get("run_end", 0) < length * (1 - 1e-6):
         raise simulate.SimulationError(f"{name} run stopped early")
@@ -108,7 +105,7 @@ def body(corner):
 
     # find the amplitude the loop holds with the design gain
     design_gain = DESIGN_VPP / 2 / vp_eq
-    time, vp, _, found_state = run(corner, "find", code, design_gain, output, level,
+    time, vp, _, found_state = run(corner, "find", design_gain, output, level,
                                    initial_line(state, vp_eq), FIND_LENGTH)
     ends, vp_mean = clock_mean(time, vp, CLOCK_PERIOD)
     vp_found = window_mean(ends, vp_mean, FIND_LENGTH - WINDOW, FIND_LENGTH)
@@ -117,10 +114,10 @@ def body(corner):
 
     # rescale the gain so that this amplitude falls at VP_eq, then step it by 3%
     gain = amplitude / 2 / vp_eq
-    time, vp, load, _ = run(corner, "step", code, gain, output, level,
+    time, vp, load, _ = run(corner, "step", gain, output, level,
                             initial_line(found_state, vp_eq), LENGTH, STEP_AT)
     ends, vp_mean = clock_mean(time, vp, CLOCK_PERIOD)
-    late = time >= LENGTH - 0.5e-6
+    late = time >= LENGTH - WINDOW
     report("vp_ripple_mv", 1e3 * (np.max(vp[late]) - np.min(vp[late])))
     load_ends, load_mean = clock_mean(time, load, CLOCK_PERIOD)
     response = load_ends >= STEP_AT

@@ -10,7 +10,7 @@ import numpy as np
 
 from bench import amplifier, pump_state, simulate
 from bench.simulate import figures, report
-from bench.sources import clock, supplies, trim_pins
+from bench.sources import clock, supplies
 from measure.envelope import demodulate
 from measure.equilibrium import equilibrium_polarization, steepness, zero_crossing
 
@@ -28,7 +28,7 @@ def staircase():
     return " ".join(points)
 
 
-def deck(corner, code, vp_eq, source_resistance, level, initial):
+def deck(corner, vp_eq, source_resistance, level, initial):
     length = len(SOURCE_VPP) * DWELL
     return "\n".join([
         "Apuro equilibrium",
@@ -40,11 +40,8 @@ def deck(corner, code, vp_eq, source_resistance, level, initial):
         "vsense iload_detector iload 0",
         "xpump vddp vssp clk iload vp pump",
         f"vhold vp 0 {vp_eq:.6g}",
-        "* amplifier on ibias_tia as its next stage, its own ports loaded by C0",
-        trim_pins(code, corner.vdd),
-        "xtia vdda vssa tia_sense tia_output trim2 trim1 trim0 ibias_tia tia",
-        "csense tia_sense 0 13.35f",
-        "coutput tia_output 0 13.35f",
+        "* the amplifier's bias input diode, the exact device of its cell, loads ibias_tia",
+        "xmirror ibias_tia ibias_tia vssa vssa sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
         "* amplifier output as a source behind its output resistance",
         f"venvelope envelope 0 pwl({staircase()})",
         f"bsource drive_source 0 v = {level:.6g} + v(envelope)*sin(2*pi*940e6*time)",
@@ -91,7 +88,7 @@ def body(corner):
     state.pop("vp")
     initial = ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in state.items())
 
-    found = figures(corner.run("equilibrium", deck(corner, code, vp_eq, output.real, level, initial)))
+    found = figures(corner.run("equilibrium", deck(corner, vp_eq, output.real, level, initial)))
     if found.get("run_end", 0) < len(SOURCE_VPP) * DWELL * (1 - 1e-6):
         raise simulate.SimulationError("equilibrium run stopped early")
     time, (drive, held, load) = corner.data("steps.txt", 3)
