@@ -9,7 +9,8 @@ layout is drawn yet, and no figure comes from the envelope model.
 |---|---|
 | budgets-at-typical.md | the plan's budgets against the circuit at tt |
 | tia-design.md | sustaining amplifier |
-| detector-gain-headroom.md, detector-rectifier-temperature.md | envelope detector |
+| detector-gain-headroom.md, detector-rectifier-temperature.md, detector-fast-loop.md | envelope detector |
+| detector-loop.md | the fast amplitude loop through the detector, the sink and C_vp |
 | bias-supply-rejection.md, bias-npn-self-heating.md | bias and reference |
 | pump-design.md, pump-gate-drive.md, pump-sink-mirror.md, pump-cold-start.md, pump-bench-runtime.md | charge pump |
 | bench-envelope-floor.md, bench-strongest-tone.md, bench-pump-first-guess.md | closed-loop benches |
