@@ -14,14 +14,9 @@ vsupp supplyp 0 {vdd}
 lsupp supplyp supp_r 1n
 rsupp supp_r vddp 0.2
 
-* bias cell loaded by the amplifier, code 0, its ports loaded by C0
+* bias cell loaded by the amplifier's bias input diode, the exact device of its cell
 x2 vddb 0 ibias_tia ibias_det vref bias
-xtia vddb 0 tia_sense tia_output trim2 trim1 trim0 ibias_tia tia
-rtrim2 trim2 0 50
-rtrim1 trim1 0 50
-rtrim0 trim0 0 50
-csense tia_sense 0 13.35f
-coutput tia_output 0 13.35f
+xtia ibias_tia ibias_tia 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
 * amplifier output: 0.6 V DC, amplitude steps 0.4, 0.6, 0.4, 0.5 Vpp
 vamp amp 0 pwl(0 0 5n 0.2 250n 0.2 252n 0.3 500n 0.3 502n 0.2 750n 0.2 752n 0.25 950n 0.25)
