@@ -31,6 +31,7 @@ def deck(corner, gain, source_resistance, level, initial, length, step_at):
         envelope = "venvelope envelope 0 1"
     else:
         envelope = f"venvelope envelope 0 pwl(0 1 {step_at:.6g} 1 {step_at + 5e-9:.6g} {STEP})"
+    nodes = state_nodes(corner)
     return "\n".join([
         "Apuro amplitude step",
         corner.preamble(),
@@ -50,12 +51,12 @@ def deck(corner, gain, source_resistance, level, initial, length, step_at):
         initial,
         ".options method=gear reltol=1e-4",
         ".control",
-        "save v(vp) i(vsense) " + " ".join(f"v({node})" for node in state_nodes(corner)),
+        "save v(vp) i(vsense) " + " ".join(f"v({node})" for node in nodes),
         f"tran 20p {length:.6g} 0 25p",
         "let finish = time[length(time)-1]",
         "echo run_end = $&finish",
-        *[f"let final_{k} = v({node})[length(time)-1]" for k, node in enumerate(state_nodes(corner))],
-        *[f"echo final_{k} = $&final_{k}" for k in range(len(state_nodes(corner)))],
+        *[f"let final_{k} = v({node})[length(time)-1]" for k, node in enumerate(nodes)],
+        *[f"echo final_{k} = $&final_{k}" for k in range(len(nodes))],
         "wrdata step.txt v(vp) i(vsense)",
         ".endc",
         ".end",
@@ -74,8 +75,9 @@ def state_nodes(corner):
 
 
 def initial_line(state, vp):
-    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in state.items() if node != "vp") \
-        + f" v(vp)={vp:.6g}"
+    """An .ic line from a state of bench vectors, with vp set apart."""
+    entries = [f"v({node})={value:.6g}" for node, value in state.items() if node != "vp"]
+    return ".ic " + " ".join(entries + [f"v(vp)={vp:.6g}"])
 
 
 def run(corner, name, gain, output, level, initial, length, step_at=None):
@@ -116,6 +118,8 @@ def body(corner):
     gain = amplitude / 2 / vp_eq
     time, vp, load, _ = run(corner, "step", gain, output, level,
                             initial_line(found_state, vp_eq), LENGTH, STEP_AT)
+
+    # measure the response on the clock-period mean of VP and Iload
     ends, vp_mean = clock_mean(time, vp, CLOCK_PERIOD)
     late = time >= LENGTH - WINDOW
     report("vp_ripple_mv", 1e3 * (np.max(vp[late]) - np.min(vp[late])))
