@@ -67,7 +67,7 @@ computes VP_eq, settles the pump at VP_eq and the load it delivers there, and ru
 loop at the design gain to find the amplitude the detector holds. The gain is then rescaled so
 that this amplitude falls at VP_eq, and a second run from the first run's end state steps the
 gain by 3% after 0.3 us. VP is averaged over one clock period, and the overshoot and the time to
-stay within 2% of the step are taken from that mean. The bench takes 3.5 to 5 minutes of CPU.
+stay within 2% of the step are taken from that mean. The bench takes 2.9 to 4.7 minutes of CPU on one thread.
 
 | corner | overshoot (%) | settling (us) | VP step (mV) | Iload peak (uA) | VP ripple (mV p-p) | S | amplitude (Vpp) | detector overshoot (%) | detector pole (ns) |
 |---|---|---|---|---|---|---|---|---|---|
