@@ -71,7 +71,7 @@ stay within 2% of the step are taken from that mean. The bench takes 2.9 to 4.7 
 
 | corner | overshoot (%) | settling (us) | VP step (mV) | Iload peak (uA) | VP ripple (mV p-p) | S | amplitude (Vpp) | detector overshoot (%) | detector pole (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 13.9 | 0.26 | -49.7 | 36.2 | 20.3 | 21.8 | 0.490 | failed | failed |
+| tt | 13.9 | 0.26 | -49.7 | 36.2 | 20.3 | 21.8 | 0.490 | 0.24 | 27.6 |
 | ss_cold | 2.5 | 0.29 | -58.1 | 28.8 | 18.2 | 24.2 | 0.487 | 0.24 | 27.6 |
 | ss_hot | 0.0 | 0.54 | -81.8 | 16.7 | 17.8 | 18.4 | 0.472 | 0.25 | 28.5 |
 | ff_hot | 19.5 | 0.33 | -48.8 | 40.6 | 32.3 | 15.9 | 0.504 | 0.28 | 25.0 |
