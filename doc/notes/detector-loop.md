@@ -21,8 +21,8 @@ near 10 MHz at tt. The transconductor pair (M16, M17) now has 3.5 kOhm of rppd i
 (R16, R17), with each body tied to its own source, and the output mirror (M21) has 10 units
 instead of 20. Degeneration makes the pair's current a near-linear function of the gain stage's
 output, so the Iload slope falls to about 0.9 mA/Vpp and holds within about ±10% over tt, ss_cold
-and ff_hot between 20 and 35 uA. The shorter mirror halves the ceiling, which now lies at 65 uA at ss_cold, 105 uA at tt
-and 145 uA at ff_hot, against the 10 to 40 uA that the pump delivers at VP_eq. These figures come
+and ff_hot between 20 and 35 uA. The shorter mirror halves the ceiling, which now lies at 65 uA
+at ss_cold, 105 uA at tt and 145 uA at ff_hot, against the 10 to 40 uA that the pump delivers at VP_eq. These figures come
 from a design sweep of the detector alone under a slow amplitude ramp, loaded by the pump's sink
 diode. The threshold hardly moves, because the pair still turns on at about the same differential
 input.
@@ -35,7 +35,7 @@ above the limit of 12.
 
 The estimate uses S, Iload and VP_eq from the equilibrium bench. Its S is the log slope over the
 staircase step that holds the crossing, which reads somewhat higher than the slope at the
-crossing itself (17 against 22 at tt), so the estimate errs high.
+crossing itself (17 from a slow ramp against 22 at tt), so the estimate errs high.
 
 | corner | S before | fc before (MHz) | S after | Iload (uA) | VP_eq (V) | fc after (MHz) |
 |---|---|---|---|---|---|---|
@@ -67,7 +67,8 @@ computes VP_eq, settles the pump at VP_eq and the load it delivers there, and ru
 loop at the design gain to find the amplitude the detector holds. The gain is then rescaled so
 that this amplitude falls at VP_eq, and a second run from the first run's end state steps the
 gain by 3% after 0.3 us. VP is averaged over one clock period, and the overshoot and the time to
-stay within 2% of the step are taken from that mean. The bench takes 2.9 to 4.7 minutes of CPU on one thread.
+stay within 2% of the step are taken from that mean. The bench takes 2.9 to 4.7 minutes of CPU
+on one thread.
 
 | corner | overshoot (%) | settling (us) | VP step (mV) | Iload peak (uA) | VP ripple (mV p-p) | S | amplitude (Vpp) | detector overshoot (%) | detector pole (ns) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -94,19 +95,21 @@ MISMATCH_LINE
 
 The VP ripple is the peak-to-peak of V(vp) against the bench ground over the last 0.2 us. It is
 set by the bounce of vssp on the 1 nH package model at the clock edges, which VP follows (see
-pump-design.md). The tones at 100 MHz and its harmonics stay below 0.5 mV at tt.
+pump-design.md). It is above the plan's 15 mV at every corner, but the tones at 100 MHz and its
+harmonics stay below 0.5 mV at tt, and the pump's own ripple, vp against vssp, is 0.16 to 0.37 mV
+in the pump bench.
 
 The same bench on the detector before this change (the schematic of the previous commit) gave an
 overshoot of 65% and a settling time of 0.77 us at tt, with Iload swinging between 16 and 48 uA
-after the step. The reduced loop in the design review of the first circuit (Design review of the
-plan, section Review of the first circuit) gave 60% there, so the bench reproduces the failure.
+after the step. The reduced loop reported in the Design review of the plan (section Review of the
+first circuit) gave 60% there, so the bench reproduces the failure.
 
 ## Open points
 
 The overshoot is within 16%, which is 50 degrees of margin in a second-order loop, at tt, ss_cold,
 ss_hot and four of the six crossings. It is 19.5% at ff_hot and 35 to 36% at ff 1.32 V -40 C with
 either passives, where fc is 3.6 to 6 MHz. The limit cycle there is gone, and VP settles within
-0.4 us at every corner.
+0.55 us at every corner.
 
 The spread of fc over the corners (0.68 to 6 MHz) is wider than the plan's window allows (628 kHz
 at the slowest corner to a third of the detector pole at the fastest, about a factor of 3). Most
