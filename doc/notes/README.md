@@ -15,3 +15,4 @@ layout is drawn yet, and no figure comes from the envelope model.
 | pump-design.md, pump-gate-drive.md, pump-sink-mirror.md, pump-cold-start.md, pump-bench-runtime.md | charge pump |
 | bench-envelope-floor.md, bench-strongest-tone.md, bench-pump-first-guess.md | closed-loop benches |
 | bench-steepness-dead-zone.md | equilibrium bench |
+| bench-bias-load.md | equilibrium, detector and amplitude step benches |
