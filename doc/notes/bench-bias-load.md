@@ -16,7 +16,7 @@ isolated.
 ## Fix
 
 The benches load ibias_tia with the amplifier's input diode, the exact device of its cell (XMBIAS,
-2/0.5 um). The bias output is a cascoded pMOS source, so its current does not depend on the
+2/0.5 um). The bias output is a pMOS source 4 um long, so its current hardly depends on the
 diode's voltage. The equilibrium at tt gave the same amplitude and S to five digits with this
 diode as with the 2/1 um diode it replaces, and both benches then ran at every corner and
 crossing.
