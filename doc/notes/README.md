@@ -13,9 +13,11 @@ comes from the envelope model.
 | tia-design.md | sustaining amplifier |
 | tia-phase-spread.md, tia-trim-steps.md, tia-hot-low-supply.md, tia-input-resistance.md | sustaining amplifier at the locked corners and the crossings |
 | tia-layout.md | sustaining amplifier layout |
-| detector-gain-headroom.md, detector-rectifier-temperature.md | envelope detector |
+| detector-gain-headroom.md, detector-rectifier-temperature.md, detector-fast-loop.md | envelope detector |
+| detector-loop.md | the fast amplitude loop through the detector, the sink and C_vp |
 | bias-design.md, bias-supply-rejection.md, bias-npn-self-heating.md, bias-startup-kick.md | bias and reference |
 | pump-design.md, pump-gate-drive.md, pump-sink-mirror.md, pump-cold-start.md, pump-bench-runtime.md | charge pump |
 | bench-envelope-floor.md, bench-strongest-tone.md, bench-pump-first-guess.md, bench-loop-tolerance.md | closed-loop benches |
 | bench-bias-slow-ramp.md | bias bench |
 | bench-steepness-dead-zone.md | equilibrium bench |
+| bench-bias-load.md | equilibrium, detector and amplitude step benches |
