@@ -10,6 +10,8 @@ layout is drawn yet, and no figure comes from the envelope model.
 | budgets-at-typical.md | the plan's budgets against the circuit at tt |
 | tia-design.md | sustaining amplifier |
 | tia-phase-spread.md, tia-trim-steps.md, tia-hot-low-supply.md, tia-input-resistance.md | sustaining amplifier at the locked corners and the crossings |
+| tia-third-attempt.md | sustaining amplifier, stage-by-stage lag over supply, temperature and passives, and the changes tried against the spread |
+| tia-ac-operating-point.md | amplifier AC bench at ff_hot |
 | detector-gain-headroom.md, detector-rectifier-temperature.md | envelope detector |
 | bias-design.md, bias-supply-rejection.md, bias-npn-self-heating.md, bias-startup-kick.md | bias and reference |
 | pump-design.md, pump-gate-drive.md, pump-sink-mirror.md, pump-cold-start.md, pump-bench-runtime.md | charge pump |
