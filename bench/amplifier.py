@@ -33,6 +33,10 @@ def deck(corner, code, control, current=None, output_test=False):
         clock(corner.vdd, running=False),
         macro(),
         loads(current, output_test),
+        # Newton and gmin stepping miss the macro's operating point at ff_hot (the bias npn stalls
+        # the transient fallback), so source stepping gets more steps and every node a 1e13 Ohm
+        # shunt (0.1 pA/V). No resonator is in these decks for the shunt to damp.
+        ".options srcsteps=100 itl1=500 rshunt=1e13",
         ".control",
         control,
         ".endc",

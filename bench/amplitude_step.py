@@ -40,7 +40,7 @@ def deck(corner, gain, source_resistance, level, initial, length, step_at):
         "xbias vdda vssa ibias_tia ibias_det vref bias",
         "xdetector vdda vssa res_drive vref ibias_det iload_detector detector",
         "vsense iload_detector iload 0",
-        "xpump vddp vssp clk iload vp pump",
+        "xpump vddp vssp clk iload vp vssa pump",
         "* the amplifier's bias input diode, the exact device of its cell, loads ibias_tia",
         "xmirror ibias_tia ibias_tia vssa vssa sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
         "* amplifier output as a source behind its output resistance, its amplitude following vp",

@@ -28,7 +28,7 @@ x1 vdda 0 in vref ibias_det iload detector
 viload iload pump_in 0
 vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rclk clk_source clk 50
-xpump vddp 0 clk pump_in vp pump
+xpump vddp 0 clk pump_in vp 0 pump
 vhold vp 0 1.5
 
 * filter the 940 MHz ripple off the held peak for the step figures

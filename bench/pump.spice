@@ -21,7 +21,7 @@ iload detsupply iload pwl(0 0 1.2u 0 1.201u {10u+kick} {1.201u+tkick1} {10u+kick
 + {1.202u+tkick1} 10u 2.2u 10u 2.201u {30u+kick} {2.201u+tkick2} {30u+kick}
 + {2.202u+tkick2} 30u 3.2u 30u 3.201u 60u)
 
-x1 vddp vssp clk iload vp pump
+x1 vddp vssp clk iload vp 0 pump
 
 * start the chain near its unloaded levels (clk low, so phi1 low and phi2 high)
 .ic v(x1.n1)={1.87*vdd} v(x1.n2)={2.74*vdd} v(x1.n3)={3.6*vdd} v(vp)={3.6*vdd}
@@ -83,8 +83,9 @@ end
 let unloaded = settled[0]
 let rout = (settled[1] - settled[2])/20u
 
-* measure the ripple at 30 uA: vp against vssp with the drift removed, and the bounce of vssp
-let output = v(vp) - v(vssp)
+* measure the ripple at 30 uA: vp against the analog ground, where C_vp returns, with the drift
+* removed, and the bounce of vssp
+let output = v(vp)
 meas tran ripple_start find output at=3.1u
 meas tran ripple_end find output at=3.2u
 let detrended = output - ripple_start - (ripple_end - ripple_start)*(time - 3.1u)/0.1u

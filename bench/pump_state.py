@@ -10,7 +10,7 @@ from bench.sources import clock, supplies
 
 STAGE = re.compile(r"^n(\d+)$")
 FLYING = re.compile(r"^f(\d+)([ab])$")
-PORTS_ON_BENCH = {"vddp": "vddp", "vssp": "vssp", "clk": "clk", "iload": "iload", "vp": "vp"}
+PORTS_ON_BENCH = {"vddp": "vddp", "vssp": "vssp", "clk": "clk", "iload": "iload", "vp": "vp", "vssa": "vssa"}
 
 
 def pump_nodes(corner):
@@ -52,7 +52,7 @@ def settle(corner, name, held_vp=None, load=0.0, length=8e-6, initial=None):
         corner.preamble(),
         supplies(corner.vdd),
         clock(corner.vdd),
-        "xpump vddp vssp clk iload vp pump",
+        "xpump vddp vssp clk iload vp vssa pump",
         f"iload 0 iload {load}",
     ]
     if held_vp is not None:

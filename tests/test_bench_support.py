@@ -14,7 +14,7 @@ CASE = (Path(__file__).parent / "cases" / "pump_cells.spice").read_text()
 
 def test_internal_nodes_and_ports():
     ports, nodes = internal_nodes(CASE, "pump")
-    assert ports == ["vddp", "vssp", "clk", "iload", "vp"]
+    assert ports == ["vddp", "vssp", "clk", "iload", "vp", "vssa"]
     assert nodes == ["clkb", "f1a", "f1b", "n1", "s1"]
 
 

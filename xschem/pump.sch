@@ -10,6 +10,7 @@ C {iopin.sym} -1400 -210 0 0 {name=p2 lab=vssp}
 C {ipin.sym} -1400 -170 0 0 {name=p3 lab=clk}
 C {iopin.sym} -1400 -130 0 0 {name=p4 lab=iload}
 C {opin.sym} -1400 -90 0 0 {name=p5 lab=vp}
+C {iopin.sym} -1400 -50 0 0 {name=p6 lab=vssa}
 T {Phase drivers} -1400 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1300 120 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1280 150 0 1 {name=l1 sig_type=std_logic lab=clkb}
@@ -208,7 +209,7 @@ C {lab_pin.sym} 2500 -90 0 1 {name=l116 sig_type=std_logic lab=vp}
 T {78 kOhm, sets Rout near 95 kOhm and filters the clock ripple} 2590 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2500 10 0 0 {name=C5 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 -20 0 1 {name=l117 sig_type=std_logic lab=vp}
-C {lab_pin.sym} 2500 40 0 1 {name=l118 sig_type=std_logic lab=vssp}
+C {lab_pin.sym} 2500 40 0 1 {name=l118 sig_type=std_logic lab=vssa}
 T {C_vp 15 pF, integrates the net pump current} 2590 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2500 140 0 0 {name=C6 model=cap_cmim w=160e-6 l=160e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 110 0 1 {name=l119 sig_type=std_logic lab=vddp}

@@ -1,5 +1,5 @@
 * pump-shaped cell for the netlist reader
-.subckt pump vddp vssp clk iload vp
+.subckt pump vddp vssp clk iload vp vssa
 XM10 clkb clk vssp vssp sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XM1a f1a f1b n1 n1 sg13_hv_pmos w=20u l=0.45u ng=4 m=1
 XM1c f1a f1b vddp vddp sg13_hv_nmos w=10u l=0.45u ng=2 m=1

@@ -12,13 +12,13 @@ comes from the envelope model.
 | crossings.md | every block's shortest bench at the crossings of the specification's ranges |
 | tia-design.md | sustaining amplifier |
 | tia-phase-spread.md, tia-trim-steps.md, tia-hot-low-supply.md, tia-input-resistance.md | sustaining amplifier at the locked corners and the crossings |
+| tia-third-attempt.md | sustaining amplifier, stage-by-stage lag over supply, temperature and passives, and the changes tried against the spread |
+| tia-ac-operating-point.md | amplifier AC bench at ff_hot |
 | tia-layout.md | sustaining amplifier layout |
 | detector-gain-headroom.md, detector-rectifier-temperature.md, detector-fast-loop.md | envelope detector |
 | detector-loop.md | the fast amplitude loop through the detector, the sink and C_vp |
-| tia-third-attempt.md | sustaining amplifier, stage-by-stage lag over supply, temperature and passives, and the changes tried against the spread |
-| tia-ac-operating-point.md | amplifier AC bench at ff_hot |
 | bias-design.md, bias-supply-rejection.md, bias-npn-self-heating.md, bias-startup-kick.md | bias and reference |
-| pump-design.md, pump-gate-drive.md, pump-sink-mirror.md, pump-cold-start.md, pump-bench-runtime.md | charge pump |
+| pump-design.md, pump-gate-drive.md, pump-sink-mirror.md, pump-cold-start.md, pump-bench-runtime.md, pump-vp-ripple.md | charge pump |
 | bench-envelope-floor.md, bench-strongest-tone.md, bench-pump-first-guess.md, bench-loop-tolerance.md | closed-loop benches |
 | bench-bias-slow-ramp.md | bias bench |
 | bench-steepness-dead-zone.md | equilibrium bench |

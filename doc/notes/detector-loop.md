@@ -87,7 +87,7 @@ Figures are from the schematic. The commands were, for each corner C:
 
 | figure | command |
 |---|---|
-| overshoot, settling, VP step, Iload peak, VP ripple | `signoff sim bench/amplitude_step.toml amplitude_step --corner C -j 1` |
+| overshoot, settling, VP step, Iload peak, VP ripple | `signoff sim signoff/apuro.toml amplitude_step --corner C --samples 0 -j 1` (crossings: `bench/crossings.toml`) |
 | S, amplitude, Iload, VP_eq | `signoff sim signoff/apuro.toml equilibrium --corner C --samples 0` (crossings: `bench/crossings.toml`) |
 | detector overshoot and pole | `signoff sim signoff/apuro.toml detector --corner C` (crossings: `bench/crossings.toml`) |
 

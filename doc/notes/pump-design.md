@@ -13,7 +13,7 @@ instances are left out of the schematic, because the kit's isolbox model stops t
 the note "Pump: isolbox model and cold start"). Small reservoirs on n1 and n2 (C7, C8, 0.29 pF) stand in for the well
 capacitance there and steady n1, which biases the sink.
 
-The core output n3 drives vp through a 78 kOhm rppd (R1) into C_vp (C5, 15 pF). The core itself is
+The core output n3 drives vp through a 78 kOhm rppd (R1) into C_vp (C5, 15 pF), which returns to vssa, the analog ground (see the note "Pump: VP following the pump's ground bounce"). The core itself is
 stiff (0.6 pF flying capacitors, about 17 kOhm of output resistance), so R1 sets most of Rout. This
 keeps the pump current linear in vp down to the sink's compliance, keeps the per-stage droop small
 enough that the cross-coupled gate drive holds, and filters the clock ripple on vp to below 0.5 mV.
@@ -96,7 +96,7 @@ bench takes about 35 s of CPU.
 | vp_10ua_v, vp_30ua_v, vp_60ua_v | settled vp at each load (the 60 uA line reports when vp cannot stay above 0.7 V) |
 | rout_kohm | slope of vp between 10 and 30 uA |
 | tau_us | output time constant at the 10 uA step |
-| ripple_mv | peak-to-peak vp against vssp at 30 uA, drift removed |
+| ripple_mv | peak-to-peak vp against the analog ground at 30 uA, drift removed (against vssp in the table below, run before C_vp moved to vssa) |
 | vssp_bounce_mv | peak-to-peak vssp against the bench ground at 30 uA, from the 1 nH package |
 | power_mw, power_unloaded_mw | supply power at 30 uA and unloaded |
 | iload_pin_v | iload pin voltage at 30 uA |
@@ -144,6 +144,6 @@ integration with reltol 1e-3 and are not part of the testbench.
   31 to 42 uA, there, and vp then falls to the sink's compliance.
 - The schematic has no isolbox instances, so it leaves out the isolated wells' leakage and their
   capacitance to the substrate.
-- The bounce of vssp against the bench ground (8 to 26 mV peak to peak) is set by the 1 nH supply
-  model and the clock edges, not by the pump's own output ripple. vp follows vssp by that amount.
+- The bounce of vssp against the bench ground (6 to 27 mV peak to peak) is set by the 1 nH supply
+  model and the clock edges. vp no longer follows it, because C_vp returns to vssa.
 - Sink ratio is 0.94 to 0.95 at ss_cold and 1.03 to 1.07 at ff_hot.

@@ -6,7 +6,7 @@ tia_ac stops at ff_hot before it reports any figure. The first operating point o
 
     signoff sim signoff/apuro.toml tia_ac --corner ff_hot --samples 0
 
-on the schematic of the present circuit, whose figures at ff_hot in the note "Sustaining amplifier: design notes" were taken before the pump's isolated wells and the rshunt option went into the bench.
+on the schematic of the present circuit.
 
 ## Cause
 
@@ -14,4 +14,11 @@ Newton and gmin stepping do not find the operating point of the whole macro at 1
 
 ## Fix
 
-Source stepping finds it. With `.options srcsteps=100 itl1=500` added beside `.options rshunt=1e13` in the amplifier deck of bench/amplifier.py, the same command gives code 3 at 428.09 kOhm and 179.04 degrees, a largest step of 10.97 degrees and code 4 at 396.59 kOhm and 187.44 degrees. In design sweeps of the macro with the same deck, the option leaves the ss_hot figures unchanged to four digits (151.7 kOhm at 179.3 degrees, code 7). The option is not in the project yet, because this attempt kept no change of the circuit.
+Source stepping finds it. The amplifier deck of bench/amplifier.py sets `.options srcsteps=100
+itl1=500 rshunt=1e13`, where the shunt ties every node to ground through 1e13 Ohm (0.1 pA/V) and
+the decks hold no resonator for it to damp. The isolated wells of the pump, present when this was
+first seen, are out of the schematic again (see "Pump: isolbox model and cold start"); without them
+the plain deck still failed six or seven of its eight code runs at ff_hot. With the options,
+`signoff sim signoff/apuro.toml tia_ac --corner C --samples 0` runs at every corner and gives
+409.3, 308.7, 151.7 and 428.1 kOhm after trim at tt, ss_cold, ss_hot and ff_hot (codes 4, 5, 7
+and 3).
