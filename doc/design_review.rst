@@ -121,7 +121,10 @@ it. Figures are from the schematic.
      - After trim, 150 kOhm at ss, 1.08 V, 85 C (code 7, headroom -29 mV, 1.06 dB of
        compression), 209 kOhm at tt, 1.08 V, 85 C.
      - High
-     - FIX_TIA_GAIN
+     - The CS1 cascode gate now comes from an rppd (RCGT) instead of a pMOS source, so
+       every signal device keeps 54 mV or more at the four corners. The gain at ss_hot is
+       still 151.7 kOhm after trim: three recorded attempts (the first circuit, a resizing,
+       a third attempt at the phase spread) did not close it, and the row stays open.
      - Corner ss_hot in every row; ``tia_ac`` at the crossings (design note on the
        crossings); ``transimpedance_mismatch`` and ``phase_mismatch``.
    * - 11
@@ -129,20 +132,26 @@ it. Figures are from the schematic.
      - At ss_cold only code 5 lands inside 170 to 190 degrees, at ss_hot only code 7; steps
        run from 1.6 to 16.4 degrees.
      - High
-     - FIX_TIA_TRIM
+     - The segments are built from one rppd unit. The steps (11 to 18 degrees) and the
+       missing spare code at ss_hot stay open, because the untrimmed phase spreads 69 degrees
+       over the corners and crossings.
      - ``tia_ac`` prints every code's phase and the largest step at every corner.
    * - 12
      - The phase depends strongly on the capacitance at the amplifier's pins.
      - Rin of 1.14 to 1.54 kOhm at 940 MHz, so 10 fF at res_sense costs about 5 degrees.
      - Medium
-     - FIX_TIA_RIN
+     - Not met: Rin is 1.13 to 2.01 kOhm, because the input follower's loop is too slow at
+       940 MHz. The phase per 10 fF is -3.9 to -6.9 degrees at res_sense and -2.7 to -3.3
+       degrees at res_drive.
      - ``tia_ac`` prints ``input_resistance_ohm`` and the phase per 10 fF on each pin.
    * - 13
      - The pump's isolated p-wells are not simulated.
      - The hv nMOS bulks sit at the stage inputs, so each stage needs an isolated well whose
        junctions carry the stage voltages, and none of them was in any run.
      - Medium
-     - FIX_WELLS
+     - Not met: with the kit's isolbox the macro's operating point fails at -40 C, and with
+       a 1e13 Ohm node shunt it passes there but fails at ff_hot, so the wells stay out and
+       are listed as open.
      - ``pump`` and every macro bench with the wells in the schematic.
    * - 14
      - The closed loop is numerically fragile.
@@ -160,7 +169,11 @@ it. Figures are from the schematic.
        reduced loop overshoots 60% at tt and holds a 6.3 MHz limit cycle at ff, 1.32 V,
        -40 C.
      - High
-     - FIX_FAST_LOOP
+     - The detector's transconductor is degenerated and its output mirror halved, so
+       S falls to 15 to 26. The limit cycle is gone everywhere, and the overshoot is 0 to 14%
+       at tt, ss_cold and ss_hot, 19.5% at ff_hot and 35 to 36% at ff, 1.32 V, -40 C, which
+       stay open. C_vp returns to vssa, which cut VP's clock ripple from up to 35 mV to below
+       0.5 mV.
      - ``amplitude_step`` at every corner (project rows on overshoot and settling), run once
        at the crossings; ``vp_ripple`` (project row, 15 mV max at the clock).
    * - 16
@@ -185,7 +198,8 @@ it. Figures are from the schematic.
      - 16 samples give -6.8% to +9.1% around 0.486 Vpp at tt, against the plan's 5% and
        inside the specification's 20%.
      - Low
-     - FIX_THRESHOLD_SPREAD
+     - Open. After the detector change 16 samples give 0.457 to 0.534 Vpp; the
+       dominant pair has not been found by sensitivity yet.
      - ``amplitude_mismatch``.
    * - 19
      - The threshold reference can fail to start while every row passes.

@@ -66,16 +66,23 @@ Figures from the CI run of .ci/run on a fresh clone (signoff run -j 8, 2026-12-2
 
 | block | source | content |
 |---|---|---|
-| tia | `xschem/tia.sch`, `xschem/tia_trim.sch` | flipped-voltage-follower input and current mirrors, regulated-cascode current-to-voltage stage, cascoded first common-source stage with resistive feedback and the trim array, nMOS source follower, complementary output stage with resistive feedback |
-| detector | `xschem/detector.sch` | AC-coupled pMOS peak hold against a replica held at vref, weak-inversion gain stage, pMOS transconductor and a x20 output mirror to iload |
-| pump | `xschem/pump.sch` | three cross-coupled sg13_hv stages with 0.6 pF flying capacitors, lv drivers, a 78 kOhm output resistor into C_vp (15 pF), and a stacked hv sink mirrored from iload |
+| tia | `xschem/tia.sch`, `xschem/tia_trim.sch` | flipped-voltage-follower input and current mirrors, regulated-cascode current-to-voltage stage, cascoded first common-source stage with resistive feedback and the trim array of equal rppd units, nMOS source follower, complementary output stage with resistive feedback |
+| detector | `xschem/detector.sch` | AC-coupled pMOS peak hold against a replica held at vref, weak-inversion gain stage, degenerated pMOS transconductor and a x10 output mirror to iload |
+| pump | `xschem/pump.sch` | three cross-coupled sg13_hv stages with 0.6 pF flying capacitors, lv drivers, a 78 kOhm output resistor into C_vp (15 pF, returned to vssa), and a stacked hv sink mirrored from iload |
 | bias | `xschem/bias.sch` | weak-inversion beta multiplier with cascodes and start-up, 10 uA outputs, and vref from a scaled npn13G2 Vbe plus a PTAT current |
 
-`spice/apuro.spice` holds the four instances and their wiring.
+`spice/apuro.spice` holds the four instances and their wiring. The amplifier is also drawn:
+`layout/tia.tcl` draws it with its trim array in Magic from the kit's device generators, `make layout`
+writes `build/layout/tia.gds`, and `signoff/tia.toml` checks it (DRC, LVS against the schematic
+without its wire estimates, extraction, and settling on the extracted netlist). The other benches
+still simulate the schematic, because the extracted amplifier does not yet hold 300 kOhm
+(`signoff/pending`).
+
+![Amplifier layout](doc/tia_layout.png)
 
 | pin | direction | description |
 |---|---|---|
-| vdda, vssa | supply | 1.2 V for tia, detector and bias |
+| vdda, vssa | supply | 1.2 V for tia, detector and bias; vssa also takes C_vp |
 | vddp, vssp | supply | 1.2 V for the pump's drivers and sink |
 | res_sense | input | current from the resonator's sense electrode |
 | res_drive | output | amplifier output to the drive electrode |
@@ -85,7 +92,7 @@ Figures from the CI run of .ci/run on a fresh clone (signoff run -j 8, 2026-12-2
 
 ## Set-up
 
-You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, GNU make,
+You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, GNU make,
 Python 3 with pip, and `signoff`, the sign-off command that judges every row of the
 specification. Its last line is the verdict, and only `SIGNOFF PASS` means signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
@@ -101,7 +108,9 @@ in `signoff/`, and prints the open items:
     bash .ci/setup && make test
 
 `make` alone netlists the xschem leaves into `build/xschem/`. While designing, run one bench at
-one corner, for example `signoff sim signoff/apuro.toml tia_ac --corner tt`.
+one corner, for example `signoff sim signoff/apuro.toml tia_ac --corner tt --samples 0`. The
+crossings of the specification's ranges are corners of `bench/crossings.toml`, for example
+`signoff sim bench/crossings.toml tia_ac --corner ff_cold --samples 0`.
 
 ## Benches
 
@@ -112,14 +121,15 @@ find their own trim code and VP_eq.
 
 | bench | kind | what it prints |
 |---|---|---|
-| tia_ac | command | transimpedance and phase of every trim code at 940 MHz in the macro, the code nearest 180 degrees, headroom, compression at 0.6 Vpp, Ro, Rin and a Leeson estimate |
+| tia_ac | command | transimpedance and phase of every trim code at 940 MHz in the macro, the code nearest 180 degrees, the largest trim step, headroom, compression at 0.6 Vpp, Ro, Rin, the phase shift per 10 fF on each pin, the amplifier's power and a Leeson estimate |
 | tia_step | deck | settling after a small input step and the phase margin of each local loop |
 | detector | deck | overshoot, attack and decay after amplitude steps of 0.4, 0.6 and 0.4 Vpp |
-| pump | deck | unloaded output, output resistance, hv stress, ripple and power |
-| bias | deck | start-up after fast and slow supply ramps, vref |
+| pump | deck | unloaded output, output resistance, hv stress, VP ripple, vssp bounce and power |
+| bias | deck | start-up of the bias currents and vref after fast and slow supply ramps, vref, the start-up node |
 | equilibrium | command | the amplitude where the pump's net current crosses zero with VP held at VP_eq, and the detector's steepness there |
+| amplitude_step | command | the fast loop (bias, detector and pump, the amplifier's output as a source following VP): VP's overshoot and settling after a 3% amplitude step |
 | loop | command | 2 us of closed loop from the 1 mV kick with the pump settled first: growth time constant and whether it oscillates |
-| handoff | command | 2 us of closed loop from the settled state: frequency against the bare resonator, power, THD, VP ripple |
+| handoff | command | 2 us of closed loop from the settled state: frequency against the bare resonator, power, THD, VP ripple at the clock, the largest envelope deviation from the handed-over state |
 
 The closed-loop benches pin `method=trap` with a 10 ps maximum step, run the bare resonator in
 the same netlist, and fail when its ringdown time constant is more than 3% from 2.03 us or
@@ -132,8 +142,9 @@ when the run stops early. The envelope is demodulated at the bare resonator's fr
 |---|---|
 | `xschem/` | leaf schematics and symbols |
 | `spice/` | the level above |
-| `bench/` | resonator model, decks and command benches |
+| `bench/` | resonator model, decks, command benches and the crossing corners |
+| `layout/` | Magic Tcl for the amplifier |
 | `measure/` | measurement code shared by the benches |
-| `signoff/` | `apuro.toml`, the locked `apuro.limits.toml`, and `pending` |
+| `signoff/` | `apuro.toml`, the locked `apuro.limits.toml`, `tia.toml` for the drawn amplifier, and `pending` |
 | `tests/` | pytest for `measure/`, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | the design review table and design notes |
+| `doc/` | the design review table, design notes and the layout picture |
