@@ -3,7 +3,7 @@
 import numpy as np
 
 from bench.simulate import figures, need
-from bench.sources import clock, macro, supplies, trim_pins
+from bench.sources import TRIM_SOURCE_OHMS, clock, macro, supplies, trim_pins
 from measure.trim import pick_code
 
 
@@ -57,7 +57,7 @@ def sweep_impedances(corner):
     for code in range(8):
         for bit in (2, 1, 0):
             level = corner.vdd if (code >> bit) & 1 else 0.0
-            control.append(f"alter vtrim{bit} dc={level}")
+            control.append(f"alter itrim{bit} dc={level / TRIM_SOURCE_OHMS:.6g}")
         control += [
             "ac lin 1 940meg 940meg",
             "let zmag = mag(v(res_drive))",

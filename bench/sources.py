@@ -1,5 +1,7 @@
 """Bench sources and loads shared by the command benches"""
 
+TRIM_SOURCE_OHMS = 50
+
 
 def supplies(vdd):
     """Supplies through 1 nH and 0.2 Ohm, grounds too."""
@@ -14,11 +16,16 @@ def supplies(vdd):
 
 
 def trim_pins(code, vdd):
-    """Static trim pins through 50 Ohm."""
+    """Static trim pins through 50 Ohm, as Norton sources.
+
+    A voltage source's branch carries only the switch's gate current, a few fA, which Newton
+    checks against abstol alone and which stopped closed-loop runs with 'timestep too small'.
+    A current source beside 50 Ohm drives the pin the same way and has no branch to check.
+    """
     lines = []
     for bit in (2, 1, 0):
         level = vdd if (code >> bit) & 1 else 0.0
-        lines += [f"vtrim{bit} trim{bit}_source 0 {level}", f"rtrim{bit} trim{bit}_source trim{bit} 50"]
+        lines += [f"itrim{bit} 0 trim{bit} {level / TRIM_SOURCE_OHMS:.6g}", f"rtrim{bit} trim{bit} 0 {TRIM_SOURCE_OHMS}"]
     return "\n".join(lines)
 
 

@@ -1,5 +1,10 @@
 # Detector: the fast amplitude loop
 
+The degenerated detector described below was taken out of the schematic again, because with it
+the closed loop at tt stopped oscillating (note "Detector: underdamped fast amplitude loop"). The
+schematic holds the first detector, and the step bench's figures below are those of the
+degenerated one. They are kept as the record of the first attempt at the fast loop.
+
 The sense current is η times the motional velocity, with η = VP/2.5 V, so the drive amplitude
 follows VP at once as well as through the slow growth of the resonator's envelope. The detector,
 the pump's sink (mirrored 1:1 from iload) and C_vp (15 pF) therefore close a fast loop of their
