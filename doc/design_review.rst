@@ -169,11 +169,10 @@ it. Figures are from the schematic.
        reduced loop overshoots 60% at tt and holds a 6.3 MHz limit cycle at ff, 1.32 V,
        -40 C.
      - High
-     - The detector's transconductor is degenerated and its output mirror halved, so
-       S falls to 15 to 26. The limit cycle is gone everywhere, and the overshoot is 0 to 14%
-       at tt, ss_cold and ss_hot, 19.5% at ff_hot and 35 to 36% at ff, 1.32 V, -40 C, which
-       stay open. C_vp returns to vssa, which cut VP's clock ripple from up to 35 mV to below
-       0.5 mV.
+     - Open. A degenerated transconductor with a halved output mirror cut S to 15 to 26
+       and the overshoot to 14% at tt, but stopped the closed loop at tt from oscillating, so
+       the first detector is back. C_vp returns to vssa, which cut VP's clock ripple in the
+       pump bench from up to 17 mV to below 0.5 mV.
      - ``amplitude_step`` at every corner (project rows on overshoot and settling), run once
        at the crossings; ``vp_ripple`` (project row, 15 mV max at the clock).
    * - 16

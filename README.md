@@ -67,7 +67,7 @@ Figures from the CI run of .ci/run on a fresh clone (signoff run -j 8, 2026-12-2
 | block | source | content |
 |---|---|---|
 | tia | `xschem/tia.sch`, `xschem/tia_trim.sch` | flipped-voltage-follower input and current mirrors, regulated-cascode current-to-voltage stage, cascoded first common-source stage with resistive feedback and the trim array of equal rppd units, nMOS source follower, complementary output stage with resistive feedback |
-| detector | `xschem/detector.sch` | AC-coupled pMOS peak hold against a replica held at vref, weak-inversion gain stage, degenerated pMOS transconductor and a x10 output mirror to iload |
+| detector | `xschem/detector.sch` | AC-coupled pMOS peak hold against a replica held at vref, weak-inversion gain stage, pMOS transconductor and a x20 output mirror to iload |
 | pump | `xschem/pump.sch` | three cross-coupled sg13_hv stages with 0.6 pF flying capacitors, lv drivers, a 78 kOhm output resistor into C_vp (15 pF, returned to vssa), and a stacked hv sink mirrored from iload |
 | bias | `xschem/bias.sch` | weak-inversion beta multiplier with cascodes and start-up, 10 uA outputs, and vref from a scaled npn13G2 Vbe plus a PTAT current |
 

@@ -39,3 +39,12 @@ the bare resonator), because 0.5 fF is 339 kOhm at 940 MHz, a path in parallel w
 branch (66 kOhm at the unloaded 4.3 V) that leads it by 90 degrees. At 0.1 fF the loop still
 grows, at less than half the rate. The resonator's own feedthrough must therefore stay well under
 0.5 fF. All three runs were made once, outside CI, on the schematic with the first amplifier.
+
+## A second stop, at a trim pin
+
+With abstol at 1e-15 A, the whole CI run still stopped the loop at ss_cold after 1.795 us with
+'timestep too small' at vtrim0#branch. A trim pin's voltage source carries only the switch's gate
+current, a few fA, so its branch is checked against abstol alone. The deck of that run was rerun
+to 1.9 us by hand: with itl4=100 it still stopped, and with each trim pin driven by a current
+source beside 50 Ohm (the same Norton equivalent of the pin's 50 Ohm source) it ran through. The
+benches now drive the trim pins that way.

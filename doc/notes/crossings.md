@@ -39,9 +39,14 @@ The amplifier misses 300 kOhm after trim at ff_low_hot, tt_low_hot and ss_cold_f
 no spare trim code at ff_cold and ss_cold_fast_passives (code 0), and keeps only 19 mV of headroom
 in MBSTL at ss_cold_fast_passives. These share the cause of the ss_hot miss, the untrimmed phase
 spread of 69 degrees, and stay open with it. The fast loop overshoots 35 to 36% at ff 1.32 V and
--40 C, where its crossover is highest. Every other figure holds its row at every crossing. The
-bias start-up and reference, the pump and the detector's own response pass everywhere.
+-40 C, where its crossover is highest (with the degenerated detector). Every other figure holds
+its row at every crossing. The bias start-up and reference, the pump and the detector's own
+response pass everywhere.
 
-The amplitude step and detector figures predate the return of C_vp to vssa (note "Pump: VP
-following the pump's ground bounce"), and the pump figures predate it too, which moved the pump's
-unloaded output and stress by under 10 mV at the four corners.
+The detector, equilibrium and amplitude step figures were taken with the degenerated detector,
+which was later taken out again (note "Detector: underdamped fast amplitude loop"). The first
+detector, now back in the schematic, has not been run at the crossings in this state, and the
+first review measured its fast loop in a limit cycle at ff 1.32 V -40 C. These figures also
+predate the return of C_vp to vssa (note "Pump: VP following the pump's ground bounce"), and the
+pump figures predate it too, which moved the pump's unloaded output and stress by under 10 mV at
+the four corners.
