@@ -14,7 +14,7 @@ NOMINAL = 940.1e6
 BARE_VP = 2.5
 
 
-def deck(corner, code, initial, kick, extra_saves):
+def deck(corner, code, initial, kick, extra_saves, step=STEP):
     """The macro closing the loop through the resonator, with a bare resonator beside."""
     saves = ["v(res_drive)", "v(vp)", "v.xbare.vmotion#branch", "i(vvdda)", "i(vvddp)"] + list(extra_saves)
     saves = list(dict.fromkeys(saves))
@@ -35,7 +35,7 @@ def deck(corner, code, initial, kick, extra_saves):
         ".options method=trap abstol=1e-15 vntol=1e-12 reltol=1e-4",
         ".control",
         "save " + " ".join(saves),
-        f"tran {STEP:.3g} {LENGTH:.3g} 0 {STEP:.3g}",
+        f"tran {step:.3g} {LENGTH:.3g} 0 {step:.3g}",
         "let finish = time[length(time)-1]",
         "echo run_end = $&finish",
         "wrdata loop.txt " + " ".join(saves),
@@ -73,14 +73,14 @@ def supply_power(time, columns, vdd, start):
     return vdd * np.trapezoid(current[chosen], time[chosen]) / (time[chosen][-1] - time[chosen][0])
 
 
-def run(corner, name, code, state, kick):
+def run(corner, name, code, state, kick, step=STEP):
     """Closed loop from a handed-over pump state and a motional kick.
 
     Prints the bare ringdown and the hv stress, and returns the time, the
     saved waveforms and the bare resonator's frequency.
     """
     saved, terms = pump_state.stress_vectors(corner)
-    text, saves = deck(corner, code, pump_state.handed_over(state), kick, saved)
+    text, saves = deck(corner, code, pump_state.handed_over(state), kick, saved, step)
     found = figures(corner.run(name, text, timeout=3000))
     time, columns = load_run(corner, saves, found)
     ringdown, bare = bare_reference(time, columns)

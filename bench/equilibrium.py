@@ -39,7 +39,11 @@ def deck(corner, vp_eq, source_resistance, level, initial):
         "xdetector vdda vssa res_drive vref ibias_det iload_detector detector",
         "vsense iload_detector iload 0",
         "xpump vddp vssp clk iload vp vssa pump",
-        f"vhold vp 0 {vp_eq:.6g}",
+        # C_vp returns to vssa behind the package's 1 nH, so an ideal source on vp closes a tank
+        # near 1.3 GHz with a Q of about 40. One mismatch sample stopped at vhold's branch with
+        # 'timestep too small', so 10 Ohm damps the tank, for 0.4 mV at the largest load.
+        f"vhold vp_hold 0 {vp_eq:.6g}",
+        "rhold vp vp_hold 10",
         "* the amplifier's bias input diode, the exact device of its cell, loads ibias_tia",
         "xmirror ibias_tia ibias_tia vssa vssa sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
         "* amplifier output as a source behind its output resistance",

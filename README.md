@@ -141,7 +141,7 @@ find their own trim code and VP_eq.
 | loop | command | 2 us of closed loop from the 1 mV kick with the pump settled first: growth time constant and whether it oscillates |
 | handoff | command | 2 us of closed loop from the settled state: frequency against the bare resonator, power, THD, VP ripple at the clock, the largest envelope deviation from the handed-over state |
 
-The closed-loop benches pin `method=trap` with a 10 ps maximum step, run the bare resonator in
+The closed-loop benches pin `method=trap` with a 10 ps maximum step (20 ps in loop, whose growth needs no ppm accuracy), run the bare resonator in
 the same netlist, and fail when its ringdown time constant is more than 3% from 2.03 us or
 when the run stops early. The envelope is demodulated at the bare resonator's frequency over
 200 ns Hann windows, integrated on the simulator's own time points.
