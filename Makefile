@@ -7,7 +7,7 @@ LEAVES := tia detector pump bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM_RC := xschem/xschemrc
 
-.PHONY: all netlist layout main test clean
+.PHONY: all netlist layout model main test clean
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
@@ -18,13 +18,20 @@ main: netlist
 	signoff sim signoff/apuro.toml loop --corner tt
 
 # measurement tests, then sign-off of every configuration
-test: netlist layout build/xschem/tia_drawn.spice
+test: netlist layout model build/xschem/tia_drawn.spice
 	$(PYTHON) -m pytest -q
 	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 netlist: $(NETLISTS)
+
+# compile the envelope model for ngspice
+model: build/model/envelope.osdi
+
+build/model/envelope.osdi: model/envelope.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # netlist each leaf as a subcircuit
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)

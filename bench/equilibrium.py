@@ -28,8 +28,10 @@ def staircase():
     return " ".join(points)
 
 
-def deck(corner, vp_eq, source_resistance, level, initial):
-    length = len(SOURCE_VPP) * DWELL
+def deck(corner, vp_eq, source_resistance, level, initial, envelope=None, length=None):
+    """Bias, detector and pump with VP held, driven by a source whose peak follows the envelope PWL."""
+    envelope = envelope or staircase()
+    length = length or len(SOURCE_VPP) * DWELL
     return "\n".join([
         "Apuro equilibrium",
         corner.preamble(),
@@ -47,7 +49,7 @@ def deck(corner, vp_eq, source_resistance, level, initial):
         "* the amplifier's bias input diode, the exact device of its cell, loads ibias_tia",
         "xmirror ibias_tia ibias_tia vssa vssa sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
         "* amplifier output as a source behind its output resistance",
-        f"venvelope envelope 0 pwl({staircase()})",
+        f"venvelope envelope 0 pwl({envelope})",
         f"bsource drive_source 0 v = {level:.6g} + v(envelope)*sin(2*pi*940e6*time)",
         f"rsource drive_source res_drive {source_resistance:.6g}",
         "cdrive res_drive 0 13.35f",
