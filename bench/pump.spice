@@ -129,6 +129,16 @@ if vecmax(channel) > stress
   let stress = vecmax(channel)
 end
 
+* find the least reverse bias of the isolated wells (p-well to ring, ring to substrate)
+let wells = vector(6)
+let wells[0] = vecmin(v(x1.n1) - v(vddp))
+let wells[1] = vecmin(v(x1.n2) - v(x1.n1))
+let wells[2] = vecmin(v(x1.n3) - v(x1.n2))
+let wells[3] = vecmin(v(x1.n1) - v(vssp))
+let wells[4] = vecmin(v(x1.n2) - v(vssp))
+let wells[5] = vecmin(v(x1.n3) - v(vssp))
+let well_reverse = vecmin(wells)
+
 * print the figures
 let vp10 = settled[1]
 let vp30 = settled[2]
@@ -156,6 +166,7 @@ echo "power_unloaded_mw = $&power_unloaded_mw"
 echo "iload_pin_v = $&viload30"
 echo "hv_stress_v = $&stress"
 echo "hv_gate_stress_v = $&gate_stress"
+echo "well_reverse_min_v = $&well_reverse"
 .endc
 
 .end

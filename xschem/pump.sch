@@ -109,9 +109,14 @@ C {lab_pin.sym} -230 140 0 1 {name=l62 sig_type=std_logic lab=vddp}
 C {lab_pin.sym} -230 110 0 1 {name=l63 sig_type=std_logic lab=vddp}
 C {lab_pin.sym} -270 110 0 0 {name=l64 sig_type=std_logic lab=f1a}
 T {as M1c} -160 100 0 0 0.2 0.2 {}
-T {M1c and M1d sit in an isolated p-well (isolbox) with the p-well at vddp and the n-well at n1.} -270 230 0 0 0.2 0.2 {}
-T {The isolbox is left out of this schematic because its junction model stops the simulator} -270 260 0 0 0.2 0.2 {}
-T {at start-up (forward bias) and in an operating point at -40 C.} -270 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/dantenna.sym} -250 230 0 0 {name=D1 model=dantenna l=7.5u w=6.9u spiceprefix=X}
+C {lab_pin.sym} -250 200 0 1 {name=l200 sig_type=std_logic lab=n1}
+C {lab_pin.sym} -250 260 0 1 {name=l201 sig_type=std_logic lab=vddp}
+T {isolated p-well of M1c, M1d (7.5 by 6.9 um) to its ring at the stage output} -160 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/dpantenna.sym} -250 340 0 0 {name=D4 model=dpantenna l=9.6u w=9.0u spiceprefix=X}
+C {lab_pin.sym} -250 310 0 1 {name=l202 sig_type=std_logic lab=n1}
+C {lab_pin.sym} -250 370 0 1 {name=l203 sig_type=std_logic lab=vssp}
+T {ring to substrate over the isolbox outline (9.6 by 9.0 um)} -160 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -250 450 0 0 {name=C1a model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -250 420 0 1 {name=l65 sig_type=std_logic lab=f1a}
 C {lab_pin.sym} -250 480 0 1 {name=l66 sig_type=std_logic lab=phi1}
@@ -144,9 +149,14 @@ C {lab_pin.sym} 670 140 0 1 {name=l82 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 670 110 0 1 {name=l83 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 630 110 0 0 {name=l84 sig_type=std_logic lab=f2a}
 T {as M2c} 740 100 0 0 0.2 0.2 {}
-T {M2c and M2d sit in an isolated p-well (isolbox) with the p-well at n1 and the n-well at n2.} 630 230 0 0 0.2 0.2 {}
-T {The isolbox is left out of this schematic because its junction model stops the simulator} 630 260 0 0 0.2 0.2 {}
-T {at start-up (forward bias) and in an operating point at -40 C.} 630 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/dantenna.sym} 650 230 0 0 {name=D2 model=dantenna l=7.5u w=6.9u spiceprefix=X}
+C {lab_pin.sym} 650 200 0 1 {name=l204 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 650 260 0 1 {name=l205 sig_type=std_logic lab=n1}
+T {isolated p-well of M2c, M2d (7.5 by 6.9 um) to its ring at the stage output} 740 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/dpantenna.sym} 650 340 0 0 {name=D5 model=dpantenna l=9.6u w=9.0u spiceprefix=X}
+C {lab_pin.sym} 650 310 0 1 {name=l206 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 650 370 0 1 {name=l207 sig_type=std_logic lab=vssp}
+T {ring to substrate over the isolbox outline (9.6 by 9.0 um)} 740 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 650 450 0 0 {name=C2a model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 650 420 0 1 {name=l85 sig_type=std_logic lab=f2a}
 C {lab_pin.sym} 650 480 0 1 {name=l86 sig_type=std_logic lab=phi1}
@@ -179,9 +189,14 @@ C {lab_pin.sym} 1570 140 0 1 {name=l102 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1570 110 0 1 {name=l103 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1530 110 0 0 {name=l104 sig_type=std_logic lab=f3a}
 T {as M3c} 1640 100 0 0 0.2 0.2 {}
-T {M3c and M3d sit in an isolated p-well (isolbox) with the p-well at n2 and the n-well at n3.} 1530 230 0 0 0.2 0.2 {}
-T {The isolbox is left out of this schematic because its junction model stops the simulator} 1530 260 0 0 0.2 0.2 {}
-T {at start-up (forward bias) and in an operating point at -40 C.} 1530 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/dantenna.sym} 1550 230 0 0 {name=D3 model=dantenna l=7.5u w=6.9u spiceprefix=X}
+C {lab_pin.sym} 1550 200 0 1 {name=l208 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1550 260 0 1 {name=l209 sig_type=std_logic lab=n2}
+T {isolated p-well of M3c, M3d (7.5 by 6.9 um) to its ring at the stage output} 1640 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/dpantenna.sym} 1550 340 0 0 {name=D6 model=dpantenna l=9.6u w=9.0u spiceprefix=X}
+C {lab_pin.sym} 1550 310 0 1 {name=l210 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1550 370 0 1 {name=l211 sig_type=std_logic lab=vssp}
+T {ring to substrate over the isolbox outline (9.6 by 9.0 um)} 1640 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1550 450 0 0 {name=C3a model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1550 420 0 1 {name=l105 sig_type=std_logic lab=f3a}
 C {lab_pin.sym} 1550 480 0 1 {name=l106 sig_type=std_logic lab=phi1}
@@ -203,6 +218,18 @@ C {sg13g2_pr/cap_cmim.sym} 3400 -120 0 0 {name=C8 model=cap_cmim w=14e-6 l=14e-6
 C {lab_pin.sym} 3400 -150 0 1 {name=l113 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 3400 -90 0 1 {name=l114 sig_type=std_logic lab=vssp}
 T {0.29 pF reservoir on n2} 3490 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3400 10 0 0 {name=R2 w=0.5e-6 l=338e-6 model=rhigh body=vssp spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3400 -20 0 1 {name=l212 sig_type=std_logic lab=n1}
+T {1 MOhm, holds n1 to n3 at vddp while the clock is stopped} 3490 0 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3400 40 0 1 {name=l213 sig_type=std_logic lab=vddp}
+C {sg13g2_pr/rhigh.sym} 3400 140 0 0 {name=R3 w=0.5e-6 l=338e-6 model=rhigh body=vssp spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3400 110 0 1 {name=l214 sig_type=std_logic lab=n2}
+T {as R2} 3490 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3400 170 0 1 {name=l215 sig_type=std_logic lab=n1}
+C {sg13g2_pr/rhigh.sym} 3400 270 0 0 {name=R4 w=0.5e-6 l=338e-6 model=rhigh body=vssp spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3400 240 0 1 {name=l216 sig_type=std_logic lab=n3}
+T {as R2} 3490 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3400 300 0 1 {name=l217 sig_type=std_logic lab=n2}
 C {sg13g2_pr/rppd.sym} 2500 -120 0 0 {name=R1 w=0.5e-6 l=150e-6 model=rppd body=vssp spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 -150 0 1 {name=l115 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2500 -90 0 1 {name=l116 sig_type=std_logic lab=vp}

@@ -8,10 +8,9 @@ no device in the chain sees more than about one supply between any two terminals
 are tied to the stage input and the pMOS wells to the stage output, so neither device has body
 effect. Without this the hv nMOS threshold rises by 0.33 V at 2 V of source voltage and by 0.56 V
 at 4 V, which a 1.08 V gate drive cannot overcome in the top stage. The nMOS of each stage therefore
-need an isolated p-well (isolbox) in layout, with its n-well at the stage output. The isolbox
-instances are left out of the schematic, because the kit's isolbox model stops the simulator (see
-the note "Pump: isolbox model and cold start"). Small reservoirs on n1 and n2 (C7, C8, 0.29 pF) stand in for the well
-capacitance there and steady n1, which biases the sink.
+sit in an isolated p-well at the stage input, inside an n-type ring at the stage output, and the
+schematic holds both junctions of each well (see "Isolated wells" below). Small reservoirs on n1
+and n2 (C7, C8, 0.29 pF) steady n1, which biases the sink.
 
 The core output n3 drives vp through a 78 kOhm rppd (R1) into C_vp (C5, 15 pF), which returns to vssa, the analog ground (see the note "Pump: VP following the pump's ground bounce"). The core itself is
 stiff (0.6 pF flying capacitors, about 17 kOhm of output resistance), so R1 sets most of Rout. This
@@ -23,20 +22,25 @@ It also keeps the core above vddp when vp is pulled below vddp, so the switches 
 
 Each planned well holds the stage's two 10 um nMOS, in two 5 um fingers each (active 5 by 1.96 um),
 with a p-tap between them and about 0.6 um to the ring. That gives a p-well of 7.5 by 6.9 um inside
-the model's 1.05 um ring, or an isolbox of 9.6 by 9.0 um.
+a 1.05 um ring, an outline of 9.6 by 9.0 um. The kit's isolbox model does not converge here (see
+the note "Pump: isolbox model and cold start"), so the two junctions of each well are drawn with
+the kit's antenna diodes at these sizes.
 
-| instance | p-well | ring | p-well to ring at 0 V | ring to substrate at 0 V |
-|---|---|---|---|---|
-| D1 | vddp | n1 | 61 fF | 29 fF |
-| D2 | n1 | n2 | 61 fF | 29 fF |
-| D3 | n2 | n3 | 61 fF | 29 fF |
+| device | model | anode | cathode | size | at 0 V |
+|---|---|---|---|---|---|
+| D1, D2, D3 | dantenna | p-well: vddp, n1, n2 | ring: n1, n2, n3 | 7.5 by 6.9 um | 49 fF |
+| D4, D5, D6 | dpantenna | substrate (vssp) | ring: n1, n2, n3 | 9.6 by 9.0 um | 73 fF |
 
-In operation the p-well to ring junction is reverse biased by one stage step (a vddp, up to 1.2 V)
-and the ring to substrate junction by the stage output (up to 4.7 V on n3), far below the model's
-9.7 V and 13.5 V breakdowns. With these three instances the pump bench ran at every corner and
-crossing and moved the unloaded output by less than 6 mV and the hv stress by 11 mV at tt. They are
-still out of the schematic, because the operating point of the whole macro with the pump clock held
-fails at -40 C with them.
+The p-well to ring junction has nearly the isolbox's capacitance (61 fF), while the ring to
+substrate junction is overstated against the isolbox's 29 fF. In operation the p-well junction is
+reverse biased by one stage step (a vddp, up to 1.2 V) and the ring junction by the stage output
+(up to 4.7 V on n3), far below the models' breakdowns of 11.6 and 12.1 V.
+
+With the clock stopped nothing but leakage would set n1 to n3, which left the macro's operating
+point without a solution at -40 C. Three 1 MOhm rhigh resistors (R2 to R4, 0.5 by 338 um) run from
+vddp through n1 and n2 to n3 and hold the chain at vddp then, with the p-well junctions at zero
+bias. While the pump runs they return about 1 uA from n3 to vddp. With the ladder and the junctions the
+unloaded output is 10 to 35 mV lower and the unloaded power 2 to 4 uW higher than without them.
 
 ## Unloaded output
 
@@ -102,13 +106,14 @@ bench takes about 35 s of CPU.
 | iload_pin_v | iload pin voltage at 30 uA |
 | hv_stress_v | largest gate, drain or source voltage difference of any hv device |
 | hv_gate_stress_v | largest gate to source or gate to drain voltage of any hv device |
+| well_reverse_min_v | least reverse bias of the six well junctions over the run |
 
-The stress figures do not include the junctions to the wells and the substrate. The isolated wells
-will see up to Vunl against the substrate, within their rating.
+The stress figures do not include the junctions to the wells and the substrate, which
+well_reverse_min_v covers.
 
 ## Results
 
-Schematic, with wire estimates, without the isolated wells. The four corners come from
+Schematic, with wire estimates and the isolated wells' junctions. The four corners come from
 `signoff sim signoff/apuro.toml pump --corner CORNER` and the crossings from
 `signoff sim bench/crossings.toml pump --corner CORNER`. Each of these runs also runs the bench at
 -40 C and 1.08 V with the corner's process and passives, for the row on the unloaded output, and
@@ -117,33 +122,46 @@ that figure is in the first line. Power is at 30 uA. At 60 uA the pump could not
 
 | figure | tt | ss_cold | ss_hot | ff_hot | ff_low_hot | tt_low_hot | ff_cold | ff_cold_slow_passives | ss_cold_fast_passives | ff_hot_slow_passives |
 |---|---|---|---|---|---|---|---|---|---|---|
-| unloaded_v at -40 C, 1.08 V (V) | 3.90 | 3.96 | 3.96 | 3.83 | 3.83 | 3.90 | 3.83 | 3.89 | 3.90 | 3.89 |
-| unloaded_v (V) | 4.30 | 3.96 | 3.93 | 4.61 | 3.80 | 3.87 | 4.63 | 4.72 | 3.90 | 4.69 |
-| vp at 10 uA (V) | 3.26 | 2.95 | 2.86 | 3.58 | 2.82 | 2.85 | 3.62 | 3.56 | 3.01 | 3.52 |
-| vp at 30 uA (V) | 1.35 | 0.89 | 0.81 | 1.73 | 0.99 | 0.91 | 1.80 | 1.49 | 0.85 | 1.41 |
-| rout_kohm | 95.6 | 103.0 | 102.7 | 92.5 | 91.5 | 96.9 | 91.2 | 103.8 | 107.9 | 105.3 |
-| tau_us | 1.44 | 1.70 | 1.73 | 1.23 | 1.21 | 1.47 | 1.19 | 1.65 | 1.27 | 1.70 |
-| ripple_mv | 0.16 | 0.29 | 0.37 | 0.24 | 0.18 | 0.28 | 0.28 | 0.23 | 0.24 | 0.23 |
-| vssp_bounce_mv | 13.9 | 9.0 | 10.5 | 26.8 | 25.0 | 9.0 | 24.9 | 21.1 | 22.4 | 13.4 |
-| power_mw | 0.244 | 0.175 | 0.174 | 0.319 | 0.218 | 0.195 | 0.315 | 0.291 | 0.187 | 0.295 |
-| power_unloaded_mw | 0.122 | 0.089 | 0.091 | 0.165 | 0.104 | 0.097 | 0.161 | 0.160 | 0.091 | 0.163 |
+| unloaded_v at -40 C, 1.08 V (V) | 3.89 | 3.94 | 3.94 | 3.81 | 3.81 | 3.89 | 3.81 | 3.89 | 3.88 | 3.89 |
+| unloaded_v (V) | 4.28 | 3.94 | 3.91 | 4.58 | 3.77 | 3.85 | 4.61 | 4.70 | 3.88 | 4.68 |
+| vp at 10 uA (V) | 3.25 | 2.94 | 2.84 | 3.55 | 2.80 | 2.83 | 3.60 | 3.55 | 2.99 | 3.50 |
+| vp at 30 uA (V) | 1.33 | 0.87 | 0.79 | 1.70 | 0.97 | 0.89 | 1.77 | 1.47 | 0.77 | 1.40 |
+| rout_kohm | 95.7 | 103.5 | 102.9 | 92.5 | 91.5 | 97.0 | 91.1 | 103.8 | 111.0 | 105.3 |
+| tau_us | 1.43 | 1.70 | 1.73 | 1.24 | 1.23 | 1.47 | settled | 1.65 | 1.28 | 1.69 |
+| ripple_mv | 0.15 | 0.27 | 0.35 | 0.22 | 0.19 | 0.27 | 0.26 | 0.22 | 0.22 | 0.22 |
+| vssp_bounce_mv | 10.2 | 6.2 | 7.2 | 16.1 | 12.6 | 7.7 | 18.0 | 10.0 | 12.0 | 9.7 |
+| power_mw | 0.247 | 0.176 | 0.176 | 0.323 | 0.221 | 0.197 | 0.319 | 0.294 | 0.188 | 0.298 |
+| power_unloaded_mw | 0.124 | 0.091 | 0.093 | 0.169 | 0.107 | 0.099 | 0.164 | 0.162 | 0.093 | 0.166 |
 | iload_pin_v (V) | 0.36 | 0.41 | 0.39 | 0.31 | 0.31 | 0.35 | 0.34 | 0.34 | 0.41 | 0.31 |
-| hv_stress_v (V) | 3.10 | 2.93 | 2.93 | 3.22 | 2.76 | 2.85 | 3.22 | 3.26 | 2.92 | 3.26 |
-| hv_gate_stress_v (V) | 2.20 | 1.98 | 1.97 | 2.44 | 1.99 | 1.98 | 2.45 | 2.42 | 1.98 | 2.42 |
-The largest hv stress is the drain to source voltage of M7 during the bench's 210 uA kick at the
-highest vp, a harder case than any detector current. At the equilibrium levels of vp (1.0 to 1.9 V)
-the pump delivers 25 to 35 uA at tt, 20 to 29 uA at ss_cold and 29 to 39 uA at ff_hot.
+| hv_stress_v (V) | 3.08 | 2.92 | 2.91 | 3.20 | 2.74 | 2.84 | 3.19 | 3.24 | 2.89 | 3.25 |
+| hv_gate_stress_v (V) | 2.19 | 1.96 | 1.96 | 2.43 | 1.98 | 1.96 | 2.43 | 2.41 | 1.96 | 2.40 |
+| well_reverse_min_v (V) | 0.62 | 0.51 | 0.59 | 0.63 | 0.49 | 0.55 | 0.62 | 0.76 | 0.29 | 0.76 |
+| well_reverse_min_v at -40 C, 1.08 V (V) | 0.49 | 0.51 | 0.51 | 0.44 | 0.44 | 0.49 | 0.44 | 0.60 | 0.29 | 0.60 |
+
+At ff_cold the 10 uA step moved by less than the bench's 1 mV test between its last two windows, so
+no time constant was extrapolated. At ss_cold_fast_passives the least well bias comes at the 60 uA
+step, where vp falls to 0.07 V and R1 draws the most the core can give. The largest hv stress is the
+drain to source voltage of M7 during the bench's 210 uA kick at the highest vp, a harder case than
+any detector current. At the equilibrium levels of vp (1.0 to 1.9 V)
+the pump delivers (Vunl - vp)/Rout, 25 to 34 uA at tt, 20 to 28 uA at ss_cold and 29 to 39 uA at
+ff_hot.
 
 Settling from cold (all nodes from the operating point, clock started at 0, unloaded, to within 1%
-of the final vp) takes 6.4 us at tt, 7.7 us at ss_cold and 5.5 us at ff_hot. These runs used gear
-integration with reltol 1e-3 and are not part of the testbench.
+of the final vp) takes 6.2 us at tt, 7.9 us at ss_cold and 5.4 us at ff_hot. These runs are the
+pump bench's deck without its `.ic` and load, run for 14 us under gear with reltol 1e-3, and are not
+part of the testbench. In them the p-well junction of stage 1 is forward biased by up to 0.10 V at
+tt, 0.48 V at ss_cold and 0.21 V at ff_hot during the first 0.1 to 0.5 us, and every well junction
+is reverse biased by 0.59 V or more after 0.5 us.
 
 ## Known limits
 
 - The pump cannot hold vp above 0.7 V at 60 uA at any corner. It delivers (Vunl - 0.7 V)/Rout,
   31 to 42 uA, there, and vp then falls to the sink's compliance.
-- The schematic has no isolbox instances, so it leaves out the isolated wells' leakage and their
-  capacitance to the substrate.
-- The bounce of vssp against the bench ground (6 to 27 mV peak to peak) is set by the 1 nH supply
+- The isolated wells are modeled by antenna diodes, not by the isolbox, so the ring to substrate
+  capacitance is overstated (73 against 29 fF per well) and the isolbox's own leakage terms are left
+  out. The n-wells of the hv pMOS, also at the stage outputs, have no junction to the substrate in
+  the schematic.
+- The ladder R2 to R4 loads the core by about 1 uA while it runs.
+- The bounce of vssp against the bench ground (6 to 18 mV peak to peak) is set by the 1 nH supply
   model and the clock edges. vp no longer follows it, because C_vp returns to vssa.
 - Sink ratio is 0.94 to 0.95 at ss_cold and 1.03 to 1.07 at ff_hot.
