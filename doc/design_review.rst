@@ -149,9 +149,11 @@ it. Figures are from the schematic.
      - The hv nMOS bulks sit at the stage inputs, so each stage needs an isolated well whose
        junctions carry the stage voltages, and none of them was in any run.
      - Medium
-     - Not met: with the kit's isolbox the macro's operating point fails at -40 C, and with
-       a 1e13 Ohm node shunt it passes there but fails at ff_hot, so the wells stay out and
-       are listed as open.
+     - Each stage's p-well to ring junction is a kit ``dantenna`` and each ring to substrate
+       junction a ``dpantenna``, sized to the planned wells, and a 3 MOhm ladder of rhigh holds
+       the idle chain at vddp, so the clock-held operating point converges at every corner. The
+       kit's isolbox model, which is made for reverse bias, failed at -40 C. The pump bench
+       prints the wells' least reverse bias (0.51 to 0.63 V at the corners).
      - ``pump`` and every macro bench with the wells in the schematic.
    * - 14
      - The closed loop is numerically fragile.
