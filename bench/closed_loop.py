@@ -14,7 +14,12 @@ NOMINAL = 940.1e6
 BARE_VP = 2.5
 
 
-def deck(corner, code, initial, kick, extra_saves, step=STEP):
+def held_polarization(vp):
+    """VP held by a source through 10 Ohm, which damps C_vp against the package inductance."""
+    return f"vhold vp_hold 0 {vp:.6g}\nrhold vp vp_hold 10"
+
+
+def deck(corner, code, initial, kick, extra_saves, step=STEP, running=True):
     """The macro closing the loop through the resonator, with a bare resonator beside."""
     saves = ["v(res_drive)", "v(vp)", "v.xbare.vmotion#branch", "i(vvdda)", "i(vvddp)"] + list(extra_saves)
     saves = list(dict.fromkeys(saves))
@@ -23,7 +28,7 @@ def deck(corner, code, initial, kick, extra_saves, step=STEP):
         corner.preamble(),
         supplies(corner.vdd),
         trim_pins(code, corner.vdd),
-        clock(corner.vdd),
+        clock(corner.vdd, running),
         macro(),
         "xresonator res_drive res_sense vp resonator",
         "xbare 0 0 bare_vp resonator",
@@ -74,7 +79,7 @@ def supply_power(time, columns, vdd, start):
 
 
 def run(corner, name, code, state, kick, step=STEP):
-    """Closed loop from a handed-over pump state and a motional kick.
+    """Closed loop from a handed-over pump state and a motional kick, the clock running.
 
     Prints the bare ringdown and the hv stress, and returns the time, the
     saved waveforms and the bare resonator's frequency.
@@ -88,4 +93,19 @@ def run(corner, name, code, state, kick, step=STEP):
     drain_source, gate_source = pump_state.worst_stress(columns, terms)
     report("hv_stress_v", max(drain_source, gate_source))
     report("hv_gate_stress_v", gate_source)
+    return time, columns, bare
+
+
+def run_held(corner, name, code, vp, kick, step=STEP):
+    """Closed loop from a motional kick with the clock stopped and VP held.
+
+    Prints the bare ringdown, and returns the time, the saved waveforms and
+    the bare resonator's frequency.
+    """
+    text, saves = deck(corner, code, held_polarization(vp), kick, ["v.xresonator.vmotion#branch"], step,
+                       running=False)
+    found = figures(corner.run(name, text, timeout=3000))
+    time, columns = load_run(corner, saves, found)
+    ringdown, bare = bare_reference(time, columns)
+    report("ringdown_tau_us", ringdown * 1e6)
     return time, columns, bare

@@ -27,7 +27,11 @@ def body(corner):
     state, _ = pump_state.settle(corner, "pump_alone", length=PUMP_SETTLE)
     report("unloaded_vp_v", state["vp"])
 
-    time, columns, bare = closed_loop.run(corner, "loop", code, state, KICK, STEP)
+    # Hold VP at the unloaded output with the clock stopped, because the kick's response is near
+    # 1 uV at res_drive while each clock edge moves the supplies and VP by some 10 mV, and at
+    # reltol 1e-4 the solver's error at those edges outweighed the kick. Held, the growth equals
+    # that of a run at reltol 1e-5 with the clock running, at a quarter of the cost.
+    time, columns, bare = closed_loop.run_held(corner, "loop", code, state["vp"], KICK, STEP)
     output = columns["v(res_drive)"]
     centres, amplitude, _ = demodulate(time, output, bare)
     rate, tau = log_fit(centres, amplitude, 0.3e-6, closed_loop.LENGTH)

@@ -78,7 +78,7 @@ Figures from the run of .ci/run on a fresh clone of this state before its last c
 |---|---|---|
 | tia | `xschem/tia.sch`, `xschem/tia_trim.sch` | flipped-voltage-follower input and current mirrors, regulated-cascode current-to-voltage stage, cascoded first common-source stage with resistive feedback and the trim array of equal rppd units, nMOS source follower, complementary output stage with resistive feedback |
 | detector | `xschem/detector.sch` | AC-coupled pMOS peak hold against a replica held at vref, weak-inversion gain stage, pMOS transconductor and a x20 output mirror to iload |
-| pump | `xschem/pump.sch` | three cross-coupled sg13_hv stages with 0.6 pF flying capacitors, lv drivers, a 78 kOhm output resistor into C_vp (15 pF, returned to vssa), and a stacked hv sink mirrored from iload |
+| pump | `xschem/pump.sch` | three cross-coupled sg13_hv stages with 0.6 pF flying capacitors and their isolated p-wells, lv drivers, a 78 kOhm output resistor into C_vp (15 pF, returned to vssa), and a stacked hv sink mirrored from iload |
 | bias | `xschem/bias.sch` | weak-inversion beta multiplier with cascodes and start-up, 10 uA outputs, and vref from a scaled npn13G2 Vbe plus a PTAT current |
 
 `spice/apuro.spice` holds the four instances and their wiring. The amplifier is also drawn:
@@ -102,7 +102,7 @@ still simulate the schematic, because the extracted amplifier does not yet hold 
 
 ## Set-up
 
-You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, GNU make,
+You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, OpenVAF, GNU make,
 Python 3 with pip, and `signoff`, the sign-off command that judges every row of the
 specification. Its last line is the verdict, and only `SIGNOFF PASS` means signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
@@ -140,6 +140,7 @@ find their own trim code and VP_eq.
 | amplitude_step | command | the fast loop (bias, detector and pump, the amplifier's output as a source following VP): VP's overshoot and settling after a 3% amplitude step |
 | loop | command | 2 us of closed loop from the 1 mV kick with the pump settled first: growth time constant and whether it oscillates |
 | handoff | command | 2 us of closed loop from the settled state: frequency against the bare resonator, power, THD, VP ripple at the clock, the largest envelope deviation from the handed-over state |
+| model | command | the envelope model (`model/envelope.va`) fitted to block runs at the corner: settling from the kick, the amplitude's shift at Q 3000, the amplitude loop's phase margin, and VP's overshoot after a 3% gain step with the envelope held |
 
 The closed-loop benches pin `method=trap` with a 10 ps maximum step (20 ps in loop, whose growth needs no ppm accuracy), run the bare resonator in
 the same netlist, and fail when its ringdown time constant is more than 3% from 2.03 us or
@@ -154,6 +155,7 @@ when the run stops early. The envelope is demodulated at the bare resonator's fr
 | `spice/` | the level above |
 | `bench/` | resonator model, decks, command benches and the crossing corners |
 | `layout/` | Magic Tcl for the amplifier |
+| `model/` | the envelope model in Verilog-A, compiled by `make model` with OpenVAF |
 | `measure/` | measurement code shared by the benches |
 | `signoff/` | `apuro.toml`, the locked `apuro.limits.toml`, `tia.toml` for the drawn amplifier, and `pending` |
 | `tests/` | pytest for `measure/`, with `cases/`, `fixtures/` and `faults/` |

@@ -1,0 +1,62 @@
+# Envelope model
+
+`model/envelope.va` is an averaged model of the amplitude loop, compiled by OpenVAF (`make model`,
+`build/model/envelope.osdi`). Each state is a node voltage, so a deck can start it with `.ic` and
+save it.
+
+| node | quantity | unit |
+|---|---|---|
+| motion | ln of the motional current amplitude | ln A |
+| amplitude | drive amplitude | Vpp |
+| vp | polarization on C_vp | V |
+| held | the detector's held amplitude | Vpp |
+| stage, load | the detector chain's two poles, load current | uA |
+| load_in | the load current as the pump's sink sees it, joined to load by a 0 V source | uA |
+
+## Equations
+
+With η = VP/2.5 V and the motional branch at 2.5 V (Rm0 = 196.5 kOhm, Lm0 = 0.1996 H):
+
+    A = 2 Zt(A) η i,                    Zt(A) = Zt0 / (1 + (A/A_half)^2)
+    d ln i / dt = (η^2 Zt(A) - Rm0) / (2 Lm0)
+    d H / dt = (A - H) (s / τ_attack + (1 - s) / τ_decay),   s = 1 / (1 + exp(-(A - H)/1 mV))
+    I_static = I_max / (1 + exp(-(H - A_mid)/A_width))
+    τ_chain dI_stage/dt = I_static - I_stage,   τ_chain dI_load/dt = I_stage - I_load
+    C_vp dVP/dt = (V_unl - VP)/R_out - k_sink I_load (1 - exp(-(VP - V_knee)/V_soft))
+
+The hold's switch between attack and decay is smoothed over 1 mV, so the loop's linearisation at
+the settled point takes the mean of both rates. A small sinusoid about that point rises for half of
+each cycle and falls for the other half.
+
+## Parameters
+
+`bench/model.py` fits every parameter at the corner it runs, through the corner's header and
+netlist, and runs nothing from another bench's folder.
+
+| parameter | block run |
+|---|---|
+| Zt0 | the macro's AC run of the eight trim codes (clock held), at the code nearest 180 degrees |
+| A_half | the drive gain at 0.06 and 0.6 Vpp out, from 60 ns transients at that code |
+| V_unl, R_out | the pump alone with VP held at VP_eq and at VP_eq + 1 V, 2 us each |
+| I_max, A_mid, A_width | the equilibrium staircase (bias, detector and pump, VP held at VP_eq), a logistic through the load current at each step |
+| τ_attack, τ_decay, τ_chain | a 3% amplitude step up and back down from the staircase's crossing, 400 ns each, the load current fitted by a hold pole and two equal chain poles |
+| C_vp | the pump with its clock held, admittance at VP_eq and 100 kHz |
+| k_sink, V_knee, V_soft | the same deck, sink current against held VP with and without the load |
+
+Rm0 and Lm0 are the bench resonator's.
+
+## Runs
+
+| figure | run |
+|---|---|
+| settling_us | from the 1 mV kick (motional current 2π f Cm0 1 mV) with VP at V_unl, 100 us, until the amplitude stays within 2% of its final value |
+| q_shift_pct | the same run with Rm0 doubled (Q 3000), the final amplitude against Q 6000 |
+| phase_margin_deg, crossover_khz | operating point at the settled state, AC with 1 V injected between load and load_in, the loop gain -v(load)/v(load_in) |
+| step_overshoot_pct | the envelope held at the settled state, the amplifier's gain stepped by 3%, VP's overshoot |
+
+The last run matches the transistor step bench, `amplitude_step`, which holds the resonator's
+envelope the same way.
+
+## Results
+
+RESULTS_PENDING
