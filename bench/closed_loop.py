@@ -1,5 +1,7 @@
 """Closed-loop runs with the bare resonator beside the macro"""
 
+import math
+
 import numpy as np
 
 from bench import pump_state
@@ -14,7 +16,17 @@ NOMINAL = 940.1e6
 BARE_VP = 2.5
 
 
-def deck(corner, code, initial, kick, extra_saves):
+def transducer(onset):
+    """The resonator's polarization: vp itself, or vp switched on over a raised cosine."""
+    if onset is None:
+        return "xresonator res_drive res_sense vp resonator"
+    return "\n".join([
+        "xresonator res_drive res_sense resonator_vp resonator",
+        f"bonset resonator_vp 0 v = v(vp) * (time < {onset:.6g} ? 0.5 - 0.5 * cos({math.pi:.15g} * time / {onset:.6g}) : 1)",
+    ])
+
+
+def deck(corner, code, initial, kick, extra_saves, onset=None):
     """The macro closing the loop through the resonator, with a bare resonator beside."""
     saves = ["v(res_drive)", "v(vp)", "v.xbare.vmotion#branch", "i(vvdda)", "i(vvddp)"] + list(extra_saves)
     saves = list(dict.fromkeys(saves))
@@ -25,7 +37,7 @@ def deck(corner, code, initial, kick, extra_saves):
         trim_pins(code, corner.vdd),
         clock(corner.vdd),
         macro(),
-        "xresonator res_drive res_sense vp resonator",
+        transducer(onset),
         "xbare 0 0 bare_vp resonator",
         f"vbare bare_vp 0 {BARE_VP}",
         initial,

@@ -62,10 +62,10 @@ C {lab_pin.sym} 920 920 0 0 {name=l28 lab=pk}
 C {lab_pin.sym} 960 890 0 1 {name=l29 lab=cs}
 C {lab_pin.sym} 960 920 0 1 {name=l30 lab=vdda}
 T {matches M5, charges the hold} 880 965 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 920 0 0 {name=C3 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 920 0 0 {name=C3 model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1360 890 0 1 {name=l31 lab=pk}
 C {lab_pin.sym} 1360 950 0 1 {name=l32 lab=vssa}
-T {0.2 pF hold, decay within 30 ns at 0.9 uA} 1300 965 0 0 0.2 0.2 {}
+T {0.1 pF hold, halves the hold pole inside the fast loop} 1300 965 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 920 0 0 {name=M7 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1800 890 0 1 {name=l33 lab=pk}
 C {lab_pin.sym} 1760 920 0 0 {name=l34 lab=ibias}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 920 1640 0 0 {name=l50 lab=pkr}
 C {lab_pin.sym} 960 1610 0 1 {name=l51 lab=csr}
 C {lab_pin.sym} 960 1640 0 1 {name=l52 lab=vdda}
 T {same as M6} 880 1685 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 1640 0 0 {name=C6 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 1640 0 0 {name=C6 model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1360 1610 0 1 {name=l53 lab=pkr}
 C {lab_pin.sym} 1360 1670 0 1 {name=l54 lab=vssa}
 T {same as C3} 1300 1685 0 0 0.2 0.2 {}
@@ -124,13 +124,13 @@ C {lab_pin.sym} 80 2360 0 0 {name=l64 lab=vbp}
 C {lab_pin.sym} 120 2330 0 1 {name=l65 lab=vdda}
 C {lab_pin.sym} 120 2360 0 1 {name=l66 lab=vdda}
 T {10 uA tail} 40 2405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2360 0 0 {name=M13 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2360 0 0 {name=M13 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 2390 0 1 {name=l67 lab=ga}
 C {lab_pin.sym} 500 2360 0 0 {name=l68 lab=pk}
 C {lab_pin.sym} 540 2330 0 1 {name=l69 lab=cs3}
 C {lab_pin.sym} 540 2360 0 1 {name=l70 lab=cs3}
-T {weak inversion for gm/I, body at source for headroom} 460 2405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 2360 0 0 {name=M14 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak inversion, a quarter of the gate load on the hold} 460 2405 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 2360 0 0 {name=M14 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 2390 0 1 {name=l71 lab=gb}
 C {lab_pin.sym} 920 2360 0 0 {name=l72 lab=pkr}
 C {lab_pin.sym} 960 2330 0 1 {name=l73 lab=cs3}
@@ -166,14 +166,14 @@ T {10 uA tail sets the Iload ceiling} 40 3125 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 3080 0 0 {name=M16 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 3110 0 1 {name=l89 lab=nd}
 C {lab_pin.sym} 500 3080 0 0 {name=l90 lab=ga}
-C {lab_pin.sym} 540 3050 0 1 {name=l91 lab=ct}
-C {lab_pin.sym} 540 3080 0 1 {name=l92 lab=ct}
-T {weak inversion for steep turn-on} 460 3125 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 3050 0 1 {name=l91 lab=s16}
+C {lab_pin.sym} 540 3080 0 1 {name=l92 lab=s16}
+T {weak inversion, body at its own source} 460 3125 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 3080 0 0 {name=M17 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 3110 0 1 {name=l93 lab=vssa}
 C {lab_pin.sym} 920 3080 0 0 {name=l94 lab=gb}
-C {lab_pin.sym} 960 3050 0 1 {name=l95 lab=ct}
-C {lab_pin.sym} 960 3080 0 1 {name=l96 lab=ct}
+C {lab_pin.sym} 960 3050 0 1 {name=l95 lab=s17}
+C {lab_pin.sym} 960 3080 0 1 {name=l96 lab=s17}
 T {same as M16} 880 3125 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 3080 0 0 {name=M18 l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 3050 0 1 {name=l97 lab=nd}
@@ -193,12 +193,12 @@ C {lab_pin.sym} 2180 3080 0 0 {name=l106 lab=od}
 C {lab_pin.sym} 2220 3050 0 1 {name=l107 lab=vdda}
 C {lab_pin.sym} 2220 3080 0 1 {name=l108 lab=vdda}
 T {output mirror unit} 2140 3125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 3340 0 0 {name=M21 l=0.5u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3340 0 0 {name=M21 l=0.5u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 3370 0 1 {name=l109 lab=iload}
 C {lab_pin.sym} 80 3340 0 0 {name=l110 lab=od}
 C {lab_pin.sym} 120 3310 0 1 {name=l111 lab=vdda}
 C {lab_pin.sym} 120 3340 0 1 {name=l112 lab=vdda}
-T {20 units, Iload ceiling above 100 uA at ss_cold} 40 3385 0 0 0.2 0.2 {}
+T {10 units, halves the ceiling and the fast loop's gain} 40 3385 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 3340 0 0 {name=M22 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 3370 0 1 {name=l113 lab=od}
 C {lab_pin.sym} 500 3340 0 0 {name=l114 lab=vbp}
@@ -217,3 +217,11 @@ C {capa.sym} 1780 3340 0 0 {name=C14 m=1 value=2f footprint=1206 device="ceramic
 C {lab_pin.sym} 1780 3310 0 1 {name=l121 lab=od}
 C {lab_pin.sym} 1780 3370 0 1 {name=l122 lab=vssa}
 T {wire estimate} 1720 3385 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 3340 0 0 {name=R16 w=0.5e-6 l=6.7e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 3310 0 1 {name=l123 lab=s16}
+C {lab_pin.sym} 2200 3370 0 1 {name=l124 lab=ct}
+T {3.5 kOhm degeneration flattens the Iload slope} 2140 3385 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 3600 0 0 {name=R17 w=0.5e-6 l=6.7e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 3570 0 1 {name=l125 lab=s17}
+C {lab_pin.sym} 100 3630 0 1 {name=l126 lab=ct}
+T {same as R16} 40 3645 0 0 0.2 0.2 {}

@@ -19,7 +19,7 @@ comes from the envelope model.
 | detector-loop.md | the fast amplitude loop through the detector, the sink and C_vp |
 | bias-design.md, bias-supply-rejection.md, bias-npn-self-heating.md, bias-startup-kick.md | bias and reference |
 | pump-design.md, pump-gate-drive.md, pump-sink-mirror.md, pump-cold-start.md, pump-bench-runtime.md, pump-vp-ripple.md | charge pump |
-| bench-envelope-floor.md, bench-strongest-tone.md, bench-pump-first-guess.md, bench-loop-tolerance.md | closed-loop benches |
+| bench-envelope-floor.md, bench-strongest-tone.md, bench-pump-first-guess.md, bench-loop-tolerance.md, bench-loop-kick.md | closed-loop benches |
 | bench-bias-slow-ramp.md | bias bench |
 | bench-steepness-dead-zone.md | equilibrium bench |
 | bench-bias-load.md | equilibrium, detector and amplitude step benches |

@@ -1,0 +1,59 @@
+# Closed loop: the kick lost at tt
+
+## What failed
+
+With the degenerated detector of the note "Detector: the fast amplitude loop" in the schematic,
+the loop bench did not oscillate at tt (`signoff sim signoff/apuro.toml loop --corner tt -j 1`).
+The envelope decayed with a 2.25 us time constant to 40 nV at 2 us, and the strongest tone sat
+3110 ppm below the bare resonator. The macro's loop gain in AC did not change with the detector.
+An AC run of the macro with the resonator at 4.303 V, broken at the sense electrode, gave 5.79 at
+940.1 MHz with either detector, equal to four digits.
+
+## Cause
+
+The kick's own response is about 1 uV at res_drive and 1 pA in the motional branch, while every
+clock edge moves vdda, vssa and vp by about 10 mV p-p and res_drive by 7 mV p-p. Two effects of
+the clock were found at that level.
+
+The deck of the loop bench at tt was rerun to 1.2 us by hand with `ngspice -b`, changing one thing
+at a time. The envelope of res_drive is fitted from 0.3 to 1.2 us, and the motional capacitor's
+swing is read at 1.1 us.
+
+| run | detector | clock | transducer | kick | reltol | envelope | motional swing at 1.1 us (mV) |
+|---|---|---|---|---|---|---|---|
+| A | degenerated | running | on from 0 | 1 mV | 1e-4 | decays, 2.6 us | 0.07 |
+| B | degenerated | running | on from 0 | none | 1e-4 | grows, 0.37 us | 30.5 |
+| C | degenerated | running | on from 0 | 1 mV, opposite sign | 1e-4 | grows, 0.38 us | 36.1 |
+| D | degenerated | running | raised cosine over 0.2 us | none | 1e-4 | stays at the floor | 0.04 |
+| E | degenerated | running | raised cosine over 0.2 us | 1 mV | 1e-4 | decays, 0.33 us | 0.04 |
+| F | first | running | raised cosine over 0.2 us | 1 mV | 1e-4 | grows, 0.25 us | 7.2 |
+| G | degenerated | stopped, vp held at 4.303 V by a source | on from 0 | 1 mV | 1e-4 | grows, 0.40 us | 15.7 |
+| H | degenerated | running | raised cosine over 0.2 us | 1 mV | 1e-5 | grows, 0.40 us | 11.3 |
+
+Run B shows that the macro's start kicks the resonator by itself. The first edge at t = 0 moves
+vp by 15 mV and res_drive by 11 mV within 100 ps, and the motional capacitor then swings by
+1.6 mV at 0.1 us, more than the 1 mV kick. Switching the transducer on slowly removes that
+excitation (run D), but it does not bring the growth back (run E), so the phase between the start
+and the kick is not the cause. A and C differ only in the kick's sign, yet A loses the growth and
+C grows about as B does, so at this level the run is not linear in the kick. With the clock
+stopped (run G) or with reltol at 1e-5 (run H) the kick grows with 0.40 us, near the 0.46 us that
+the AC loop gain of 5.79 at -22 degrees gives with the bare 2.03 us. The loss therefore comes from
+the solver. At reltol 1e-4 a node near 1 V may err by some 50 uV at each point, which is fifty
+times the kick's response at res_drive. The first detector grew at reltol 1e-4 too (run F), but
+with 0.25 us, so every growth figure taken at reltol 1e-4 carries the solver's error.
+
+## Fix
+
+The loop bench now switches the resonator's transducer on over 0.2 us with a raised cosine on
+the polarization that the resonator model sees, so the first clock edges do not reach it, and it
+runs its deck at reltol 1e-5. The resonator model draws no current from vp, so the macro's vp is
+unchanged, and the growth is still fitted from 0.3 us. The handoff bench starts at 0.5 Vpp, far
+above the solver's error, and keeps reltol 1e-4. At 1e-5 the 2 us deck took 9 minutes at tt on
+one thread.
+
+| corner | growth (us) | oscillates | tone (ppm) | envelope at 2 us (mV) | ringdown (us) |
+|---|---|---|---|---|---|
+| tt | 0.399 | 1 | -41 | 0.051 | 2.031 |
+| ff_hot | 0.320 | 1 | -13 | 0.174 | 2.030 |
+
+The figures come from the schematic, with `signoff sim signoff/apuro.toml loop --corner C -j 1`.
