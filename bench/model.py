@@ -14,7 +14,8 @@ from bench.sources import clock, supplies
 from bench.tia_ac import drive_gain
 from measure.equilibrium import equilibrium_polarization, steepness, zero_crossing
 from measure.model_fit import (capacitance, half_gain_amplitude, load_curve, phase_margin, pump_line,
-                               settling_time, sink_compliance, step_poles)
+                               settled_state, settling_time, sink_compliance, step_poles)
+from measure.waveform import MeasureError
 from measure.step import overshoot_pct
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -202,13 +203,15 @@ def kick(corner, parameters, name):
     return time, dict(zip(STATES, columns))
 
 
-def settled_nodeset(states):
-    values = {state: states[state][-1] for state in STATES}
-    values["load_in"] = values["load"]
-    return ".nodeset " + " ".join(f"v({state})={value:.8g}" for state, value in values.items())
+def settled_nodeset(state):
+    """Nodeset at the settled point from the model's equations."""
+    values = {"motion": state["motion"], "amplitude": state["amplitude"], "vp": state["vp"],
+              "held": state["amplitude"], "stage": state["load"], "load": state["load"],
+              "load_in": state["load"]}
+    return ".nodeset " + " ".join(f"v({node})={value:.8g}" for node, value in values.items())
 
 
-def loop_margin(corner, parameters, states):
+def loop_margin(corner, parameters, state):
     """Phase margin and crossover of the amplitude loop, linearised at the settled state."""
     control = "\n".join([
         "op",
@@ -216,20 +219,20 @@ def loop_margin(corner, parameters, states):
         "let loop = -v(load)/v(load_in)",
         "wrdata loop.txt real(loop) imag(loop)",
     ])
-    corner.run("margin", model_deck(parameters, control, nodeset=settled_nodeset(states)))
+    corner.run("margin", model_deck(parameters, control, nodeset=settled_nodeset(state)))
     frequency, (real, imag) = corner.data("loop.txt", 2)
     return phase_margin(frequency, real + 1j * imag)
 
 
-def frozen_step(corner, parameters, states):
+def frozen_step(corner, parameters, state):
     """VP's overshoot after a 3% gain step with the envelope held at the settled state."""
-    frozen = dict(parameters, frozen=1, motion_hold=states["motion"][-1], gain_step=STEP,
+    frozen = dict(parameters, frozen=1, motion_hold=state["motion"], gain_step=STEP,
                   step_time=FROZEN_STEP)
     control = "\n".join([
         f"tran 1n {FROZEN_LENGTH:.6g}",
         "wrdata frozen.txt v(vp)",
     ])
-    corner.run("frozen", model_deck(frozen, control, nodeset=settled_nodeset(states)))
+    corner.run("frozen", model_deck(frozen, control, nodeset=settled_nodeset(state)))
     time, (vp,) = corner.data("frozen.txt", 1)
     return overshoot_pct(time, vp, FROZEN_STEP, 0.2e-6)[2]
 
@@ -237,26 +240,32 @@ def frozen_step(corner, parameters, states):
 def body(corner):
     parameters = fitted_parameters(corner)
 
-    # kick at Q 6000
+    # settled point and the loop linearised there
+    state = settled_state(parameters)
+    report("amplitude_vpp", state["amplitude"])
+    report("vp_v", state["vp"])
+    report("load_ua", state["load"])
+    margin, crossover = loop_margin(corner, parameters, state)
+    report("phase_margin_deg", margin)
+    report("crossover_khz", crossover / 1e3)
+    report("step_overshoot_pct", frozen_step(corner, parameters, state))
+
+    # Kick at Q 6000. An amplitude still moving at the end leaves settling unmeasured, and so failed.
     time, states = kick(corner, parameters, "kick")
     settled = states["amplitude"][-1]
-    report("settling_us", settling_time(time, states["amplitude"]) * 1e6)
-    report("amplitude_vpp", settled)
-    report("vp_v", states["vp"][-1])
-    report("load_ua", states["load"][-1])
+    report("kick_final_vpp", settled)
+    try:
+        report("settling_us", settling_time(time, states["amplitude"]) * 1e6)
+    except MeasureError as error:
+        print(f"no settling time: {error}", flush=True)
 
     # Q 3000: the motional resistance doubles
     half_q = dict(parameters, rm0=2 * RM0)
     _, lower = kick(corner, half_q, "kick_q3000")
     final = lower["amplitude"][-1]
-    if lower["amplitude"][-1] < 0.5 * lower["amplitude"].max():
+    if final < 0.5 * lower["amplitude"].max():
         print("at Q 3000 the loop does not sustain the oscillation", flush=True)
     report("q_shift_pct", 100 * abs(final / settled - 1))
-
-    margin, crossover = loop_margin(corner, parameters, states)
-    report("phase_margin_deg", margin)
-    report("crossover_khz", crossover / 1e3)
-    report("step_overshoot_pct", frozen_step(corner, parameters, states))
 
 
 if __name__ == "__main__":

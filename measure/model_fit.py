@@ -191,3 +191,43 @@ def phase_margin(frequency, loop_gain):
     margin = 180 + at
     margin = (margin + 180) % 360 - 180
     return float(margin), float(crossing)
+
+
+def settled_state(parameters, vp_ref=2.5):
+    """The model's settled point: the amplitude where eta^2 Zt(A) = Rm0, and VP where the pump's
+    current equals the sink's.
+
+    Returns amplitude (Vpp), vp (V), load (uA) and motion (ln of the motional
+    current amplitude).
+    """
+    p = parameters
+    for name in ("rm0", "zt0", "zt_half", "load_max", "load_mid", "load_width", "vp_unloaded", "r_out",
+                 "sink_gain", "sink_knee", "sink_soft"):
+        if name not in p or not np.isfinite(p[name]):
+            raise MeasureError(f"parameter {name} missing or not finite")
+
+    def amplitude(vp):
+        gain = (vp / vp_ref) ** 2 * p["zt0"] / p["rm0"]
+        return p["zt_half"] * np.sqrt(gain - 1) if gain > 1 else 0.0
+
+    def load(level):
+        return p["load_max"] / (1 + np.exp(-np.clip((level - p["load_mid"]) / p["load_width"], -100, 100)))
+
+    def net(vp):
+        sink = p["sink_gain"] * 1e-6 * load(amplitude(vp)) * (1 - np.exp(-max(vp - p["sink_knee"], 0) / p["sink_soft"]))
+        return (p["vp_unloaded"] - vp) / p["r_out"] - sink
+
+    low = vp_ref * np.sqrt(p["rm0"] / p["zt0"])
+    high = p["vp_unloaded"]
+    if high <= low or net(high) >= 0:
+        raise MeasureError("the loop gain at the unloaded output is too low to sustain an amplitude")
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if net(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    vp = 0.5 * (low + high)
+    level = amplitude(vp)
+    return {"amplitude": level, "vp": vp, "load": load(level),
+            "motion": float(np.log(level * (vp / vp_ref) / (2 * p["rm0"])))}

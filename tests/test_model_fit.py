@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.model_fit import (capacitance, half_gain_amplitude, load_curve, phase_margin, pump_line,
-                               settling_time, sink_compliance, step_poles, _hold_chain)
+                               settled_state, settling_time, sink_compliance, step_poles, _hold_chain)
 from measure.waveform import MeasureError
 
 
@@ -146,3 +146,34 @@ def test_phase_margin_no_crossing():
     frequency = np.geomspace(1e3, 1e6, 50)
     with pytest.raises(MeasureError):
         phase_margin(frequency, np.full(50, 0.5 + 0j))
+
+
+# settled point
+PARAMETERS = {"rm0": 196.5e3, "zt0": 400e3, "zt_half": 2.5, "load_max": 150.0, "load_mid": 0.55,
+              "load_width": 0.03, "vp_unloaded": 4.3, "r_out": 95e3, "sink_gain": 1.0,
+              "sink_knee": 0.0, "sink_soft": 0.1}
+
+
+def test_settled_state_balances():
+    state = settled_state(PARAMETERS)
+    eta = state["vp"] / 2.5
+    zt = PARAMETERS["zt0"] / (1 + (state["amplitude"] / PARAMETERS["zt_half"]) ** 2)
+    assert eta ** 2 * zt == pytest.approx(PARAMETERS["rm0"], rel=1e-9)
+    delivered = (PARAMETERS["vp_unloaded"] - state["vp"]) / PARAMETERS["r_out"]
+    assert delivered == pytest.approx(state["load"] * 1e-6, rel=1e-6)
+    # A = 2 Zt eta i gives the motional current back
+    assert 2 * zt * eta * np.exp(state["motion"]) == pytest.approx(state["amplitude"], rel=1e-9)
+    assert 1.7 < state["vp"] < 2.0 and 0.4 < state["amplitude"] < 0.6
+
+
+def test_settled_state_more_gain_lower_vp():
+    weak = settled_state(PARAMETERS)
+    strong = settled_state(dict(PARAMETERS, zt0=800e3))
+    assert strong["vp"] < weak["vp"]
+
+
+def test_settled_state_no_sustain():
+    with pytest.raises(MeasureError):
+        settled_state(dict(PARAMETERS, zt0=50e3))
+    with pytest.raises(MeasureError):
+        settled_state({k: v for k, v in PARAMETERS.items() if k != "r_out"})

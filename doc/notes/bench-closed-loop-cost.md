@@ -1,0 +1,35 @@
+# Closed-loop benches: run time with the extracted amplifier
+
+## What failed
+
+With the extracted amplifier in every bench, a whole `signoff run` of an earlier state took 49
+minutes on 8 cores, against 30. The loop bench at ss_hot and the handoff bench at ss_cold and
+ss_hot ran past their 20-minute limit. The extracted netlist holds each finger as its own device
+(147 instances against about 70 in the schematic) and 552 capacitors, so every time point costs
+about twice as much.
+
+Run alone on one thread, with the amplifier as drawn before its resize against the extracted
+loads:
+
+| run | schematic | extracted |
+|---|---|---|
+| loop at tt, whole bench | 12 min | 14.5 min |
+| handoff at ss_hot, whole bench | | 16 min |
+
+## Fix
+
+The closed-loop runs themselves were made cheaper, and what they check was kept.
+
+- The loop bench runs its 2 us with a 20 ps largest step. Growth needs no ppm accuracy. At tt the
+  run fell from 6.0 to 4.1 minutes and the growth moved from 0.402 to 0.413 us. The handoff bench
+  keeps 10 ps, because at 20 ps the loop's tone moved 14 ppm against the bare resonator (-28 to
+  -43 ppm over the second microsecond at tt).
+- The loop bench holds VP at the pump's unloaded output with the clock stopped (note "Closed
+  loop: the kick lost at tt"). At tt the closed-loop run took 1.9 minutes and gave 0.400 us.
+- The pump settles alone for 4 us instead of 8 us before the loop bench, which saves about 80 s.
+- The equilibrium staircase has ten steps instead of fifteen. At tt the amplitude moved from
+  0.48568 to 0.48565 Vpp and the run from 3.2 to 2.0 minutes. The model bench uses the same
+  staircase.
+
+The figures come from `signoff sim signoff/apuro.toml BENCH --corner C -j 1` and from the same
+decks rerun by hand with `ngspice -b`.
