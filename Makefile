@@ -18,7 +18,7 @@ main: netlist
 	signoff sim signoff/apuro.toml loop --corner tt
 
 # measurement tests, then sign-off of every configuration
-test: netlist layout build/xschem/tia_drawn.spice
+test: netlist layout
 	$(PYTHON) -m pytest -q
 	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 	@echo "Open items (signoff/pending):"
@@ -31,10 +31,6 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@if grep -q 'IS MISSING' $@; then echo "$@: missing symbol"; rm -f $@; exit 1; fi
-
-# the amplifier as drawn, for LVS: its schematic without the wire-load estimates
-build/xschem/tia_drawn.spice: build/xschem/tia.spice
-	grep -v -E '^CW[0-9]+ ' $< > $@
 
 # draw the amplifier in Magic, then add the rppd EXTBlock
 PYTHON_EXE ?= python3

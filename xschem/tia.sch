@@ -329,63 +329,3 @@ C {sg13g2_pr/rppd.sym} 620 1640 0 0 {name=RF2 w=0.5e-6 l=28.71e-6 model=rppd bod
 C {lab_pin.sym} 620 1610 0 0 {name=l207 lab=res_drive}
 C {lab_pin.sym} 620 1670 0 0 {name=l208 lab=cs2_gp}
 T {output feedback, sets res_drive DC} 550 1685 0 0 0.2 0.2 {}
-C {devices/capa.sym} 880 1640 0 0 {name=CW0 m=1 value=2f}
-C {lab_pin.sym} 880 1610 0 0 {name=l209 lab=fvf_gate}
-C {lab_pin.sym} 880 1670 0 0 {name=l210 lab=vssa}
-T {wire estimate} 810 1685 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1140 1640 0 0 {name=CW1 m=1 value=2f}
-C {lab_pin.sym} 1140 1610 0 0 {name=l211 lab=mirror_n}
-C {lab_pin.sym} 1140 1670 0 0 {name=l212 lab=vssa}
-T {wire estimate} 1070 1685 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 1640 0 0 {name=CW2 m=1 value=2f}
-C {lab_pin.sym} 1400 1610 0 0 {name=l213 lab=rgc_in}
-C {lab_pin.sym} 1400 1670 0 0 {name=l214 lab=vssa}
-T {wire estimate} 1330 1685 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1660 1640 0 0 {name=CW3 m=1 value=2f}
-C {lab_pin.sym} 1660 1610 0 0 {name=l215 lab=rgc_shift}
-C {lab_pin.sym} 1660 1670 0 0 {name=l216 lab=vssa}
-T {wire estimate} 1590 1685 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1920 1640 0 0 {name=CW4 m=1 value=2f}
-C {lab_pin.sym} 1920 1610 0 0 {name=l217 lab=rgc_gate}
-C {lab_pin.sym} 1920 1670 0 0 {name=l218 lab=vssa}
-T {wire estimate} 1850 1685 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 1860 0 0 {name=CW5 m=1 value=2f}
-C {lab_pin.sym} 100 1830 0 0 {name=l219 lab=rgc_out}
-C {lab_pin.sym} 100 1890 0 0 {name=l220 lab=vssa}
-T {wire estimate} 30 1905 0 0 0.2 0.2 {}
-C {devices/capa.sym} 360 1860 0 0 {name=CW6 m=1 value=2f}
-C {lab_pin.sym} 360 1830 0 0 {name=l221 lab=cs1_in}
-C {lab_pin.sym} 360 1890 0 0 {name=l222 lab=vssa}
-T {wire estimate} 290 1905 0 0 0.2 0.2 {}
-C {devices/capa.sym} 620 1860 0 0 {name=CW7 m=1 value=2f}
-C {lab_pin.sym} 620 1830 0 0 {name=l223 lab=cs1_mid}
-C {lab_pin.sym} 620 1890 0 0 {name=l224 lab=vssa}
-T {wire estimate} 550 1905 0 0 0.2 0.2 {}
-C {devices/capa.sym} 880 1860 0 0 {name=CW8 m=1 value=2f}
-C {lab_pin.sym} 880 1830 0 0 {name=l225 lab=cs1_out}
-C {lab_pin.sym} 880 1890 0 0 {name=l226 lab=vssa}
-T {wire estimate} 810 1905 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1140 1860 0 0 {name=CW9 m=1 value=2f}
-C {lab_pin.sym} 1140 1830 0 0 {name=l227 lab=fb_a}
-C {lab_pin.sym} 1140 1890 0 0 {name=l228 lab=vssa}
-T {wire estimate} 1070 1905 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 1860 0 0 {name=CW10 m=1 value=2f}
-C {lab_pin.sym} 1400 1830 0 0 {name=l229 lab=sf_out}
-C {lab_pin.sym} 1400 1890 0 0 {name=l230 lab=vssa}
-T {wire estimate} 1330 1905 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1660 1860 0 0 {name=CW11 m=1 value=2f}
-C {lab_pin.sym} 1660 1830 0 0 {name=l231 lab=cs2_gn}
-C {lab_pin.sym} 1660 1890 0 0 {name=l232 lab=vssa}
-T {wire estimate} 1590 1905 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1920 1860 0 0 {name=CW12 m=1 value=2f}
-C {lab_pin.sym} 1920 1830 0 0 {name=l233 lab=cs2_gp}
-C {lab_pin.sym} 1920 1890 0 0 {name=l234 lab=vssa}
-T {wire estimate} 1850 1905 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 2080 0 0 {name=CW13 m=1 value=2f}
-C {lab_pin.sym} 100 2050 0 0 {name=l235 lab=res_drive}
-C {lab_pin.sym} 100 2110 0 0 {name=l236 lab=vssa}
-T {wire estimate} 30 2125 0 0 0.2 0.2 {}
-C {devices/capa.sym} 360 2080 0 0 {name=CW14 m=1 value=2f}
-C {lab_pin.sym} 360 2050 0 0 {name=l237 lab=res_sense}
-C {lab_pin.sym} 360 2110 0 0 {name=l238 lab=vssa}
-T {wire estimate} 290 2125 0 0 0.2 0.2 {}
