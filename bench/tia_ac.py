@@ -21,21 +21,31 @@ OFFSET = 100e3
 UNLOADED_Q = 6000
 PIN_LOAD = 10e-15
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+TRIM_PINS = ("trim2", "trim1", "trim0")
+SUPPLIES = {"vdda", "vssa"}
 
 
 def amplifier_devices(corner):
-    """MOS instances of the amplifier itself, trim array left out."""
+    """MOS instances of the amplifier itself, trim switches and shorted dummies left out.
+
+    The schematic keeps the trim array in its own subcircuit, while the extracted netlist is flat
+    and numbers every finger, so a device is recognised by its terminals rather than its name.
+    """
     text = corner.netlist.read_text()
     body = re.search(r"^\.subckt tia\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not body:
         raise SimulationError("no subckt tia in the netlist")
     devices = []
     for line in body.group(0).splitlines():
-        fields = line.split()
+        fields = line.lower().split()
         models = [field for field in fields if field in MOS]
-        if fields and fields[0].lower().startswith("xm") and models:
-            supplied = "vdda" in (fields[1].lower(), fields[3].lower())
-            devices.append((fields[0].lower(), models[0], supplied))
+        if not fields or not fields[0].startswith("x") or not models:
+            continue
+        drain, gate, source = fields[1:4]
+        if gate in TRIM_PINS or {drain, gate, source} <= SUPPLIES:
+            continue
+        supplied = "vdda" in (drain, source)
+        devices.append((fields[0], models[0], supplied, f"{drain} {gate} {source}"))
     if not devices:
         raise SimulationError("no MOS found in the amplifier")
     return devices
@@ -45,18 +55,18 @@ def operating_point(corner, code):
     """Least Vds - Vdsat over the amplifier's MOS (mV) and the amplifier's vdda power (mW)."""
     devices = amplifier_devices(corner)
     control = ["op"]
-    for name, model, _ in devices:
+    for name, model, _, _ in devices:
         device = f"@n.xapuro.xtia.{name}.n{model}"
         control += [f"let margin = {device}[vsat]", f"echo margin_{name} = $&margin",
                     f"let current = abs({device}[ids])", f"echo current_{name} = $&current"]
     found = figures(corner.run("headroom", amplifier.deck(corner, code, "\n".join(control))))
-    margins = need(found, *[f"margin_{name}" for name, _, _ in devices])
-    currents = need(found, *[f"current_{name}" for name, _, _ in devices])
+    margins = need(found, *[f"margin_{name}" for name, _, _, _ in devices])
+    currents = need(found, *[f"current_{name}" for name, _, _, _ in devices])
     worst = int(np.argmin(margins))
-    print(f"least saturation margin in {devices[worst][0]}", flush=True)
+    print(f"least saturation margin in {devices[worst][0]} (drain, gate, source: {devices[worst][3]})", flush=True)
 
     # Sum the channel currents of the devices on vdda, since the macro gives the amplifier no pin of its own
-    supply = sum(current for current, (_, _, supplied) in zip(currents, devices) if supplied)
+    supply = sum(current for current, (_, _, supplied, _) in zip(currents, devices) if supplied)
     return 1000 * margins[worst], 1000 * corner.vdd * supply
 
 
