@@ -91,12 +91,12 @@ C {lab_pin.sym} 1380 320 0 0 {name=l56 lab=pbias}
 C {lab_pin.sym} 1420 290 0 0 {name=l57 lab=vdda}
 C {lab_pin.sym} 1420 320 0 0 {name=l58 lab=vdda}
 T {flat pMOS reference, 11 uA} 1330 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 320 0 0 {name=MPREFH l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 320 0 0 {name=MPREFH l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 290 0 0 {name=l59 lab=pbias_hi}
 C {lab_pin.sym} 1640 320 0 0 {name=l60 lab=nbias}
 C {lab_pin.sym} 1680 350 0 0 {name=l61 lab=vssa}
 C {lab_pin.sym} 1680 320 0 0 {name=l62 lab=vssa}
-T {28 uA for the CS1 load reference} 1590 365 0 0 0.2 0.2 {}
+T {56 uA for the CS1 load reference, two fingers} 1590 365 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 320 0 0 {name=MPBIASH l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 350 0 0 {name=l63 lab=pbias_hi}
 C {lab_pin.sym} 1900 320 0 0 {name=l64 lab=pbias_hi}
@@ -115,36 +115,36 @@ C {sg13g2_pr/cap_cmim.sym} 620 540 0 0 {name=CBPH model=cap_cmim w=25.62e-6 l=25
 C {lab_pin.sym} 620 510 0 0 {name=l71 lab=pbias_hi}
 C {lab_pin.sym} 620 570 0 0 {name=l72 lab=vdda}
 T {bias bypass, CS1 load gate} 550 585 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 540 0 0 {name=MIN l=0.13u w=1.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 540 0 0 {name=MIN l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 570 0 0 {name=l73 lab=res_sense}
 C {lab_pin.sym} 860 540 0 0 {name=l74 lab=fvf_gate}
 C {lab_pin.sym} 900 510 0 0 {name=l75 lab=vdda}
 C {lab_pin.sym} 900 540 0 0 {name=l76 lab=vdda}
-T {input device, 25 uA, narrow for Vsg above the follower} 810 585 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 540 0 0 {name=MFVC l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input device, 30 uA, narrow for Vsg above the follower} 810 585 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 540 0 0 {name=MFVC l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 570 0 0 {name=l77 lab=fvf_gate}
 C {lab_pin.sym} 1120 540 0 0 {name=l78 lab=fvf_bias}
 C {lab_pin.sym} 1160 510 0 0 {name=l79 lab=res_sense}
 C {lab_pin.sym} 1160 540 0 0 {name=l80 lab=vdda}
-T {follower, weak inversion for gm} 1070 585 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 540 0 0 {name=MFVS l=1.0u w=5.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower, narrow to keep fvf_gate light} 1070 585 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 540 0 0 {name=MFVS l=1.0u w=6.24u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 510 0 0 {name=l81 lab=fvf_gate}
 C {lab_pin.sym} 1380 540 0 0 {name=l82 lab=nbias}
 C {lab_pin.sym} 1420 570 0 0 {name=l83 lab=vssa}
 C {lab_pin.sym} 1420 540 0 0 {name=l84 lab=vssa}
-T {25 uA sink, L 1 um so CLM leaves it flat} 1330 585 0 0 0.2 0.2 {}
+T {30 uA sink, L 1 um so CLM leaves it flat} 1330 585 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 540 0 0 {name=MREPD l=0.5u w=80u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 570 0 0 {name=l85 lab=fvf_rep}
 C {lab_pin.sym} 1640 540 0 0 {name=l86 lab=fvf_rep}
 C {lab_pin.sym} 1680 510 0 0 {name=l87 lab=vdda}
 C {lab_pin.sym} 1680 540 0 0 {name=l88 lab=vdda}
 T {sets res_sense near vdda-0.35 V} 1590 585 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 540 0 0 {name=MREPC l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 540 0 0 {name=MREPC l=0.13u w=2.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 570 0 0 {name=l89 lab=fvf_bias}
 C {lab_pin.sym} 1900 540 0 0 {name=l90 lab=fvf_bias}
 C {lab_pin.sym} 1940 510 0 0 {name=l91 lab=fvf_rep}
 C {lab_pin.sym} 1940 540 0 0 {name=l92 lab=vdda}
-T {replica of MFVC} 1850 585 0 0 0.2 0.2 {}
+T {replica of MFVC at its current density} 1850 585 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 760 0 0 {name=RREP w=0.5e-6 l=38.33e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 730 0 0 {name=l93 lab=fvf_bias}
 C {lab_pin.sym} 100 790 0 0 {name=l94 lab=vssa}
@@ -153,36 +153,36 @@ C {sg13g2_pr/cap_cmim.sym} 360 760 0 0 {name=CBF model=cap_cmim w=25.62e-6 l=25.
 C {lab_pin.sym} 360 730 0 0 {name=l95 lab=fvf_bias}
 C {lab_pin.sym} 360 790 0 0 {name=l96 lab=vdda}
 T {bias bypass} 290 805 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 760 0 0 {name=MMIR l=0.13u w=6.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 760 0 0 {name=MMIR l=0.13u w=7.68u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 790 0 0 {name=l97 lab=mirror_n}
 C {lab_pin.sym} 600 760 0 0 {name=l98 lab=fvf_gate}
 C {lab_pin.sym} 640 730 0 0 {name=l99 lab=vdda}
 C {lab_pin.sym} 640 760 0 0 {name=l100 lab=vdda}
 T {current gain 6.4 from MIN} 550 805 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 760 0 0 {name=MMD l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 760 0 0 {name=MMD l=0.13u w=17u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 730 0 0 {name=l101 lab=mirror_n}
 C {lab_pin.sym} 860 760 0 0 {name=l102 lab=mirror_n}
 C {lab_pin.sym} 900 790 0 0 {name=l103 lab=vssa}
 C {lab_pin.sym} 900 760 0 0 {name=l104 lab=vssa}
-T {mirror diode, 16 uA/um} 810 805 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 760 0 0 {name=MMO l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror diode, 14 uA/um for MMO headroom at 1.08 V} 810 805 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 760 0 0 {name=MMO l=0.13u w=17u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 730 0 0 {name=l105 lab=rgc_in}
 C {lab_pin.sym} 1120 760 0 0 {name=l106 lab=mirror_n}
 C {lab_pin.sym} 1160 790 0 0 {name=l107 lab=vssa}
 C {lab_pin.sym} 1160 760 0 0 {name=l108 lab=vssa}
-T {mirror output into rgc_in, 145 uA} 1070 805 0 0 0.2 0.2 {}
+T {mirror output into rgc_in, 180 uA} 1070 805 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 760 0 0 {name=MCAS l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 730 0 0 {name=l109 lab=rgc_out}
 C {lab_pin.sym} 1380 760 0 0 {name=l110 lab=rgc_gate}
 C {lab_pin.sym} 1420 790 0 0 {name=l111 lab=rgc_in}
 C {lab_pin.sym} 1420 760 0 0 {name=l112 lab=vssa}
 T {cascode, 12 uA/um for ss_cold headroom} 1330 805 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 760 0 0 {name=MBSF l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 760 0 0 {name=MBSF l=0.13u w=3.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 790 0 0 {name=l113 lab=vssa}
 C {lab_pin.sym} 1640 760 0 0 {name=l114 lab=rgc_in}
 C {lab_pin.sym} 1680 730 0 0 {name=l115 lab=rgc_shift}
 C {lab_pin.sym} 1680 760 0 0 {name=l116 lab=rgc_shift}
-T {booster input, width sets rgc_in} 1590 805 0 0 0.2 0.2 {}
+T {booster input, width sets rgc_in for the 1.08 V stack} 1590 805 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 760 0 0 {name=MBSFS l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 790 0 0 {name=l117 lab=rgc_shift}
 C {lab_pin.sym} 1900 760 0 0 {name=l118 lab=pbias}
@@ -201,31 +201,31 @@ C {lab_pin.sym} 340 980 0 0 {name=l126 lab=pbias}
 C {lab_pin.sym} 380 950 0 0 {name=l127 lab=vdda}
 C {lab_pin.sym} 380 980 0 0 {name=l128 lab=vdda}
 T {20 uA booster load} 290 1025 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 980 0 0 {name=MRGCL l=0.25u w=18u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 980 0 0 {name=MRGCL l=0.18u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 1010 0 0 {name=l129 lab=rgc_out}
 C {lab_pin.sym} 600 980 0 0 {name=l130 lab=rgc_lp}
 C {lab_pin.sym} 640 950 0 0 {name=l131 lab=vdda}
 C {lab_pin.sym} 640 980 0 0 {name=l132 lab=vdda}
-T {cascode load, wide for rgc_out headroom at ss_cold} 550 1025 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 880 980 0 0 {name=RRGC w=0.5e-6 l=49.87e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+T {cascode load, short L holds rgc_out up with little drain} 550 1025 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 880 980 0 0 {name=RRGC w=0.5e-6 l=30e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 950 0 0 {name=l133 lab=rgc_out}
 C {lab_pin.sym} 880 1010 0 0 {name=l134 lab=rgc_lp}
-T {load at 940 MHz, closes the DC diode} 810 1025 0 0 0.2 0.2 {}
+T {closes the DC diode, short for less lag at rgc_out} 810 1025 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1140 980 0 0 {name=CLP model=cap_cmim w=18.06e-6 l=18.06e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 950 0 0 {name=l135 lab=rgc_lp}
 C {lab_pin.sym} 1140 1010 0 0 {name=l136 lab=vdda}
 T {holds the load gate at AC ground} 1070 1025 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 980 0 0 {name=CRGC model=cap_cmim w=25.62e-6 l=25.62e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 980 0 0 {name=CRGC model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 950 0 0 {name=l137 lab=rgc_out}
 C {lab_pin.sym} 1400 1010 0 0 {name=l138 lab=cs1_in}
-T {AC coupling, 170 Ohm at 940 MHz} 1330 1025 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 980 0 0 {name=MCS1 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {AC coupling, 0.8 kOhm at 940 MHz, small plate} 1330 1025 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 980 0 0 {name=MCS1 l=0.13u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 950 0 0 {name=l139 lab=cs1_mid}
 C {lab_pin.sym} 1640 980 0 0 {name=l140 lab=cs1_in}
 C {lab_pin.sym} 1680 1010 0 0 {name=l141 lab=vssa}
 C {lab_pin.sym} 1680 980 0 0 {name=l142 lab=vssa}
-T {306 uA, gm 2.9 mS} 1590 1025 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 980 0 0 {name=MCS1C l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {580 uA, gm against the drawn load on cs1_in} 1590 1025 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 980 0 0 {name=MCS1C l=0.13u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 950 0 0 {name=l143 lab=cs1_out}
 C {lab_pin.sym} 1900 980 0 0 {name=l144 lab=cs1_cg}
 C {lab_pin.sym} 1940 1010 0 0 {name=l145 lab=cs1_mid}
@@ -236,12 +236,12 @@ C {lab_pin.sym} 120 1230 0 0 {name=l147 lab=cs1_out}
 C {lab_pin.sym} 80 1200 0 0 {name=l148 lab=pbias_hi}
 C {lab_pin.sym} 120 1170 0 0 {name=l149 lab=vdda}
 C {lab_pin.sym} 120 1200 0 0 {name=l150 lab=vdda}
-T {11x MPBIASH, 306 uA} 30 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 360 1200 0 0 {name=RCGT w=0.5e-6 l=42e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+T {11x MPBIASH, 580 uA} 30 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 360 1200 0 0 {name=RCGT w=0.5e-6 l=56e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 1170 0 0 {name=l151 lab=vdda}
 C {lab_pin.sym} 360 1230 0 0 {name=l152 lab=cs1_cg}
-T {cascode bias feed, no Vdsat to lose at 1.08 V} 290 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 1200 0 0 {name=RCG w=0.5e-6 l=71.98e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+T {cascode bias feed, long so cs1_cg follows vdda less} 290 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 1200 0 0 {name=RCG w=0.5e-6 l=84e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 1170 0 0 {name=l155 lab=cs1_cg}
 C {lab_pin.sym} 620 1230 0 0 {name=l156 lab=cs1_cgd}
 T {sets cs1_cg with RCGT and MCGD} 550 1245 0 0 0.2 0.2 {}
@@ -255,20 +255,20 @@ C {sg13g2_pr/cap_cmim.sym} 1140 1200 0 0 {name=CBCG model=cap_cmim w=25.62e-6 l=
 C {lab_pin.sym} 1140 1170 0 0 {name=l161 lab=cs1_cg}
 C {lab_pin.sym} 1140 1230 0 0 {name=l162 lab=vssa}
 T {bias bypass} 1070 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 1200 0 0 {name=RFB w=0.5e-6 l=3.71e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 1200 0 0 {name=RFB w=0.5e-6 l=6e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1170 0 0 {name=l163 lab=cs1_out}
 C {lab_pin.sym} 1400 1230 0 0 {name=l164 lab=fb_a}
-T {feedback head, fixed} 1330 1245 0 0 0.2 0.2 {}
+T {feedback head, sets the gain left at codes 6 and 7} 1330 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1660 1200 0 0 {name=RFBDC w=0.5e-6 l=115.25e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1660 1170 0 0 {name=l165 lab=fb_a}
 C {lab_pin.sym} 1660 1230 0 0 {name=l166 lab=cs1_in}
 T {DC path, carries the shift current} 1590 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1200 0 0 {name=MSHIFT l=2u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1200 0 0 {name=MSHIFT l=2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 1170 0 0 {name=l167 lab=cs1_in}
 C {lab_pin.sym} 1900 1200 0 0 {name=l168 lab=ibias}
 C {lab_pin.sym} 1940 1230 0 0 {name=l169 lab=vssa}
 C {lab_pin.sym} 1940 1200 0 0 {name=l170 lab=vssa}
-T {about 2.1 uA, lifts cs1_out 0.14 V for the follower sink} 1850 1245 0 0 0.2 0.2 {}
+T {about 2 uA, lifts cs1_out for the follower sink} 1850 1245 0 0 0.2 0.2 {}
 C {tia_trim.sym} 100 1420 0 0 {name=xtrim }
 C {lab_pin.sym} 0 1430 0 0 {name=l171 lab=fb_a}
 C {lab_pin.sym} 0 1450 0 0 {name=l172 lab=cs1_in}
@@ -277,18 +277,18 @@ C {lab_pin.sym} 0 1490 0 0 {name=l174 lab=trim1}
 C {lab_pin.sym} 0 1510 0 0 {name=l175 lab=trim0}
 C {lab_pin.sym} 0 1530 0 0 {name=l176 lab=vssa}
 T {AC part of the feedback, trimmed} 30 1465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 1420 0 0 {name=MSF l=0.25u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1420 0 0 {name=MSF l=0.25u w=22u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1390 0 0 {name=l177 lab=vdda}
 C {lab_pin.sym} 340 1420 0 0 {name=l178 lab=cs1_out}
 C {lab_pin.sym} 380 1450 0 0 {name=l179 lab=sf_out}
 C {lab_pin.sym} 380 1420 0 0 {name=l180 lab=vssa}
-T {follower, longer L for lower Vgs} 290 1465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 1420 0 0 {name=MSFS l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower, wide for low Vgs at 290 uA} 290 1465 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1420 0 0 {name=MSFS l=0.5u w=45u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1390 0 0 {name=l181 lab=sf_out}
 C {lab_pin.sym} 600 1420 0 0 {name=l182 lab=nbias}
 C {lab_pin.sym} 640 1450 0 0 {name=l183 lab=vssa}
 C {lab_pin.sym} 640 1420 0 0 {name=l184 lab=vssa}
-T {250 uA follower sink} 550 1465 0 0 0.2 0.2 {}
+T {290 uA follower sink} 550 1465 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 880 1420 0 0 {name=CCN model=cap_cmim w=18.06e-6 l=18.06e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 880 1390 0 0 {name=l185 lab=sf_out}
 C {lab_pin.sym} 880 1450 0 0 {name=l186 lab=cs2_gn}
@@ -325,7 +325,7 @@ C {sg13g2_pr/rppd.sym} 360 1640 0 0 {name=RBN w=0.5e-6 l=76.79e-6 model=rppd bod
 C {lab_pin.sym} 360 1610 0 0 {name=l205 lab=cs2_bn}
 C {lab_pin.sym} 360 1670 0 0 {name=l206 lab=cs2_gn}
 T {bias feed, corner far below 940 MHz} 290 1685 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 1640 0 0 {name=RF2 w=0.5e-6 l=28.71e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 1640 0 0 {name=RF2 w=0.5e-6 l=40e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 1610 0 0 {name=l207 lab=res_drive}
 C {lab_pin.sym} 620 1670 0 0 {name=l208 lab=cs2_gp}
-T {output feedback, sets res_drive DC} 550 1685 0 0 0.2 0.2 {}
+T {output feedback, sets res_drive DC, long for gain} 550 1685 0 0 0.2 0.2 {}

@@ -3,7 +3,8 @@
 Each note records a design failure met while the circuit was built or taken through the corners,
 with its cause and fix. Every figure in them comes from the schematic, either from the project's
 benches (named in the note) or from design sweeps of the block that are not part of the project,
-except in tia-layout.md, whose figures come from the extracted layout of the amplifier. No figure
+except in tia-layout.md and tia-extracted-sizing.md, whose figures come from the extracted layout of
+the amplifier (tia-layout.md also gives the schematic figures beside them). No figure
 comes from the envelope model.
 
 | note | block |
@@ -15,6 +16,7 @@ comes from the envelope model.
 | tia-third-attempt.md | sustaining amplifier, stage-by-stage lag over supply, temperature and passives, and the changes tried against the spread |
 | tia-ac-operating-point.md | amplifier AC bench at ff_hot |
 | tia-layout.md | sustaining amplifier layout |
+| tia-extracted-sizing.md | sustaining amplifier resized against its extracted loads, and what is still short |
 | detector-gain-headroom.md, detector-rectifier-temperature.md, detector-fast-loop.md | envelope detector |
 | detector-loop.md | the fast amplitude loop through the detector, the sink and C_vp |
 | bias-design.md, bias-supply-rejection.md, bias-npn-self-heating.md, bias-startup-kick.md | bias and reference |

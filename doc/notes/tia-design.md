@@ -8,7 +8,7 @@ pMOS follower (MBSF) driving an nMOS gain device (MBST), so rgc_in sits between 
 cascode load is the pMOS MRGCL, which is a diode at DC through RRGC and a current source at 940 MHz because CLP holds
 its gate. CRGC couples the cascode current into cs1_in. The first stage is a cascoded nMOS common-source stage (MCS1,
 MCS1C) with the feedback RFB + RFBDC and the trim array tia_trim in parallel with RFBDC. The cascode gate cs1_cg is fed
-from vdda through RCGT into RCG and the diode MCGD. MSHIFT pulls about 2.1 uA through RFBDC so that cs1_out sits 0.14 V
+from vdda through RCGT into RCG and the diode MCGD. MSHIFT pulls about 2 uA through RFBDC so that cs1_out sits 0.14 V
 above cs1_in, which the follower MSF and its sink MSFS need at 1.08 V. MSF is AC-coupled by
 CCN and CCP into the complementary output stage MCS2N/MCS2P, which RF2 self-biases.
 
@@ -33,7 +33,7 @@ for the output stage bias, which needs a level that tracks temperature.
 
 ## Phase trim
 
-The trim array (tia_trim) is a series branch of rppd segments between two cap_cmim DC blocks (CTOP, CBOT), placed across RFBDC in the CS1 feedback. RRET holds the segments at vssa, so the nMOS switches see their full gate drive at 1.08 V. Every segment is built from one unit, 9.48 um by 0.5 um, repeated in series, so the segments match when drawn.
+The trim array (tia_trim) is a series branch of rppd segments between two cap_cmim DC blocks (CTOP, CBOT), placed across RFBDC in the CS1 feedback. RRET holds the segments at vssa, so the nMOS switches see their full gate drive at 1.08 V. Every segment is built from one unit, 6.5 um by 0.5 um, repeated in series, so the segments match when drawn.
 
 | segment | units | shorted by | pin |
 |---|---|---|---|
@@ -59,7 +59,7 @@ A set bit shorts its segment, so code 7 leaves one unit in the branch and gives 
 
 ## Results
 
-All figures are from the schematic. tia_ac runs the whole macro (bias, detector and pump as loads) and was run with
+The sizes were changed afterwards against the extracted loads (see the note "Sustaining amplifier: sizing against the extracted loads", which holds the present figures). The figures of this section belong to the circuit before that change, with 2 fF wire estimates on the signal nets. All of them are from the schematic. tia_ac runs the whole macro (bias, detector and pump as loads) and was run with
 
     signoff sim signoff/apuro.toml tia_ac --corner CORNER --samples 0 -j 2        (tt, ss_cold, ss_hot, ff_hot)
     signoff sim bench/crossings.toml tia_ac --corner CORNER --samples 0 -j 2      (the crossings)

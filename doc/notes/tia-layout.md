@@ -20,7 +20,7 @@ replica, the mirror and the regulated cascode, the first stage with its feedback
 follower and the output stage. Resistors stand in the same row as equal rppd units of at most 40 um,
 joined in series at alternate ends. A resistor longer than 10 um has an even number of units, so that
 both of its ends come down at the foot of the row. The eight trim segments are one chain of equal
-9.48 um units, and only the joints that the switches and capacitors use are brought out. The
+6.5 um units, and only the joints that the switches and capacitors use are brought out. The
 capacitors sit above the row, two high, in columns placed over the nets that they serve.
 
 Every device terminal leaves on its own vertical Metal3 drop to a Metal2 bus under the row. The bus
@@ -53,79 +53,86 @@ LVS drops the shorted dummies.
 
 ## Results
 
-From the extracted layout, by `signoff run signoff/tia.toml`, run on a copy of the project in which
-the wire estimates CW0 to CW14 were deleted from `build/xschem/tia.spice` (see below).
+The schematic holds no wire estimates, so LVS and every bench see the same circuit, and apuro.toml
+simulates the extracted amplifier in every bench (its [[cell]] entry for tia). The figures below are
+from the layout of the resized amplifier (see the note "Sustaining amplifier: sizing against the
+extracted loads"), by `signoff run signoff/tia.toml`.
 
 | figure | value |
 |---|---|
-| area | 19,109 um2 (246.6 x 77.5 um) |
-| wiring capacitance (tia.wiring_fF) | 691 fF |
+| area (tia.area_um2) | 19,630 um2 (253.3 x 77.5 um) |
+| wiring capacitance (tia.wiring_fF) | 690 fF |
 | DRC | no violation |
-| LVS | 72 devices and 8 ports match |
+| LVS | 76 devices and 8 ports match |
+| planted fault tests/faults/tia_mirror_finger.patch | caught by LVS |
 
 | corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| tia_step settle_ns, extracted | 29.4 | 20.9 | 27.9 | 28.2 |
-| tia_step settle_ns, schematic | 28.9 | 20.7 | 27.5 | 27.8 |
+| tia_step settle_ns, extracted | 11.3 | 9.3 | 15.0 | 10.7 |
+| tia_step settle_ns, schematic | 10.9 | 9.2 | 14.3 | 10.3 |
 
-The schematic values come from `signoff sim signoff/tia.toml tia_step --corner CORNER --schematic`.
+The extracted values come from `signoff run signoff/tia.toml` and the schematic values from
+`signoff sim signoff/tia.toml tia_step --corner CORNER --schematic`.
 
-Extracted capacitance of the signal path, summed over the net in the extracted netlist. The second
-column leaves out what couples across the net's own coupling capacitor (CRGC, CCN, CCP, CTOP, CBOT),
-where it does no harm.
+Extracted capacitance of the signal path, summed over the net in the extracted netlist
+(`signoff extract signoff/apuro.toml tia`, then build/extracted/tia.spice). The second column leaves
+out what couples across the net's own coupling capacitor (CRGC, CCN, CCP, CTOP, CBOT), where it does
+no harm.
 
 | net | all (fF) | without the coupling across its own MIM (fF) |
 |---|---|---|
-| res_sense | 10.2 | 10.2 |
-| fvf_gate | 10.3 | 10.3 |
-| mirror_n | 9.2 | 9.2 |
-| rgc_in | 11.7 | 11.7 |
-| rgc_shift | 8.0 | 8.0 |
-| rgc_gate | 8.3 | 8.3 |
-| rgc_out | 15.9 | 13.2 |
-| cs1_in | 28.9 | 24.3 |
-| cs1_mid | 8.4 | 8.4 |
-| cs1_out | 15.7 | 15.7 |
-| fb_a | 9.7 | 7.8 |
-| sf_out | 27.3 | 23.3 |
-| cs2_gn | 16.8 | 14.4 |
-| cs2_gp | 16.0 | 14.3 |
-| res_drive | 10.6 | 10.6 |
+| res_sense | 7.6 | 7.6 |
+| fvf_gate | 8.7 | 8.7 |
+| mirror_n | 10.8 | 10.8 |
+| rgc_in | 13.0 | 13.0 |
+| rgc_shift | 7.6 | 7.6 |
+| rgc_gate | 7.6 | 7.6 |
+| rgc_out | 13.4 | 12.0 |
+| cs1_in | 19.7 | 16.5 |
+| cs1_mid | 13.2 | 13.2 |
+| cs1_out | 19.1 | 19.1 |
+| fb_a | 9.4 | 7.6 |
+| xtrim.seg_a | 15.4 | 13.5 |
+| xtrim.seg_e | 11.6 | 9.7 |
+| sf_out | 30.0 | 25.2 |
+| cs2_gn | 18.2 | 15.4 |
+| cs2_gp | 16.3 | 14.3 |
+| res_drive | 10.4 | 10.4 |
 
 ## Gain at 940 MHz
 
-The layout costs the amplifier half of its transimpedance. With the layout key added to a copy of
-apuro.toml, `signoff sim signoff/apuro.toml tia_ac --corner CORNER --samples 0` gives the following,
-on the copy of the project without the wire estimates. The schematic column is the same command on
-the project as it stands.
+The amplifier is sized against the extracted loads, so the schematic now has lead to spare and trims
+to code 0, while the extracted amplifier trims to codes 5 to 7. Both columns come from
 
-| corner | code 4, schematic | code 4, extracted | picked code, extracted |
-|---|---|---|---|
-| tt | 409 kOhm, 175.6 deg | 213 kOhm, 129 deg | 193 kOhm, 169 deg (code 7) |
-| ss_cold | 322 kOhm, 167.6 deg | 158 kOhm, 132 deg | 160 kOhm, 162 deg (code 7) |
-| ff_hot | 397 kOhm, 187.8 deg | 245 kOhm, 138 deg | 194 kOhm, 181 deg (code 7) |
+    signoff sim signoff/apuro.toml tia_ac --corner CORNER --samples 0 -j 1              (extracted)
+    signoff sim signoff/apuro.toml tia_ac --corner CORNER --samples 0 -j 1 --schematic  (schematic)
 
-The cause is 8 to 30 fF on each signal net, against the 2 fF that the schematic estimates. A copy of
-the schematic with the extracted totals as its wire estimates reproduced the loss. From the 171 kOhm
-that such a copy gave for an intermediate layout, putting one net back to 2 fF recovered 70 kOhm for
-cs1_in, 42 kOhm for rgc_out, 31 kOhm for cs1_out, 26 kOhm for fvf_gate and 16 kOhm for fb_a, and less
-than 5 kOhm for res_drive, res_sense, rgc_in, sf_out, cs2_gn, rgc_lp or cs1_cg. The first layout gave
-99 kOhm at code 4 at tt, and each step below raised it to the present figure.
+| corner | schematic, after trim | schematic, code 4 | extracted, after trim | extracted, code 4 |
+|---|---|---|---|---|
+| tt | 542.5 kOhm, 188.5 deg (code 0) | 467.4 kOhm, 211.4 deg | 307.7 kOhm, 182.4 deg (code 6) | 311.0 kOhm, 160.2 deg |
+| ss_cold | 393.4 kOhm, 183.2 deg (code 0) | 372.1 kOhm, 201.1 deg | 229.9 kOhm, 174.6 deg (code 6) | 223.2 kOhm, 158.6 deg |
+| ss_hot | 316.0 kOhm, 180.8 deg (code 4) | 316.0 kOhm, 180.8 deg | 165.1 kOhm, 164.4 deg (code 7) | 171.4 kOhm, 130.8 deg |
+| ff_hot | 536.0 kOhm, 199.9 deg (code 0) | 435.8 kOhm, 221.4 deg | 328.8 kOhm, 180.9 deg (code 5) | 338.8 kOhm, 172.1 deg |
+
+Before the resize, the same extracted run gave 192.6 kOhm at 169.4 degrees at tt, 157.8 kOhm at
+162.6 degrees at ss_cold, 113.0 kOhm at 127.9 degrees at ss_hot and 193.5 kOhm at 180.2 degrees at
+ff_hot, each at code 7.
 
 Part of the load cannot be routed away. A 25.62 um MIM carries 8.1 fF on its bottom plate and 3.6 fF
-on its top plate, and an 18.06 um MIM 4.8 and 2.5 fF, so cs1_in carries 12.9 fF from the bottom
-plates of CRGC and CBOT alone. The device cells' own strips and gate bars add a few fF per net. The
-amplifier has to be sized against the extracted loads of the table above.
+on its top plate, and an 18.06 um MIM 4.8 and 2.5 fF. CRGC is now 12 um, which took about 5 fF off
+cs1_in. The device cells' own strips and gate bars add a few fF per net, and the cascode's source and
+drain strips couple cs1_mid to cs1_out by 4.6 fF.
 
-The same run ends with "no MOS found in the amplifier", because bench/tia_ac.py looks up its headroom
-probes by device name, which the extracted netlist does not keep.
+The headroom probe of bench/tia_ac.py finds the amplifier's MOS by their terminals, because the
+extracted netlist is flat and numbers every finger. It leaves out the trim switches (gate on a trim
+pin) and the shorted dummies (every terminal on a supply), as the schematic probe does, and names
+the worst device by its drain, gate and source nets.
 
 ## Failures met
 
-- Wire estimates in the schematic. The schematic carries CW0 to CW14, 2 fF ideal capacitors, and LVS
-  refuses ideal elements, so signoff/tia.toml fails LVS on the schematic as it stands. The layout was
-  matched against a copy of the netlist without them. The schematic has to drop them now that the
-  block is drawn.
+- Wire estimates in the schematic. The schematic carried CW0 to CW14, 2 fF ideal capacitors, which LVS
+  refuses, so the layout was matched against a copy of the netlist without them. They are deleted,
+  LVS runs against build/xschem/tia.spice itself, and the Makefile no longer writes that copy.
 - Loads on the sensitive nets. The first layout packed the bus by position alone and ran the risers of
   upper capacitors under the plates below. The five sensitive nets now get the nearest, widely spaced
   tracks and the shortest risers, supply sources are tied locally, the trim joints stay off the bus,
@@ -149,6 +156,14 @@ probes by device name, which the extracted netlist does not keep.
 - Riser search off the grid. Risers are placed in the 1.2 um gaps between resistor units. A search in
   50 nm steps from an arbitrary start never landed at the centre of such a gap, so it now steps by
   the 5 nm grid.
+- Wide single fingers. MPREFH at 5 um per finger and MBSTL at 8 um per finger gave layouts that
+  shorted vssa to ibias or vdda to vssa (LVS, "the ports ... are shorted"). MPREFH is now two fingers
+  of 4 um, and MBSTL stays at 4 um per finger. Keep a new width at 4 um per finger or below until the
+  cause is found.
+- Row order. Four reorders of the first stage (the cascode gate feed moved to the row's end, the
+  follower moved next to the first stage) shortened the spans of cs1_out and cs1_in but lost 7 to
+  33 kOhm at tt, because the capacitor columns then landed farther from their nets. The order is
+  unchanged.
 
 ## Tool facts
 

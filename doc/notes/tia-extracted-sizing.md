@@ -1,0 +1,134 @@
+# Sustaining amplifier: sizing against the extracted loads
+
+## What failed
+
+Once the wire estimates left the schematic and apuro.toml simulated the drawn amplifier, the extracted
+amplifier picked code 7, the last code, at every corner: 192.6 kOhm at 169.4 degrees (tt), 157.8 kOhm
+at 162.6 degrees (ss_cold), 113.0 kOhm at 127.9 degrees (ss_hot) and 193.5 kOhm at 180.2 degrees
+(ff_hot). Code 4 lagged 50 to 80 degrees more than 180. Each figure comes from
+
+    signoff sim signoff/apuro.toml tia_ac --corner CORNER --samples 0 -j 1
+
+with the extracted amplifier.
+
+## Cause
+
+Node phases at 940 MHz, schematic against extracted at the same sizes, put most of the extra lag in
+the regulated cascode (15 degrees at rgc_in, 7 at rgc_out), at the coupling into cs1_in (12 degrees)
+and in the first stage. The trim compensates lag by lowering the first stage's feedback resistance,
+so every degree of lag costs gain at the picked code. The devices' own drain and gate capacitance
+adds to the wiring, which is why narrower mirror and cascode devices later gained more than any
+extra current did.
+
+Removing every extracted capacitor on one net at a time (tt, code 6, an intermediate sizing) shows
+where the wiring still costs the most:
+
+| net | abs(Zt) gained (kOhm) | phase gained (deg) |
+|---|---|---|
+| cs1_in | 51 | 8.5 |
+| xtrim.seg_e | 40 | 3.9 |
+| cs1_out | 29 | 7.4 |
+| res_drive | 19 | 4.4 |
+| rgc_out | 17 | 2.7 |
+| fvf_gate | 15 | 6.7 |
+| sf_out | 15 | 1.7 |
+| fb_a | 11 | 2.1 |
+| xtrim.seg_a | 2 | 3.2 |
+
+## What was tried
+
+The figures in this section come from design sweeps, not from a project bench. The decks that
+tia_ac writes were run again with the extracted amplifier of each trial (make netlist layout,
+then signoff extract) in place of the old one. They gave the same figures as tia_ac wherever
+both were run. "At 180 degrees" is abs(Zt) interpolated between the two codes around 180 degrees
+at tt. It compares trials fairly, because abs(Zt) changes little from code 0 to code 6.
+
+| change | result at tt |
+|---|---|
+| CRGC from 25.62 to 12 um | code 4 phase up 3.5 degrees, abs(Zt) unchanged |
+| booster currents doubled (MBSFS, MBSTL) | the layout shorts vdda to vssa at 8 um per finger, and at 12 um MBSTL gives code 4 1.4 degrees and 14 kOhm more |
+| input current 1.5 or 2 times with the mirror | code 4 phase up 13 or 20 degrees, abs(Zt) down 16 or 38 kOhm, MCAS below saturation at ss_hot |
+| first stage current 1.5, 2 or 2.5 times | 1.5 times gives code 4 11 degrees and 52 kOhm more, 2 times another 13 kOhm, 2.5 times another 3 kOhm with MSFS at 17 mV at ss_hot |
+| MFVC from 16 to 8 um (replica MREPC scaled) | code 4 up 7 degrees and 15 kOhm. 5 um leaves MIN 27 mV at ss_hot |
+| CTOP and CBOT at 14 or 10 um | 3 kOhm less at 14 um, 22 kOhm less at 10 um |
+| CBOT or CRGC turned over (bottom plate on the other net) | no change |
+| RRET on seg_a in place of seg_e | 7 kOhm more, 0.7 degrees less, not kept |
+| row reordered so that cs1_out, cs1_in and the cascode gate feed have shorter spans (four orders) | 7 to 33 kOhm less, because the capacitor columns then land elsewhere |
+| output stage current 0.75 or 1.25 times | 8 or 9 kOhm less |
+| input current 0.8 times with MMIR, MMD, MMO and MCAS narrowed and RFB at 6 um | at 180 degrees from 252 to 313 kOhm, with 0.17 mW less |
+| MCAS 8 um, MRGCL 18 um | 330 kOhm at 180 degrees, but MBSTL keeps 5 mV at ss_cold |
+
+The last two lines were the turn. Trials judged at a fixed code favour anything that adds lead, but
+the trim turns lead into gain only at a steep price, so the useful measure is abs(Zt) at 180 degrees.
+By that measure the narrower mirror and cascode win, and more current in the input stage loses.
+
+## Fix
+
+The amplifier was resized against the extracted loads. Every change has its reason beside the device
+in the schematic.
+
+| device | before | after |
+|---|---|---|
+| MFVS, MIN, MMIR (input current 25 to 30 uA, ratio 6.4) | 5.2, 1.0, 6.4 um | 6.24, 1.2, 7.68 um |
+| MFVC, MREPC | 16, 8 um | 8, 2.67 um |
+| MMD, MMO | 12 um | 17 um |
+| MBSF | 4 um | 3.6 um |
+| MRGCL | 18 um, L 0.25 um | 20 um, L 0.18 um |
+| RRGC | 49.87 um | 30 um |
+| CRGC | 25.62 um | 12 um |
+| MPREFH (first stage 306 to 580 uA) | 4 um | 8 um, two fingers |
+| MCS1, MCS1C | 12 um | 24 um |
+| RCGT, RCG | 42, 71.98 um | 56, 84 um |
+| RFB | 3.71 um | 6 um |
+| MSHIFT | 0.85 um | 0.8 um |
+| MSF, MSFS | 14, 40 um | 22 um (four fingers), 45 um |
+| RF2 | 28.71 um | 40 um |
+| trim units | 9.48 um | 6.5 um |
+| RRET | 38.33 um | 60 um |
+
+RCGT and RCG are longer together so that cs1_cg follows vdda less, which MCS1C needs at ff_hot. The
+shorter trim units give a spare code above the picked one at tt and ss_cold. MCAS keeps 12 um at
+180 uA, which raises rgc_gate, so MBSF, the wider MMO and the shorter MRGCL hold the stack inside
+1.08 V with 50 mV left in MBSTL, MCAS and MMO.
+
+## Results
+
+Extracted amplifier, after trim:
+
+    signoff sim signoff/apuro.toml tia_ac --corner CORNER --samples 0 -j 1
+
+| corner | code | abs(Zt) (kOhm) | phase (deg) | code 4 (kOhm, deg) | largest step (deg) | headroom (mV) | compression (dB) | power (mW) | Rin (kOhm) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 6 | 307.7 | 182.4 | 311.0, 160.2 | 19.8 | 55.6 (MMO) | 0.41 | 2.49 | 1.49 |
+| ss_cold | 6 | 229.9 | 174.6 | 223.2, 158.6 | 17.1 | 50.7 (MBSTL) | 0.73 | 1.83 | 1.16 |
+| ss_hot | 7 | 165.1 | 164.4 | 171.4, 130.8 | 17.7 | 50.9 (MSFS) | 1.09 | 1.81 | 1.95 |
+| ff_hot | 5 | 328.8 | 180.9 | 338.8, 172.1 | 17.1 | 53.9 (MCS1C) | 0.43 | 3.43 | 1.57 |
+
+The headroom names the device by its drain, gate and source nets in the command log (MMO is
+rgc_in, mirror_n, vssa).
+
+The local loops keep their margins on the extracted amplifier
+(`signoff sim signoff/apuro.toml tia_step --corner CORNER -j 1`):
+
+| corner | settle_ns | input (deg) | booster (deg) | stage 1 (deg) | stage 2 (deg) |
+|---|---|---|---|---|---|
+| tt | 11.3 | 87.5 | 78.5 | 99.0 | 108.3 |
+| ss_cold | 9.3 | 88.8 | 88.6 | 110.6 | 106.8 |
+| ss_hot | 15.0 | 86.6 | 83.3 | 100.5 | 85.9 |
+| ff_hot | 10.7 | 89.7 | 77.7 | 88.6 | 110.9 |
+
+## Still failing
+
+| figure | limit | worst | where |
+|---|---|---|---|
+| abs(Zt) after trim | 300 kOhm | 165.1 kOhm | ss_hot, and 229.9 kOhm at ss_cold |
+| phase after trim | 170 to 190 deg | 164.4 deg | ss_hot, at code 7 |
+| spare code on each side | code 1 to 6 | code 7 | ss_hot |
+| largest trim step | 10 deg | 19.8 deg | tt, and above 17 degrees at every corner |
+| compression | 1 dB | 1.09 dB | ss_hot |
+| Rin at 940 MHz | 1 kOhm | 1.95 kOhm | every corner |
+
+ss_hot and ss_cold lack gain because the slow devices at 1.08 V leave little current per unit of
+headroom. Each step that raised them also took the last millivolts of saturation from MBSTL, MCAS,
+MMO, MSFS or MCS1. The next gain lies in the layout of cs1_in, the trim branch's seg_e and cs1_out.
+Without its wiring, each of them alone gave 11 to 20% more abs(Zt) at tt in the table above.
