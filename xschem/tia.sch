@@ -97,12 +97,12 @@ C {lab_pin.sym} 1640 320 0 0 {name=l60 lab=nbias}
 C {lab_pin.sym} 1680 350 0 0 {name=l61 lab=vssa}
 C {lab_pin.sym} 1680 320 0 0 {name=l62 lab=vssa}
 T {56 uA for the CS1 load reference, two fingers} 1590 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 320 0 0 {name=MPBIASH l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 320 0 0 {name=MPBIASH l=0.18u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 350 0 0 {name=l63 lab=pbias_hi}
 C {lab_pin.sym} 1900 320 0 0 {name=l64 lab=pbias_hi}
 C {lab_pin.sym} 1940 290 0 0 {name=l65 lab=vdda}
 C {lab_pin.sym} 1940 320 0 0 {name=l66 lab=vdda}
-T {short L to match the CS1 load} 1850 365 0 0 0.2 0.2 {}
+T {L 0.18 um to match the CS1 load} 1850 365 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 540 0 0 {name=CBN model=cap_cmim w=25.62e-6 l=25.62e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 510 0 0 {name=l67 lab=nbias}
 C {lab_pin.sym} 100 570 0 0 {name=l68 lab=vssa}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 1420 730 0 0 {name=l109 lab=rgc_out}
 C {lab_pin.sym} 1380 760 0 0 {name=l110 lab=rgc_gate}
 C {lab_pin.sym} 1420 790 0 0 {name=l111 lab=rgc_in}
 C {lab_pin.sym} 1420 760 0 0 {name=l112 lab=vssa}
-T {cascode, 12 uA/um for ss_cold headroom} 1330 805 0 0 0.2 0.2 {}
+T {cascode, 15 uA/um, narrow to keep rgc_in light} 1330 805 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 760 0 0 {name=MBSF l=0.13u w=3.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 790 0 0 {name=l113 lab=vssa}
 C {lab_pin.sym} 1640 760 0 0 {name=l114 lab=rgc_in}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 600 980 0 0 {name=l130 lab=rgc_lp}
 C {lab_pin.sym} 640 950 0 0 {name=l131 lab=vdda}
 C {lab_pin.sym} 640 980 0 0 {name=l132 lab=vdda}
 T {cascode load, short L holds rgc_out up with little drain} 550 1025 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 880 980 0 0 {name=RRGC w=0.5e-6 l=30e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 980 0 0 {name=RRGC w=0.5e-6 l=24e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 950 0 0 {name=l133 lab=rgc_out}
 C {lab_pin.sym} 880 1010 0 0 {name=l134 lab=rgc_lp}
 T {closes the DC diode, short for less lag at rgc_out} 810 1025 0 0 0.2 0.2 {}
@@ -224,33 +224,33 @@ C {lab_pin.sym} 1680 950 0 0 {name=l139 lab=cs1_mid}
 C {lab_pin.sym} 1640 980 0 0 {name=l140 lab=cs1_in}
 C {lab_pin.sym} 1680 1010 0 0 {name=l141 lab=vssa}
 C {lab_pin.sym} 1680 980 0 0 {name=l142 lab=vssa}
-T {580 uA, gm against the drawn load on cs1_in} 1590 1025 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 980 0 0 {name=MCS1C l=0.13u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {610 uA, gm against the drawn load on cs1_in} 1590 1025 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 980 0 0 {name=MCS1C l=0.13u w=28u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 950 0 0 {name=l143 lab=cs1_out}
 C {lab_pin.sym} 1900 980 0 0 {name=l144 lab=cs1_cg}
 C {lab_pin.sym} 1940 1010 0 0 {name=l145 lab=cs1_mid}
 C {lab_pin.sym} 1940 980 0 0 {name=l146 lab=vssa}
-T {cascode removes Miller load on cs1_in} 1850 1025 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1200 0 0 {name=MCS1L l=0.13u w=18u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode removes Miller load on cs1_in, wide for MCS1 headroom} 1850 1025 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1200 0 0 {name=MCS1L l=0.18u w=36u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1230 0 0 {name=l147 lab=cs1_out}
 C {lab_pin.sym} 80 1200 0 0 {name=l148 lab=pbias_hi}
 C {lab_pin.sym} 120 1170 0 0 {name=l149 lab=vdda}
 C {lab_pin.sym} 120 1200 0 0 {name=l150 lab=vdda}
-T {11x MPBIASH, 580 uA} 30 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 360 1200 0 0 {name=RCGT w=0.5e-6 l=56e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+T {12x MPBIASH, 610 uA, L 0.18 um for output resistance} 30 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 360 1200 0 0 {name=RCGT w=0.5e-6 l=64e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 1170 0 0 {name=l151 lab=vdda}
 C {lab_pin.sym} 360 1230 0 0 {name=l152 lab=cs1_cg}
 T {cascode bias feed, long so cs1_cg follows vdda less} 290 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 1200 0 0 {name=RCG w=0.5e-6 l=84e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 1200 0 0 {name=RCG w=0.5e-6 l=79e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 1170 0 0 {name=l155 lab=cs1_cg}
 C {lab_pin.sym} 620 1230 0 0 {name=l156 lab=cs1_cgd}
 T {sets cs1_cg with RCGT and MCGD} 550 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 1200 0 0 {name=MCGD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 1200 0 0 {name=MCGD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 1170 0 0 {name=l157 lab=cs1_cgd}
 C {lab_pin.sym} 860 1200 0 0 {name=l158 lab=cs1_cgd}
 C {lab_pin.sym} 900 1230 0 0 {name=l159 lab=vssa}
 C {lab_pin.sym} 900 1200 0 0 {name=l160 lab=vssa}
-T {cascode gate diode} 810 1245 0 0 0.2 0.2 {}
+T {cascode gate diode, narrow for the cs1_cg level} 810 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1140 1200 0 0 {name=CBCG model=cap_cmim w=25.62e-6 l=25.62e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 1170 0 0 {name=l161 lab=cs1_cg}
 C {lab_pin.sym} 1140 1230 0 0 {name=l162 lab=vssa}
@@ -297,24 +297,24 @@ C {sg13g2_pr/cap_cmim.sym} 1140 1420 0 0 {name=CCP model=cap_cmim w=18.06e-6 l=1
 C {lab_pin.sym} 1140 1390 0 0 {name=l187 lab=sf_out}
 C {lab_pin.sym} 1140 1450 0 0 {name=l188 lab=cs2_gp}
 T {coupling into the pMOS gate} 1070 1465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1420 0 0 {name=MCS2N l=0.2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1420 0 0 {name=MCS2N l=0.15u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1390 0 0 {name=l189 lab=res_drive}
 C {lab_pin.sym} 1380 1420 0 0 {name=l190 lab=cs2_gn}
 C {lab_pin.sym} 1420 1450 0 0 {name=l191 lab=vssa}
 C {lab_pin.sym} 1420 1420 0 0 {name=l192 lab=vssa}
-T {output nMOS, mirrored 570 uA} 1330 1465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 1420 0 0 {name=MCS2P l=0.2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output nMOS, about 500 uA, L 0.15 um for gm per drain area} 1330 1465 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 1420 0 0 {name=MCS2P l=0.15u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 1450 0 0 {name=l193 lab=res_drive}
 C {lab_pin.sym} 1640 1420 0 0 {name=l194 lab=cs2_gp}
 C {lab_pin.sym} 1680 1390 0 0 {name=l195 lab=vdda}
 C {lab_pin.sym} 1680 1420 0 0 {name=l196 lab=vdda}
-T {output pMOS, wide for res_drive level at ss_cold} 1590 1465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1420 0 0 {name=MCS2D l=0.2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output pMOS, L 0.15 um like MCS2N} 1590 1465 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1420 0 0 {name=MCS2D l=0.15u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 1390 0 0 {name=l197 lab=cs2_bn}
 C {lab_pin.sym} 1900 1420 0 0 {name=l198 lab=cs2_bn}
 C {lab_pin.sym} 1940 1450 0 0 {name=l199 lab=vssa}
 C {lab_pin.sym} 1940 1420 0 0 {name=l200 lab=vssa}
-T {output bias diode} 1850 1465 0 0 0.2 0.2 {}
+T {output bias diode, L 0.15 um, 1.2 um for Metal1 spacing} 1850 1465 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1640 0 0 {name=MCS2DS l=0.5u w=68.0u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1670 0 0 {name=l201 lab=cs2_bn}
 C {lab_pin.sym} 80 1640 0 0 {name=l202 lab=pbias_ptat}

@@ -16,35 +16,35 @@ C {sg13g2_pr/cap_cmim.sym} 100 100 0 0 {name=CTOP model=cap_cmim w=18.06e-6 l=18
 C {lab_pin.sym} 100 70 0 0 {name=l7 lab=top}
 C {lab_pin.sym} 100 130 0 0 {name=l8 lab=seg_a}
 T {DC block, 340 Ohm at 940 MHz} 30 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 360 100 0 0 {name=RSEG4A w=0.5e-6 l=6.5e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 100 0 0 {name=RSEG4A w=0.5e-6 l=5.2e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 70 0 0 {name=l9 lab=seg_a}
 C {lab_pin.sym} 360 130 0 0 {name=l10 lab=seg_a1}
 T {bit 2, unit 1 of 4, units short for more lead at slow corners} 290 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 100 0 0 {name=RSEG4B w=0.5e-6 l=6.5e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 100 0 0 {name=RSEG4B w=0.5e-6 l=5.2e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 70 0 0 {name=l11 lab=seg_a1}
 C {lab_pin.sym} 620 130 0 0 {name=l12 lab=seg_a2}
 T {bit 2, unit 2 of 4} 550 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 880 100 0 0 {name=RSEG4C w=0.5e-6 l=6.5e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 100 0 0 {name=RSEG4C w=0.5e-6 l=5.2e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 70 0 0 {name=l13 lab=seg_a2}
 C {lab_pin.sym} 880 130 0 0 {name=l14 lab=seg_a3}
 T {bit 2, unit 3 of 4} 810 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1140 100 0 0 {name=RSEG4D w=0.5e-6 l=6.5e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1140 100 0 0 {name=RSEG4D w=0.5e-6 l=5.2e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 70 0 0 {name=l15 lab=seg_a3}
 C {lab_pin.sym} 1140 130 0 0 {name=l16 lab=seg_b}
 T {bit 2, unit 4 of 4} 1070 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 100 0 0 {name=RSEG2A w=0.5e-6 l=6.5e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 100 0 0 {name=RSEG2A w=0.5e-6 l=5.2e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 70 0 0 {name=l17 lab=seg_b}
 C {lab_pin.sym} 1400 130 0 0 {name=l18 lab=seg_b1}
 T {bit 1, unit 1 of 2} 1330 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1660 100 0 0 {name=RSEG2B w=0.5e-6 l=6.5e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1660 100 0 0 {name=RSEG2B w=0.5e-6 l=5.2e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1660 70 0 0 {name=l19 lab=seg_b1}
 C {lab_pin.sym} 1660 130 0 0 {name=l20 lab=seg_c}
 T {bit 1, unit 2 of 2} 1590 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1920 100 0 0 {name=RSEG1 w=0.5e-6 l=6.5e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1920 100 0 0 {name=RSEG1 w=0.5e-6 l=5.2e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 70 0 0 {name=l21 lab=seg_c}
 C {lab_pin.sym} 1920 130 0 0 {name=l22 lab=seg_d}
 T {bit 0, one unit} 1850 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 320 0 0 {name=RSEG0 w=0.5e-6 l=6.5e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 320 0 0 {name=RSEG0 w=0.5e-6 l=5.2e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 290 0 0 {name=l23 lab=seg_d}
 C {lab_pin.sym} 100 350 0 0 {name=l24 lab=seg_e}
 T {fixed unit, left at code 7} 30 365 0 0 0.2 0.2 {}

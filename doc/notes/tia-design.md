@@ -33,7 +33,7 @@ for the output stage bias, which needs a level that tracks temperature.
 
 ## Phase trim
 
-The trim array (tia_trim) is a series branch of rppd segments between two cap_cmim DC blocks (CTOP, CBOT), placed across RFBDC in the CS1 feedback. RRET holds the segments at vssa, so the nMOS switches see their full gate drive at 1.08 V. Every segment is built from one unit, 6.5 um by 0.5 um, repeated in series, so the segments match when drawn.
+The trim array (tia_trim) is a series branch of rppd segments between two cap_cmim DC blocks (CTOP, CBOT), placed across RFBDC in the CS1 feedback. RRET holds the segments at vssa, so the nMOS switches see their full gate drive at 1.08 V. Every segment is built from one unit, 5.2 um by 0.5 um, repeated in series, so the segments match when drawn.
 
 | segment | units | shorted by | pin |
 |---|---|---|---|
@@ -42,7 +42,7 @@ The trim array (tia_trim) is a series branch of rppd segments between two cap_cm
 | RSEG1 | 1 | MSW0 | trim0 |
 | RSEG0 | 1 | fixed | |
 
-A set bit shorts its segment, so code 7 leaves one unit in the branch and gives the least lag. tia_ac sweeps the eight codes and picks the one nearest 180 degrees. The phase follows 117.6 deg + 640.7 deg/(n + 5.26) at tt, where n is the number of units left in the branch, so the steps grow toward code 7 (see the note "Sustaining amplifier: trim step law").
+A set bit shorts its segment, so code 7 leaves one unit in the branch and gives the least lag. tia_ac sweeps the eight codes and picks the one nearest 180 degrees. With the 9.48 um units of the circuit before the resize, the phase followed 117.6 deg + 640.7 deg/(n + 5.26) at tt, where n is the number of units left in the branch, so the steps grow toward code 7 (see the note "Sustaining amplifier: trim step law").
 
 ## Probe nodes
 

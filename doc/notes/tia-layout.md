@@ -20,7 +20,7 @@ replica, the mirror and the regulated cascode, the first stage with its feedback
 follower and the output stage. Resistors stand in the same row as equal rppd units of at most 40 um,
 joined in series at alternate ends. A resistor longer than 10 um has an even number of units, so that
 both of its ends come down at the foot of the row. The eight trim segments are one chain of equal
-6.5 um units, and only the joints that the switches and capacitors use are brought out. The
+5.2 um units, and only the joints that the switches and capacitors use are brought out. The
 capacitors sit above the row, two high, in columns placed over the nets that they serve.
 
 Every device terminal leaves on its own vertical Metal3 drop to a Metal2 bus under the row. The bus
@@ -60,7 +60,7 @@ extracted loads"), by `signoff run signoff/tia.toml`.
 
 | figure | value |
 |---|---|
-| area (tia.area_um2) | 19,630 um2 (253.3 x 77.5 um) |
+| area (tia.area_um2) | 19,320 um2 (249.3 x 77.5 um) |
 | wiring capacitance (tia.wiring_fF) | 690 fF |
 | DRC | no violation |
 | LVS | 76 devices and 8 ports match |
@@ -68,8 +68,8 @@ extracted loads"), by `signoff run signoff/tia.toml`.
 
 | corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| tia_step settle_ns, extracted | 11.3 | 9.3 | 15.0 | 10.7 |
-| tia_step settle_ns, schematic | 10.9 | 9.2 | 14.3 | 10.3 |
+| tia_step settle_ns, extracted | 10.3 | 8.5 | 13.6 | 9.7 |
+| tia_step settle_ns, schematic | 10.0 | 8.4 | 10.3 | 9.4 |
 
 The extracted values come from `signoff run signoff/tia.toml` and the schematic values from
 `signoff sim signoff/tia.toml tia_step --corner CORNER --schematic`.
@@ -81,38 +81,38 @@ no harm.
 
 | net | all (fF) | without the coupling across its own MIM (fF) |
 |---|---|---|
-| res_sense | 7.6 | 7.6 |
-| fvf_gate | 8.7 | 8.7 |
+| res_sense | 7.7 | 7.7 |
+| fvf_gate | 8.9 | 8.9 |
 | mirror_n | 10.8 | 10.8 |
 | rgc_in | 13.0 | 13.0 |
 | rgc_shift | 7.6 | 7.6 |
-| rgc_gate | 7.6 | 7.6 |
-| rgc_out | 13.4 | 12.0 |
-| cs1_in | 19.7 | 16.5 |
-| cs1_mid | 13.2 | 13.2 |
-| cs1_out | 19.1 | 19.1 |
-| fb_a | 9.4 | 7.6 |
-| xtrim.seg_a | 15.4 | 13.5 |
-| xtrim.seg_e | 11.6 | 9.7 |
-| sf_out | 30.0 | 25.2 |
-| cs2_gn | 18.2 | 15.4 |
-| cs2_gp | 16.3 | 14.3 |
-| res_drive | 10.4 | 10.4 |
+| rgc_gate | 7.7 | 7.7 |
+| rgc_out | 13.3 | 12.0 |
+| cs1_in | 22.6 | 19.3 |
+| cs1_mid | 13.9 | 13.9 |
+| cs1_out | 21.6 | 21.6 |
+| fb_a | 9.3 | 7.2 |
+| xtrim.seg_a | 12.1 | 10.0 |
+| xtrim.seg_e | 12.1 | 10.2 |
+| sf_out | 29.1 | 21.5 |
+| cs2_gn | 19.3 | 13.7 |
+| cs2_gp | 15.5 | 13.5 |
+| res_drive | 9.5 | 9.5 |
 
 ## Gain at 940 MHz
 
 The amplifier is sized against the extracted loads, so the schematic now has lead to spare and trims
-to code 0, while the extracted amplifier trims to codes 5 to 7. Both columns come from
+to code 0 at three corners (code 3 at ss_hot), while the extracted amplifier trims to codes 4 to 7. Both columns come from
 
     signoff sim signoff/apuro.toml tia_ac --corner CORNER --samples 0 -j 1              (extracted)
     signoff sim signoff/apuro.toml tia_ac --corner CORNER --samples 0 -j 1 --schematic  (schematic)
 
 | corner | schematic, after trim | schematic, code 4 | extracted, after trim | extracted, code 4 |
 |---|---|---|---|---|
-| tt | 542.5 kOhm, 188.5 deg (code 0) | 467.4 kOhm, 211.4 deg | 307.7 kOhm, 182.4 deg (code 6) | 311.0 kOhm, 160.2 deg |
-| ss_cold | 393.4 kOhm, 183.2 deg (code 0) | 372.1 kOhm, 201.1 deg | 229.9 kOhm, 174.6 deg (code 6) | 223.2 kOhm, 158.6 deg |
-| ss_hot | 316.0 kOhm, 180.8 deg (code 4) | 316.0 kOhm, 180.8 deg | 165.1 kOhm, 164.4 deg (code 7) | 171.4 kOhm, 130.8 deg |
-| ff_hot | 536.0 kOhm, 199.9 deg (code 0) | 435.8 kOhm, 221.4 deg | 328.8 kOhm, 180.9 deg (code 5) | 338.8 kOhm, 172.1 deg |
+| tt | 588.8 kOhm, 197.0 deg (code 0) | 481.9 kOhm, 222.6 deg | 348.1 kOhm, 175.5 deg (code 5) | 348.5 kOhm, 166.2 deg |
+| ss_cold | 425.5 kOhm, 191.7 deg (code 0) | 387.6 kOhm, 212.3 deg | 246.4 kOhm, 182.8 deg (code 6) | 245.9 kOhm, 164.6 deg |
+| ss_hot | 343.5 kOhm, 182.2 deg (code 3) | 344.0 kOhm, 192.1 deg | 182.2 kOhm, 171.8 deg (code 7) | 195.2 kOhm, 136.1 deg |
+| ff_hot | 570.7 kOhm, 208.6 deg (code 0) | 443.9 kOhm, 231.8 deg | 373.8 kOhm, 179.2 deg (code 4) | 373.8 kOhm, 179.2 deg |
 
 Before the resize, the same extracted run gave 192.6 kOhm at 169.4 degrees at tt, 157.8 kOhm at
 162.6 degrees at ss_cold, 113.0 kOhm at 127.9 degrees at ss_hot and 193.5 kOhm at 180.2 degrees at
@@ -121,7 +121,7 @@ ff_hot, each at code 7.
 Part of the load cannot be routed away. A 25.62 um MIM carries 8.1 fF on its bottom plate and 3.6 fF
 on its top plate, and an 18.06 um MIM 4.8 and 2.5 fF. CRGC is now 12 um, which took about 5 fF off
 cs1_in. The device cells' own strips and gate bars add a few fF per net, and the cascode's source and
-drain strips couple cs1_mid to cs1_out by 4.6 fF.
+drain strips couple cs1_mid to cs1_out by 5.3 fF.
 
 The headroom probe of bench/tia_ac.py finds the amplifier's MOS by their terminals, because the
 extracted netlist is flat and numbers every finger. It leaves out the trim switches (gate on a trim
@@ -160,6 +160,8 @@ the worst device by its drain, gate and source nets.
   shorted vssa to ibias or vdda to vssa (LVS, "the ports ... are shorted"). MPREFH is now two fingers
   of 4 um, and MBSTL stays at 4 um per finger. Keep a new width at 4 um per finger or below until the
   cause is found.
+- Metal1 space in a narrow short device. MCS2D at 1.125 um and L = 0.15 um, one finger, failed M1.b
+  (0.18 um) at its lower left corner. At 1.2 um it passes, and the output devices were sized around it.
 - Row order. Four reorders of the first stage (the cascode gate feed moved to the row's end, the
   follower moved next to the first stage) shortened the spans of cs1_out and cs1_in but lost 7 to
   33 kOhm at tt, because the capacitor columns then landed farther from their nets. The order is

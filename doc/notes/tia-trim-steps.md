@@ -14,6 +14,6 @@ where n is the number of unit segments (9.48 um by 0.5 um rppd) left in the bran
 
 ## Fix
 
-The segments are now built from one unit, 9.48 um by 0.5 um, repeated in series: four for bit 2, two for bit 1, one for bit 0 and one fixed. They match when drawn. The split adds the contact resistance of the extra instances, and the largest step at ss_hot is 18.3 degrees (signoff sim signoff/apuro.toml tia_ac --corner ss_hot, trim_step_max_deg). The unit is now 6.5 um, which moves the extracted amplifier's picked code away from code 7 at tt and ss_cold. The largest step on the extracted amplifier is 17.1 to 19.8 degrees over tt, ss_cold, ss_hot and ff_hot (see the note "Sustaining amplifier: sizing against the extracted loads").
+The segments are now built from one unit, 9.48 um by 0.5 um, repeated in series: four for bit 2, two for bit 1, one for bit 0 and one fixed. They match when drawn. The split adds the contact resistance of the extra instances, and the largest step at ss_hot is 18.3 degrees (signoff sim signoff/apuro.toml tia_ac --corner ss_hot, trim_step_max_deg). The unit is now 5.2 um, which moves the extracted amplifier's picked code away from code 7 at tt, ss_cold and ff_hot. The largest step on the extracted amplifier is 15.9 to 19.1 degrees over tt, ss_cold, ss_hot and ff_hot (see the note "Sustaining amplifier: sizing against the extracted loads").
 
 The step law is not fixed. Uniform steps need a trim whose phase is linear in the switched conductance, which needs the constant of the law to be small against the trimmed resistance. That comes with the signal path described in the note on the phase spread.
