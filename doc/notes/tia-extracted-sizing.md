@@ -116,6 +116,15 @@ Extracted amplifier, after trim:
 The headroom names the device by its drain, gate and source nets in the command log (MMO is
 rgc_in, mirror_n, vssa).
 
+Under mismatch at tt (`signoff sim signoff/apuro.toml tia_ac --corner tt --samples 16 -j 1`), abs(Zt)
+after trim is 313.9 to 364.7 kOhm and the phase 173.1 to 187.8 degrees over the 16 samples.
+
+With the extracted amplifier the closed loop at tt still starts
+(`signoff sim signoff/apuro.toml loop --corner tt -j 1`: oscillates, growth time constant 0.486 us,
+hv stress 2.70 V), and the equilibrium bench at tt gives 0.485 Vpp with a steepness of 84.5
+(`signoff sim signoff/apuro.toml equilibrium --corner tt -j 1`, first run only). The other corners
+of these benches, and handoff and amplitude_step, were not run on the extracted amplifier.
+
 The local loops keep their margins on the extracted amplifier
 (`signoff sim signoff/apuro.toml tia_step --corner CORNER -j 1`):
 
