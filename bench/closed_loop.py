@@ -28,7 +28,9 @@ def deck(corner, code, initial, kick, extra_saves, step=STEP, running=True):
         corner.preamble(),
         supplies(corner.vdd),
         trim_pins(code, corner.vdd),
-        clock(corner.vdd, running),
+        # A stopped clock is held high: held low with VP held, the first time step at ss_hot
+        # collapsed at vssp on the extracted amplifier, and held high it ran
+        clock(corner.vdd, running, held_high=True),
         macro(),
         "xresonator res_drive res_sense vp resonator",
         "xbare 0 0 bare_vp resonator",

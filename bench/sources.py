@@ -29,12 +29,12 @@ def trim_pins(code, vdd):
     return "\n".join(lines)
 
 
-def clock(vdd, running=True):
-    """100 MHz pump clock through 50 Ohm with 100 ps edges."""
+def clock(vdd, running=True, held_high=False):
+    """100 MHz pump clock through 50 Ohm with 100 ps edges, or held low or high."""
     if running:
         source = f"vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)"
     else:
-        source = "vclk clk_source 0 0"
+        source = f"vclk clk_source 0 {vdd if held_high else 0}"
     return source + "\nrclk clk_source clk 50"
 
 

@@ -77,16 +77,15 @@ Figures from the run of .ci/run on a fresh clone of this state before its last c
 | block | source | content |
 |---|---|---|
 | tia | `xschem/tia.sch`, `xschem/tia_trim.sch` | flipped-voltage-follower input and current mirrors, regulated-cascode current-to-voltage stage, cascoded first common-source stage with resistive feedback and the trim array of equal rppd units, nMOS source follower, complementary output stage with resistive feedback |
-| detector | `xschem/detector.sch` | AC-coupled pMOS peak hold against a replica held at vref, weak-inversion gain stage, pMOS transconductor and a x20 output mirror to iload |
+| detector | `xschem/detector.sch` | AC-coupled pMOS peak hold against a replica held at vref, weak-inversion gain stage, source-degenerated pMOS transconductor and a x10 output mirror to iload |
 | pump | `xschem/pump.sch` | three cross-coupled sg13_hv stages with 0.6 pF flying capacitors and their isolated p-wells, lv drivers, a 78 kOhm output resistor into C_vp (15 pF, returned to vssa), and a stacked hv sink mirrored from iload |
 | bias | `xschem/bias.sch` | weak-inversion beta multiplier with cascodes and start-up, 10 uA outputs, and vref from a scaled npn13G2 Vbe plus a PTAT current |
 
 `spice/apuro.spice` holds the four instances and their wiring. The amplifier is also drawn:
 `layout/tia.tcl` draws it with its trim array in Magic from the kit's device generators, `make layout`
-writes `build/layout/tia.gds`, and `signoff/tia.toml` checks it (DRC, LVS against the schematic
-without its wire estimates, extraction, and settling on the extracted netlist). The other benches
-still simulate the schematic, because the extracted amplifier does not yet hold 300 kOhm
-(`signoff/pending`).
+writes `build/layout/tia.gds`, and `signoff/tia.toml` checks it (DRC, LVS against the schematic,
+extraction, and settling on the extracted netlist). Every bench of `signoff/apuro.toml` simulates
+the extracted amplifier with the schematics of the other three blocks.
 
 ![Amplifier layout](doc/tia_layout.png)
 

@@ -44,16 +44,19 @@ with 0.25 us, so every growth figure taken at reltol 1e-4 carries the solver's e
 
 ## Fix
 
-The loop bench now switches the resonator's transducer on over 0.2 us with a raised cosine on
-the polarization that the resonator model sees, so the first clock edges do not reach it, and it
-runs its deck at reltol 1e-5. The resonator model draws no current from vp, so the macro's vp is
-unchanged, and the growth is still fitted from 0.3 us. The handoff bench starts at 0.5 Vpp, far
-above the solver's error, and keeps reltol 1e-4. At 1e-5 the 2 us deck took 9 minutes at tt on
-one thread.
+The loop bench holds VP at the pump's unloaded output with a source through 10 Ohm and stops the
+clock, so no edge moves the supplies or VP while the kick grows. The pump is still settled alone
+first, with the clock running, to find that output. The growth is fitted from 0.3 us as before,
+and the run keeps reltol 1e-4. A first fix kept the clock running, switched the resonator's
+transducer on over 0.2 us with a raised cosine, and ran at reltol 1e-5. It gave the same growth
+(0.399 us at tt, 2.317 us at ss_hot, 0.320 us at ff_hot) but took 9 minutes for the 2 us deck
+at tt on one thread.
 
-| corner | growth (us) | oscillates | tone (ppm) | envelope at 2 us (mV) | ringdown (us) |
-|---|---|---|---|---|---|
-| tt | 0.399 | 1 | -41 | 0.051 | 2.031 |
-| ff_hot | 0.320 | 1 | -13 | 0.174 | 2.030 |
+With VP held, the same deck at tt (schematic, the first detector, 20 ps step) took 1.9 minutes
+and gave 0.400 us, and `signoff sim signoff/apuro.toml loop --corner ss_hot -j 1` gave 2.31 us
+with the pump's wells in the schematic, against 2.317 us from the first fix. The handoff bench
+starts at 0.5 Vpp, far above the solver's error, and keeps the clock running at reltol 1e-4.
 
-The figures come from the schematic, with `signoff sim signoff/apuro.toml loop --corner C -j 1`.
+The stress of the pump's hv devices during the growth is that of the unloaded pump, which the
+pump bench measures with the clock running at every corner, so the loop bench no longer prints
+it.
