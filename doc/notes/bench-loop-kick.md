@@ -49,7 +49,7 @@ the polarization that the resonator model sees, so the first clock edges do not 
 runs its deck at reltol 1e-5. The resonator model draws no current from vp, so the macro's vp is
 unchanged, and the growth is still fitted from 0.3 us. The handoff bench starts at 0.5 Vpp, far
 above the solver's error, and keeps reltol 1e-4. At 1e-5 the 2 us deck took 9 minutes at tt on
-one thread, and the whole bench 12 to 15 minutes at the four corners. The growth at ss_hot is
+one thread, and the whole bench 12 to 16 minutes at the four corners. The growth at ss_hot is
 2.32 us, where the run at reltol 1e-4 had given 2.96 us against the limit of 3 us.
 
 | corner | growth (us) | oscillates | tone (ppm) | envelope at 2 us (mV) | ringdown (us) |
