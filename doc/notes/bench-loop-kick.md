@@ -49,7 +49,7 @@ clock, so no edge moves the supplies or VP while the kick grows. The pump is sti
 first, with the clock running, to find that output. The growth is fitted from 0.3 us as before,
 and the run keeps reltol 1e-4. A first fix kept the clock running, switched the resonator's
 transducer on over 0.2 us with a raised cosine, and ran at reltol 1e-5. It gave the same growth
-(0.399 us at tt, 2.317 us at ss_hot, 0.320 us at ff_hot) but took 9 minutes for the 2 us deck
+(0.399 us at tt, 0.696 us at ss_cold, 2.317 us at ss_hot, 0.320 us at ff_hot) but took 9 minutes for the 2 us deck
 at tt on one thread.
 
 With VP held, the same deck at tt (schematic, the first detector, 20 ps step) took 1.9 minutes
