@@ -26,7 +26,7 @@ def deck(corner, code, initial, kick, extra_saves, step=STEP, running=True):
     return "\n".join([
         "Apuro closed loop",
         corner.preamble(),
-        supplies(corner.vdd),
+        supplies(corner.vdd, pump_inductance=running),
         trim_pins(code, corner.vdd),
         # A stopped clock is held high: held low with VP held, the first time step at ss_hot
         # collapsed at vssp on the extracted amplifier, and held high it ran

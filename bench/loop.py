@@ -14,10 +14,6 @@ from measure.spectrum import strongest_tone
 KICK = 1e-3
 PUMP_SETTLE = 4e-6
 
-# Growth needs no ppm accuracy, so the loop takes twice the handoff's largest step. At tt this
-# cut the closed-loop run from 6.0 to 4.1 minutes and moved the growth time constant by 2.7%.
-STEP = 20e-12
-
 
 def body(corner):
     code, magnitude, phase = amplifier.trimmed(corner)
@@ -31,7 +27,7 @@ def body(corner):
     # 1 uV at res_drive while each clock edge moves the supplies and VP by some 10 mV, and at
     # reltol 1e-4 the solver's error at those edges outweighed the kick. Held, the growth equals
     # that of a run at reltol 1e-5 with the clock running, at a quarter of the cost.
-    time, columns, bare = closed_loop.run_held(corner, "loop", code, state["vp"], KICK, STEP)
+    time, columns, bare = closed_loop.run_held(corner, "loop", code, state["vp"], KICK)
     output = columns["v(res_drive)"]
     centres, amplitude, _ = demodulate(time, output, bare)
     rate, tau = log_fit(centres, amplitude, 0.3e-6, closed_loop.LENGTH)

@@ -3,14 +3,20 @@
 TRIM_SOURCE_OHMS = 50
 
 
-def supplies(vdd):
-    """Supplies through 1 nH and 0.2 Ohm, grounds too."""
+def supplies(vdd, pump_inductance=True):
+    """Supplies through 1 nH and 0.2 Ohm, grounds too.
+
+    Without pump_inductance, vddp and vssp keep only their 0.2 Ohm. That is for runs with the
+    clock stopped, where the pump draws DC alone and the 1 nH only forms a lossless tank with
+    its static capacitance, in which the step collapsed at vssp (loop bench at ss_cold).
+    """
     lines = []
     for net, level in (("vdda", vdd), ("vssa", 0.0), ("vddp", vdd), ("vssp", 0.0)):
+        inductance = "1n" if pump_inductance or net in ("vdda", "vssa") else "0"
         lines += [
             f"v{net} {net}_source 0 {level}",
             f"r{net} {net}_source {net}_wire 0.2",
-            f"l{net} {net}_wire {net} 1n",
+            f"l{net} {net}_wire {net} {inductance}" if inductance != "0" else f"v{net}_short {net}_wire {net} 0",
         ]
     return "\n".join(lines)
 
