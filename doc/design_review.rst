@@ -121,10 +121,12 @@ it. Figures are from the schematic.
      - After trim, 150 kOhm at ss, 1.08 V, 85 C (code 7, headroom -29 mV, 1.06 dB of
        compression), 209 kOhm at tt, 1.08 V, 85 C.
      - High
-     - The CS1 cascode gate now comes from an rppd (RCGT) instead of a pMOS source, so
-       every signal device keeps 54 mV or more at the four corners. The gain at ss_hot is
-       still 151.7 kOhm after trim: three recorded attempts (the first circuit, a resizing,
-       a third attempt at the phase spread) did not close it, and the row stays open.
+     - The CS1 cascode gate comes from an rppd (RCGT) instead of a pMOS source, so every
+       signal device keeps 50 mV or more at the four corners. The amplifier was then resized
+       against the loads of its own extracted layout, which every bench now simulates. After
+       trim the extracted amplifier gives 348.1, 246.4, 182.2 and 373.8 kOhm at tt, ss_cold,
+       ss_hot and ff_hot. Four recorded attempts did not close ss_cold and ss_hot, and the row
+       stays open.
      - Corner ss_hot in every row; ``tia_ac`` at the crossings (design note on the
        crossings); ``transimpedance_mismatch`` and ``phase_mismatch``.
    * - 11
@@ -132,17 +134,17 @@ it. Figures are from the schematic.
      - At ss_cold only code 5 lands inside 170 to 190 degrees, at ss_hot only code 7; steps
        run from 1.6 to 16.4 degrees.
      - High
-     - The segments are built from one rppd unit. The steps (11 to 18 degrees) and the
-       missing spare code at ss_hot stay open, because the untrimmed phase spreads 69 degrees
-       over the corners and crossings.
+     - The segments are built from one rppd unit. The steps (15.9 to 19.1 degrees on the
+       extracted amplifier) and the missing spare code at ss_hot stay open, because the
+       untrimmed phase spreads wider than the trim over the corners and crossings.
      - ``tia_ac`` prints every code's phase and the largest step at every corner.
    * - 12
      - The phase depends strongly on the capacitance at the amplifier's pins.
      - Rin of 1.14 to 1.54 kOhm at 940 MHz, so 10 fF at res_sense costs about 5 degrees.
      - Medium
-     - Not met: Rin is 1.13 to 2.01 kOhm, because the input follower's loop is too slow at
-       940 MHz. The phase per 10 fF is -3.9 to -6.9 degrees at res_sense and -2.7 to -3.3
-       degrees at res_drive.
+     - Not met: Rin is 1.13 to 1.92 kOhm on the extracted amplifier, because the input
+       follower's loop is too slow at 940 MHz. ``tia_ac`` prints the phase per 10 fF on each
+       pin.
      - ``tia_ac`` prints ``input_resistance_ohm`` and the phase per 10 fF on each pin.
    * - 13
      - The pump's isolated p-wells are not simulated.
@@ -163,7 +165,9 @@ it. Figures are from the schematic.
      - High
      - The closed-loop runs set abstol to 1e-15 A instead of 1e-18 A, which lay below the
        rounding of the node sums. The loop runs to 2 us at ss_hot and with a 0.5 fF
-       feedthrough variant of the resonator.
+       feedthrough variant of the resonator. Later the kick's growth was found to follow the
+       solver's error at the clock edges at reltol 1e-4, so the loop bench now holds VP at the
+       pump's unloaded output with the clock stopped.
      - ``loop`` at every corner; the variant in ``tests/cases/``, run once outside CI.
    * - 15
      - The fast amplitude loop, where VP acts on the drive at once, is underdamped.
@@ -171,10 +175,11 @@ it. Figures are from the schematic.
        reduced loop overshoots 60% at tt and holds a 6.3 MHz limit cycle at ff, 1.32 V,
        -40 C.
      - High
-     - Open. A degenerated transconductor with a halved output mirror cut S to 15 to 26
-       and the overshoot to 14% at tt, but stopped the closed loop at tt from oscillating, so
-       the first detector is back. C_vp returns to vssa, which cut VP's clock ripple in the
-       pump bench from up to 17 mV to below 0.5 mV.
+     - The transconductor is degenerated, the output mirror has 10 units and the hold
+       capacitors are 0.1 pF, which gives S of 13 to 25 and an overshoot of 4.4% or less at
+       the corners and 15.9% at most at the crossings. The closed loop at tt that stopped
+       growing with this detector was the solver's error, not the detector (row 14). C_vp
+       returns to vssa, which cut VP's clock ripple in the pump bench to below 0.5 mV.
      - ``amplitude_step`` at every corner (project rows on overshoot and settling), run once
        at the crossings; ``vp_ripple`` (project row, 15 mV max at the clock).
    * - 16
@@ -220,4 +225,4 @@ it. Figures are from the schematic.
      - Medium
      - The change is the largest deviation of any window, the last included, from the
        amplitude handed over.
-     - ``handoff`` (its model state is pending with the envelope model).
+     - ``handoff`` (the model's state is not handed over yet, so the row is pending).

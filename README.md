@@ -137,11 +137,11 @@ find their own trim code and VP_eq.
 | bias | deck | start-up of the bias currents and vref after fast and slow supply ramps, vref, the start-up node |
 | equilibrium | command | the amplitude where the pump's net current crosses zero with VP held at VP_eq, and the detector's steepness there |
 | amplitude_step | command | the fast loop (bias, detector and pump, the amplifier's output as a source following VP): VP's overshoot and settling after a 3% amplitude step |
-| loop | command | 2 us of closed loop from the 1 mV kick with the pump settled first: growth time constant and whether it oscillates |
+| loop | command | 2 us of closed loop from the 1 mV kick, with VP held at the unloaded output of the pump (settled alone first) and the clock stopped: growth time constant and whether it oscillates |
 | handoff | command | 2 us of closed loop from the settled state: frequency against the bare resonator, power, THD, VP ripple at the clock, the largest envelope deviation from the handed-over state |
 | model | command | the envelope model (`model/envelope.va`) fitted to block runs at the corner: settling from the kick, the amplitude's shift at Q 3000, the amplitude loop's phase margin, and VP's overshoot after a 3% gain step with the envelope held |
 
-The closed-loop benches pin `method=trap` with a 10 ps maximum step (20 ps in loop, whose growth needs no ppm accuracy), run the bare resonator in
+The closed-loop benches pin `method=trap` with a 10 ps maximum step, run the bare resonator in
 the same netlist, and fail when its ringdown time constant is more than 3% from 2.03 us or
 when the run stops early. The envelope is demodulated at the bare resonator's frequency over
 200 ns Hann windows, integrated on the simulator's own time points.

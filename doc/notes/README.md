@@ -3,9 +3,10 @@
 Each note records a design failure met while the circuit was built or taken through the corners,
 with its cause and fix. Every figure in them comes from the schematic, either from the project's
 benches (named in the note) or from design sweeps of the block that are not part of the project,
-except in tia-layout.md and tia-extracted-sizing.md, whose figures come from the extracted layout of
-the amplifier (tia-layout.md also gives the schematic figures beside them). No figure
-comes from the envelope model.
+except where a note says that its figures come from the extracted layout of the amplifier, which
+every bench of the main configuration now simulates (tia-layout.md, tia-extracted-sizing.md,
+crossings.md, bench-loop-kick.md and bench-closed-loop-cost.md), and in envelope-model.md, whose
+figures come from the envelope model fitted at each corner.
 
 | note | block |
 |---|---|
@@ -21,7 +22,8 @@ comes from the envelope model.
 | detector-loop.md | the fast amplitude loop through the detector, the sink and C_vp |
 | bias-design.md, bias-supply-rejection.md, bias-npn-self-heating.md, bias-startup-kick.md | bias and reference |
 | pump-design.md, pump-gate-drive.md, pump-sink-mirror.md, pump-cold-start.md, pump-bench-runtime.md, pump-vp-ripple.md | charge pump |
-| bench-envelope-floor.md, bench-strongest-tone.md, bench-pump-first-guess.md, bench-loop-tolerance.md, bench-loop-kick.md | closed-loop benches |
+| bench-envelope-floor.md, bench-strongest-tone.md, bench-pump-first-guess.md, bench-loop-tolerance.md, bench-loop-kick.md, bench-closed-loop-cost.md | closed-loop benches |
+| envelope-model.md | the envelope model, its parameters and the model bench |
 | bench-bias-slow-ramp.md | bias bench |
 | bench-steepness-dead-zone.md | equilibrium bench |
 | bench-bias-load.md | equilibrium, detector and amplitude step benches |

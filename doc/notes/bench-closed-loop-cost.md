@@ -20,12 +20,12 @@ loads:
 
 The closed-loop runs themselves were made cheaper, and what they check was kept.
 
-- The loop bench runs its 2 us with a 20 ps largest step. Growth needs no ppm accuracy. At tt the
-  run fell from 6.0 to 4.1 minutes and the growth moved from 0.402 to 0.413 us. The handoff bench
-  keeps 10 ps, because at 20 ps the loop's tone moved 14 ppm against the bare resonator (-28 to
-  -43 ppm over the second microsecond at tt).
 - The loop bench holds VP at the pump's unloaded output with the clock stopped (note "Closed
-  loop: the kick lost at tt"). At tt the closed-loop run took 1.9 minutes and gave 0.400 us.
+  loop: the kick lost at tt"), so no clock edge forces small steps. A 20 ps largest step was tried
+  first. With the clock running it cut the run at tt from 6.0 to 4.1 minutes and moved the growth
+  from 0.402 to 0.413 us, and the loop's tone 14 ppm against the bare resonator. With the clock
+  stopped, the bare ringdown then read 1.965 us at tt, more than 3% from 2.03 us, so every
+  closed-loop run keeps 10 ps.
 - The pump settles alone for 4 us instead of 8 us before the loop bench, which saves about 80 s.
 - The equilibrium staircase has ten steps instead of fifteen. At tt the amplitude moved from
   0.48568 to 0.48565 Vpp and the run from 3.2 to 2.0 minutes. The model bench uses the same

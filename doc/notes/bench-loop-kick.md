@@ -47,16 +47,36 @@ with 0.25 us, so every growth figure taken at reltol 1e-4 carries the solver's e
 The loop bench holds VP at the pump's unloaded output with a source through 10 Ohm and stops the
 clock, so no edge moves the supplies or VP while the kick grows. The pump is still settled alone
 first, with the clock running, to find that output. The growth is fitted from 0.3 us as before,
-and the run keeps reltol 1e-4. A first fix kept the clock running, switched the resonator's
-transducer on over 0.2 us with a raised cosine, and ran at reltol 1e-5. It gave the same growth
-(0.399 us at tt, 0.696 us at ss_cold, 2.317 us at ss_hot, 0.320 us at ff_hot) but took 9 minutes for the 2 us deck
-at tt on one thread.
+and the run keeps reltol 1e-4 and the 10 ps step. A first fix kept the clock running, switched
+the resonator's transducer on over 0.2 us with a raised cosine, and ran at reltol 1e-5. It gave
+the same growth on the schematic (0.399 us at tt, 0.696 us at ss_cold, 2.317 us at ss_hot,
+0.320 us at ff_hot) but took 9 minutes for the 2 us deck at tt on one thread. With VP held, the
+same deck at tt (schematic, the first detector) took 1.9 minutes at a 20 ps step and gave
+0.400 us, and `signoff sim signoff/apuro.toml loop --corner ss_hot -j 1` gave 2.31 us with the
+pump's wells in the schematic.
 
-With VP held, the same deck at tt (schematic, the first detector, 20 ps step) took 1.9 minutes
-and gave 0.400 us, and `signoff sim signoff/apuro.toml loop --corner ss_hot -j 1` gave 2.31 us
-with the pump's wells in the schematic, against 2.317 us from the first fix. The handoff bench
-starts at 0.5 Vpp, far above the solver's error, and keeps the clock running at reltol 1e-4.
+Two more failures came with the held run on the extracted amplifier:
 
-The stress of the pump's hv devices during the growth is that of the unloaded pump, which the
-pump bench measures with the clock running at every corner, so the loop bench no longer prints
-it.
+- With the clock held low, the first step at ss_hot collapsed at vssp (time 0.33 ps), and with it
+  held high the run at ss_cold stopped the same way at 167 ns. With the clock stopped the pump
+  draws DC alone, so its supplies keep only their 0.2 Ohm there. Their 1 nH formed a lossless
+  tank with the pump's static capacitance, and by hand the ss_cold deck ran with the inductors
+  left out of vddp and vssp, or with abstol at 1e-14 A. The first was taken, because the kick's
+  current is only about 1 pA.
+- At a 20 ps step the bare resonator's ringdown read 1.965 us at tt and 1.954 us at ss_hot, more
+  than 3% from 2.03 us, so the held run keeps the 10 ps step of the other closed-loop runs.
+
+The handoff bench starts at 0.5 Vpp, far above the solver's error, and keeps the clock running at
+reltol 1e-4. The stress of the pump's hv devices during the growth is that of the unloaded pump,
+which the pump bench measures with the clock running at every corner, so the loop bench no longer
+prints it and the project row loop_stress is gone.
+
+| corner | growth (us) | tone (ppm) | bare ringdown (us) |
+|---|---|---|---|
+| tt | 0.489 | -32.6 | 2.033 |
+| ss_cold | 0.975 | 13.3 | 2.026 |
+| ss_hot | 1.650 | -26.4 | 2.033 |
+| ff_hot | 0.381 | -6.2 | 2.033 |
+
+These come from the extracted amplifier with the degenerated detector,
+`signoff sim signoff/apuro.toml loop --corner tt,ss_cold,ss_hot,ff_hot -j 4`.

@@ -14,39 +14,56 @@ the main configuration, so every bench runs there with
 | ss_cold_fast_passives | ss | 1.08 V | -40 C | fast |
 | ff_hot_slow_passives | ff | 1.32 V | 85 C | slow |
 
-All figures are from the schematic. The full tables, with the four corners beside the crossings,
-are in the block notes named below; this table gives the figures that judge each block.
+The amplifier's figures come from its extracted layout, as every bench of the main configuration
+now simulates it. The other blocks are schematics. This table gives the figures that judge each
+block, and the block notes named beside them hold the full tables with the four corners.
 
 | bench | figure | ff_low_hot | tt_low_hot | ff_cold | ff_cold_slow_passives | ss_cold_fast_passives | ff_hot_slow_passives | note |
 |---|---|---|---|---|---|---|---|---|
-| tia_ac | abs(Zt) after trim (kOhm) | 251.9 | 207.4 | 568.8 | 594.5 | 282.8 | 358.9 | tia-third-attempt.md |
-| tia_ac | picked code | 5 | 6 | 0 | 4 | 0 | 6 | tia-third-attempt.md |
-| tia_ac | headroom (mV) | 54 | 56 | 56 | 50 | 19 | 51 | tia-design.md |
-| tia_step | settle_ns | 29.3 | 33.0 | 20.6 | 26.7 | 15.5 | 35.8 | tia-design.md |
-| detector | overshoot (%) | 0.28 | 0.26 | 0.27 | 0.23 | 0.28 | 0.29 | detector-loop.md |
-| equilibrium | amplitude (Vpp) | 0.496 | 0.483 | 0.491 | 0.486 | 0.494 | 0.488 | detector-loop.md |
-| equilibrium | steepness | 18.5 | 22.4 | 15.1 | 26.1 | 18.1 | 15.4 | detector-loop.md |
-| amplitude_step | overshoot (%) | 5.6 | 0.8 | 35.4 | 36.1 | 3.9 | 9.9 | detector-loop.md |
-| pump | unloaded at -40 C, 1.08 V (V) | 3.83 | 3.90 | 3.83 | 3.89 | 3.90 | 3.89 | pump-design.md |
-| pump | hv stress (V) | 2.76 | 2.85 | 3.22 | 3.26 | 2.92 | 3.26 | pump-design.md |
-| bias | startup_us | 0.462 | 0.177 | 0.475 | 0.523 | 0.517 | 0.365 | bias-design.md |
+| tia_ac | abs(Zt) after trim (kOhm) | 247.0 | 186.6 | 423.6 | 496.9 | 197.9 | 399.2 | tia-extracted-sizing.md |
+| tia_ac | phase after trim (deg) | 175.9 | 187.1 | 180.1 | 179.1 | 180.9 | 172.2 | tia-extracted-sizing.md |
+| tia_ac | picked code | 5 | 7 | 1 | 5 | 1 | 6 | tia-extracted-sizing.md |
+| tia_ac | largest trim step (deg) | 15.2 | 17.3 | 16.7 | 22.8 | 12.4 | 22.6 | tia-trim-steps.md |
+| tia_ac | headroom (mV) | 31.9 | 47.3 | 56.6 | 49.3 | 9.5 | 41.3 | tia-extracted-sizing.md |
+| tia_ac | compression (dB) | 0.83 | 0.88 | 0.24 | 0.22 | 1.06 | 0.37 | tia-extracted-sizing.md |
+| tia_ac | Rin at 940 MHz (Ohm) | 1684 | 1863 | 1008 | 1185 | 953 | 1742 | tia-input-resistance.md |
+| tia_ac | phase per 10 fF at res_sense (deg) | -5.9 | -6.5 | -3.4 | -4.0 | -3.3 | -6.0 | tia-input-resistance.md |
+| tia_ac | amplifier power (mW) | 2.29 | 2.02 | 3.33 | 2.85 | 2.18 | 2.87 | tia-extracted-sizing.md |
+| detector | overshoot (%) | 0.59 | 0.54 | 0.55 | 0.46 | 0.69 | no end | detector-loop.md |
+| detector | pole (ns) | 12.6 | 13.7 | 13.4 | 17.0 | 11.4 | no end | detector-loop.md |
+| amplitude_step | overshoot (%) | 0.03 | 0.02 | 15.9 | 12.7 | 0.06 | 0.38 | detector-loop.md |
+| amplitude_step | settling (us) | 0.23 | 0.36 | 0.19 | 0.17 | 0.20 | 0.17 | detector-loop.md |
+| pump | unloaded at -40 C, 1.08 V (V) | 3.81 | 3.89 | 3.81 | 3.89 | 3.88 | 3.89 | pump-design.md |
+| pump | hv stress (V) | 2.74 | 2.84 | 3.19 | 3.24 | 2.89 | 3.25 | pump-design.md |
+| pump | least reverse bias of the wells (V) | 0.49 | 0.55 | 0.62 | 0.76 | 0.29 | 0.76 | pump-design.md |
+| bias | startup_us | 0.464 | 0.175 | 0.475 | 0.521 | 0.519 | 0.365 | bias-design.md |
 | bias | vref (V) | 0.1527 | 0.1501 | 0.1491 | 0.1480 | 0.1491 | 0.1514 | bias-design.md |
 | bias | start-up node (mV) | 6.7 | 6.8 | 17.2 | 22.6 | 7.1 | 13.3 | bias-design.md |
 
+The amplitude step figures were taken with the schematic of the amplifier, before it was resized
+against its extracted loads, and the pump figures before the amplifier changed, which the pump
+bench does not include. The equilibrium bench has not been run at the crossings with the
+degenerated detector and the extracted amplifier.
+
 ## Misses
 
-The amplifier misses 300 kOhm after trim at ff_low_hot, tt_low_hot and ss_cold_fast_passives, has
-no spare trim code at ff_cold and ss_cold_fast_passives (code 0), and keeps only 19 mV of headroom
-in MBSTL at ss_cold_fast_passives. These share the cause of the ss_hot miss, the untrimmed phase
-spread of 69 degrees, and stay open with it. The fast loop overshoots 35 to 36% at ff 1.32 V and
--40 C, where its crossover is highest (with the degenerated detector). Every other figure holds
-its row at every crossing. The bias start-up and reference, the pump and the detector's own
-response pass everywhere.
+The extracted amplifier misses 300 kOhm after trim at ff_low_hot (247.0), tt_low_hot (186.6) and
+ss_cold_fast_passives (197.9). It has no spare trim code at tt_low_hot (code 7), its trim steps
+reach 22.8 degrees, its headroom falls to 9.5 mV at ss_cold_fast_passives and below 50 mV at four
+more crossings, and its compression is 1.06 dB at ss_cold_fast_passives. These share the causes of
+the misses at ss_cold and ss_hot (low supply and the phase spread, note "Sustaining amplifier:
+resized against its extracted loads") and stay open with them.
 
-The detector, equilibrium and amplitude step figures were taken with the degenerated detector,
-which was later taken out again (note "Detector: underdamped fast amplitude loop"). The first
-detector, now back in the schematic, has not been run at the crossings in this state, and the
-first review measured its fast loop in a limit cycle at ff 1.32 V -40 C. These figures also
-predate the return of C_vp to vssa (note "Pump: VP following the pump's ground bounce"), and the
-pump figures predate it too, which moved the pump's unloaded output and stress by under 10 mV at
-the four corners.
+The detector bench at ff_hot_slow_passives did not end: its 950 ns deck was still at its first
+time points after 25 minutes, and the run was stopped by hand. Its cause has not been found. The
+fast loop's overshoot is 15.9% at ff_cold against 18%. Every other figure holds its row at every
+crossing.
+
+## Commands
+
+| bench | command |
+|---|---|
+| tia_ac | `signoff sim bench/crossings.toml tia_ac --corner C --samples 0 -j 1` |
+| amplitude_step | `signoff sim bench/crossings.toml amplitude_step --corner C --samples 0 -j 1` |
+| pump | `signoff sim bench/crossings.toml pump --corner C` |
+| bias, detector | `signoff sim bench/crossings.toml bias detector --corner C1,C2,... -j 2` |
