@@ -204,8 +204,8 @@ it. Figures are from the schematic.
      - 16 samples give -6.8% to +9.1% around 0.486 Vpp at tt, against the plan's 5% and
        inside the specification's 20%.
      - Low
-     - Open. After the detector change 16 samples give 0.457 to 0.534 Vpp; the
-       dominant pair has not been found by sensitivity yet.
+     - Open. With the degenerated detector and the extracted amplifier 16 samples give
+       0.457 to 0.536 Vpp at tt; the dominant pair has not been found by sensitivity yet.
      - ``amplitude_mismatch``.
    * - 19
      - The threshold reference can fail to start while every row passes.

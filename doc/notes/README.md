@@ -27,3 +27,4 @@ figures come from the envelope model fitted at each corner.
 | bench-bias-slow-ramp.md | bias bench |
 | bench-steepness-dead-zone.md | equilibrium bench |
 | bench-bias-load.md | equilibrium, detector and amplitude step benches |
+| bench-detector-pump-clock.md | detector bench with the pump's wells |
