@@ -10,6 +10,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 BEGIN = "<!-- results: written by doc/results_table.py from a signoff run's spec/values.csv -->"
+
+# Every bench that holds the amplifier simulates its extracted layout, the other blocks their
+# schematics, and the model bench the envelope model fitted to both.
+SOURCES = {
+    "model": "model",
+    "tia_ac": "extracted tia",
+    "tia_step": "extracted tia",
+    "loop": "extracted tia",
+    "handoff": "extracted tia",
+    "equilibrium": "extracted tia",
+    "amplitude_step": "extracted tia",
+    "detector": "schematic",
+    "pump": "schematic",
+    "bias": "schematic",
+}
 END = "<!-- end of results -->"
 
 
@@ -29,11 +44,12 @@ def limit(row):
     return f"max {row['max']:g}"
 
 
-def table(values, sources, run):
+def table(values, run):
     lines = [
         BEGIN,
-        f"Figures from {run}. The column 'from' says whether a row's figures come from the schematic or"
-        " the extracted layout. A blank cell was not run there.",
+        f"Figures from {run}. The column 'from' says where a row's figures come from: the model, the"
+        " extracted layout of the amplifier (with the schematics of the other blocks), or the schematic of"
+        " the block alone. A blank cell was not run there.",
         "",
         "| row | limit | unit | from | " + " | ".join(CORNERS) + " | other runs |",
         "|---|---|---|---|" + "---|" * len(CORNERS) + "---|",
@@ -46,7 +62,10 @@ def table(values, sources, run):
         if not measured:
             extra = "pending"
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        source = ", ".join(sorted(sources.get(row["name"], [])))
+        bench = row["figure"].split(".")[0]
+        if bench not in SOURCES:
+            sys.exit(f"no source known for bench {bench}")
+        source = SOURCES[bench] if measured else ""
         lines.append(f"| {name} | {limit(row)} | {row.get('unit', '')} | {source} | " + " | ".join(cells) + f" | {extra} |")
     lines.append(END)
     return "\n".join(lines)
@@ -56,16 +75,12 @@ def main():
     if len(sys.argv) != 3:
         sys.exit("usage: results_table.py VALUES_CSV 'run description'")
     values = {}
-    sources = {}
     with open(sys.argv[1], newline="") as handle:
         for record in csv.DictReader(handle):
-            if record["netlist"] not in ("schematic", "extracted"):
-                sys.exit(f"unexpected netlist {record['netlist']} for {record['row']}")
             values.setdefault(record["row"], {})[record["where"]] = float(record["value"])
-            sources.setdefault(record["row"], set()).add(record["netlist"])
     readme = ROOT / "README.md"
     text = readme.read_text()
-    block = table(values, sources, sys.argv[2])
+    block = table(values, sys.argv[2])
     pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.DOTALL)
     if pattern.search(text):
         text = pattern.sub(lambda _: block, text)
