@@ -23,6 +23,8 @@ block, and the block notes named beside them hold the full tables with the four 
 | tia_ac | abs(Zt) after trim (kOhm) | 247.0 | 186.6 | 423.6 | 496.9 | 197.9 | 399.2 | tia-extracted-sizing.md |
 | tia_ac | phase after trim (deg) | 175.9 | 187.1 | 180.1 | 179.1 | 180.9 | 172.2 | tia-extracted-sizing.md |
 | tia_ac | picked code | 5 | 7 | 1 | 5 | 1 | 6 | tia-extracted-sizing.md |
+| tia_ac, schematic | abs(Zt) after trim (kOhm) | 402.0 | 395.6 | 683.2 | 812.1 | 318.9 | 690.5 | tia-extracted-sizing.md |
+| tia_ac, schematic | phase after trim (deg), code | 198.8, 0 | 182.5, 0 | 218.5, 0 | 194.5, 0 | 217.0, 0 | 179.6, 0 | tia-extracted-sizing.md |
 | tia_ac | largest trim step (deg) | 15.2 | 17.3 | 16.7 | 22.8 | 12.4 | 22.6 | tia-trim-steps.md |
 | tia_ac | headroom (mV) | 31.9 | 47.3 | 56.6 | 49.3 | 9.5 | 41.3 | tia-extracted-sizing.md |
 | tia_ac | compression (dB) | 0.83 | 0.88 | 0.24 | 0.22 | 1.06 | 0.37 | tia-extracted-sizing.md |
@@ -40,7 +42,9 @@ block, and the block notes named beside them hold the full tables with the four 
 | bias | vref (V) | 0.1527 | 0.1501 | 0.1491 | 0.1480 | 0.1491 | 0.1514 | bias-design.md |
 | bias | start-up node (mV) | 6.7 | 6.8 | 17.2 | 22.6 | 7.1 | 13.3 | bias-design.md |
 
-The amplitude step figures were taken with the schematic of the amplifier, before it was resized
+The rows marked schematic come from the same bench with `--schematic`: the amplifier is sized
+against its extracted loads, so without them its phase lies above the trim's range at most
+points. The amplitude step figures were taken with the schematic of the amplifier, before it was resized
 against its extracted loads, and the pump figures before the amplifier changed, which the pump
 bench does not include. The equilibrium bench has not been run at the crossings with the
 degenerated detector and the extracted amplifier.
@@ -63,7 +67,7 @@ crossing.
 
 | bench | command |
 |---|---|
-| tia_ac | `signoff sim bench/crossings.toml tia_ac --corner C --samples 0 -j 1` |
+| tia_ac | `signoff sim bench/crossings.toml tia_ac --corner C --samples 0 -j 1` (schematic rows: add `--schematic`) |
 | amplitude_step | `signoff sim bench/crossings.toml amplitude_step --corner C --samples 0 -j 1` |
 | pump | `signoff sim bench/crossings.toml pump --corner C` |
 | bias, detector | `signoff sim bench/crossings.toml bias detector --corner C1,C2,... -j 2` |
