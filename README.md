@@ -26,50 +26,50 @@ VP. VP falls until the loop gain is one, where the sink current equals what the 
 ## Results
 
 <!-- results: written by doc/results_table.py from a signoff run's spec/values.csv -->
-Figures from the run of .ci/run on a fresh clone of this state before its last change (signoff run -j 8, 2026-12-22; that run failed only on a pending row for growth, which then passed at every corner and was removed). The column 'from' says whether a row's figures come from the schematic or the extracted layout. A blank cell was not run there.
+Figures from the run of .ci/run on a fresh clone of commit cdee9da (signoff run -j 8 on 8 cores, 2026-12-22, 35 minutes in all). The column 'from' says where a row's figures come from: the model, the extracted layout of the amplifier (with the schematics of the other blocks), or the schematic of the block alone. A blank cell was not run there.
 
 | row | limit | unit | from | tt | ss_cold | ss_hot | ff_hot | other runs |
 |---|---|---|---|---|---|---|---|---|
-| transimpedance | min 300 | kOhm | schematic | 409.3 | 308.7 | 151.7 | 428.1 |  |
-| phase | 170 to 190 | deg | schematic | 175.6 | 176 | 179.3 | 179 |  |
-| tia_stability | max 50 | ns | schematic | 28.87 | 20.68 | 27.49 | 27.76 |  |
-| oscillates_typical | min 1 |  | schematic | 1 |  |  |  |  |
-| oscillates | min 1 |  | schematic | 1 | 1 | 1 | 1 |  |
-| growth | max 3 | us | schematic | 0.4021 | 0.7083 | 2.96 | 0.3351 |  |
-| frequency | -25 to 25 | ppm | schematic | -5.484 | -3.917 | 1.609 | -0.7207 |  |
-| amplitude | 0.4 to 0.6 | Vpp | schematic | 0.4856 | 0.4809 | 0.4791 | 0.5033 |  |
-| amplitude_mismatch | 0.4 to 0.6 | Vpp | schematic |  |  |  |  | 0.4529 to 0.5298 (16 runs) |
-| pump_unloaded | min 3 | V | schematic |  |  |  |  | 3.833 to 3.955 (4 runs) |
-| detector_stability | max 20 | % | schematic | 0.2436 | 0.2391 | 0.2494 | 0.2825 |  |
-| bias_startup | max 1 | us | schematic | 0.4869 | 0.564 | 0.4217 | 0.2734 |  |
-| power | max 5 | mW | schematic | 2.371 |  |  |  |  |
-| settling | max 50 | us |  |  |  |  |  | pending |
-| q_sensitivity | max 10 | % |  |  |  |  |  | pending |
-| loop_phase_margin | min 45 | deg |  |  |  |  |  | pending |
+| transimpedance | min 300 | kOhm | extracted tia | 348.1 | 246.4 | 182.2 | 373.7 |  |
+| phase | 170 to 190 | deg | extracted tia | 175.5 | 182.8 | 171.8 | 179.2 |  |
+| tia_stability | max 50 | ns | extracted tia | 10.32 | 8.481 | 13.61 | 9.718 |  |
+| oscillates_typical | min 1 |  | extracted tia | 1 |  |  |  |  |
+| oscillates | min 1 |  | extracted tia | 1 | 1 | 1 | 1 |  |
+| growth | max 3 | us | extracted tia | 0.4894 | 0.9752 | 1.65 | 0.3808 |  |
+| frequency | -25 to 25 | ppm | extracted tia | -5.463 | 6.32 | -9.153 | -0.2348 |  |
+| amplitude | 0.4 to 0.6 | Vpp | extracted tia | 0.4893 | 0.4857 | 0.4774 | 0.5019 |  |
+| amplitude_mismatch | 0.4 to 0.6 | Vpp | extracted tia |  |  |  |  | 0.4572 to 0.5359 (16 runs) |
+| pump_unloaded | min 3 | V | schematic |  |  |  |  | 3.813 to 3.943 (4 runs) |
+| detector_stability | max 20 | % | schematic | 0.4886 | 0.5568 | 0.4746 | 0.5572 |  |
+| bias_startup | max 1 | us | schematic | 0.4878 | 0.5656 | 0.4212 | 0.2767 |  |
+| power | max 5 | mW | extracted tia | 2.846 |  |  |  |  |
+| settling | max 50 | us | model | 6.94 | 13.73 | 23.52 | 5.475 |  |
+| q_sensitivity | max 10 | % | model | 2.452 |  |  |  |  |
+| loop_phase_margin | min 45 | deg | model | 73.32 | 78.03 | 78.56 | 72.33 |  |
 | handoff | max 10 | % |  |  |  |  |  | pending |
-| thd (stretch) | max -25 | dBc | schematic | -34.97 | -27.33 | -23.62 | -39.94 |  |
-| phase_noise (stretch) | max -110 | dBc/Hz | schematic | -101.9 | -104.9 | -110 | -100.9 |  |
-| headroom | min 50 | mV | schematic | 57.34 | 54 | 54.59 | 58.86 |  |
-| transimpedance_mismatch | min 300 | kOhm | schematic |  |  |  |  | 337.3 to 439.1 (16 runs) |
-| phase_mismatch | 170 to 190 | deg | schematic |  |  |  |  | 174.2 to 184.1 (16 runs) |
-| trim_spare | 1 to 6 |  | schematic | 4 | 5 | 7 | 3 |  |
-| trim_step | max 10 | deg | schematic | 14.13 | 16.61 | 18.32 | 10.97 |  |
-| input_resistance | max 1000 | Ohm | schematic | 1444 | 1129 | 2006 | 1542 |  |
-| amplifier_power | max 3 | mW | schematic | 1.98 |  |  |  |  |
-| compression | max 1 | dB | schematic | 0.3926 | 0.7131 | 1.066 | 0.4179 |  |
-| margin_input | min 50 | deg | schematic | 99.54 | 99.17 | 91.54 | 100.1 |  |
-| margin_booster | min 50 | deg | schematic | 80.82 | 89.79 | 83.68 | 78.06 |  |
-| margin_stage1 | min 50 | deg | schematic | 81.62 | 128.3 | 85.81 | 74.84 |  |
-| margin_stage2 | min 50 | deg | schematic | 120.2 | 115.8 | 118.5 | 124.3 |  |
-| fast_loop_overshoot | max 18 | % | schematic | 65.86 | 38.77 | 8.191 | 68.04 |  |
-| fast_loop_settling | max 1 | us | schematic | 0.773 | 0.4426 | 0.3808 | 0.9884 |  |
-| steepness | min 12 |  | schematic | 60.4 | 63.9 | 49.52 | 34.55 |  |
+| thd (stretch) | max -25 | dBc | extracted tia | -35.83 | -26.01 | -23.56 | -42.66 |  |
+| phase_noise (stretch) | max -110 | dBc/Hz | extracted tia | -102.5 | -106.1 | -107.8 | -101.4 |  |
+| headroom | min 50 | mV | extracted tia | 55.61 | 50.7 | 53.1 | 55.33 |  |
+| transimpedance_mismatch | min 300 | kOhm | extracted tia |  |  |  |  | 313.9 to 364.5 (16 runs) |
+| phase_mismatch | 170 to 190 | deg | extracted tia |  |  |  |  | 173.1 to 187.2 (16 runs) |
+| trim_spare | 1 to 6 |  | extracted tia | 5 | 6 | 7 | 4 |  |
+| trim_step | max 10 | deg | extracted tia | 19.09 | 16.85 | 17.55 | 15.89 |  |
+| input_resistance | max 1000 | Ohm | extracted tia | 1405 | 1129 | 1916 | 1482 |  |
+| amplifier_power | max 3 | mW | extracted tia | 2.463 |  |  |  |  |
+| compression | max 1 | dB | extracted tia | 0.3789 | 0.7974 | 1.028 | 0.4106 |  |
+| margin_input | min 50 | deg | extracted tia | 87.43 | 91.5 | 88.2 | 88.56 |  |
+| margin_booster | min 50 | deg | extracted tia | 76.77 | 87.59 | 81.89 | 75.87 |  |
+| margin_stage1 | min 50 | deg | extracted tia | 83.74 | 111.3 | 86.55 | 76.27 |  |
+| margin_stage2 | min 50 | deg | extracted tia | 145.6 | 106 | 102.2 | 110.3 |  |
+| fast_loop_overshoot | max 18 | % | extracted tia | 0.5416 | 0.03815 | 0.02433 | 2.759 |  |
+| fast_loop_settling | max 1 | us | extracted tia | 0.1488 | 0.3145 | 0.5302 | 0.1764 |  |
+| steepness | min 12 |  | extracted tia | 14.12 | 28.3 | 18.76 | 15.48 |  |
 | threshold_reference | 0.143 to 0.155 | V | schematic | 0.1488 | 0.1479 | 0.1489 | 0.1535 |  |
-| pump_stress | max 3.6 | V | schematic | 3.093 | 2.933 | 2.926 | 3.218 |  |
-| pump_gate_stress | max 3.3 | V | schematic | 2.198 | 1.978 | 1.974 | 2.444 |  |
-| loop_stress | max 3.6 | V | schematic | 2.704 | 2.556 | 2.554 | 2.832 |  |
-| vp_ripple | max 15 | mV | schematic | 11.84 | 12.44 | 10.94 | 11.08 |  |
-| handoff_stress | max 3.6 | V | schematic | 1.052 | 1.214 | 1.902 | 1.119 |  |
+| pump_stress | max 3.6 | V | schematic | 3.077 | 2.921 | 2.913 | 3.196 |  |
+| pump_gate_stress | max 3.3 | V | schematic | 2.186 | 1.963 | 1.958 | 2.432 |  |
+| pump_well_reverse | min 0 | V | schematic | 0.62 | 0.5115 | 0.5868 | 0.6276 |  |
+| vp_ripple | max 15 | mV | extracted tia | 9.53 | 9.941 | 9.597 | 11.14 |  |
+| handoff_stress | max 3.6 | V | extracted tia | 1.047 | 1.348 | 1.669 | 1.11 |  |
 <!-- end of results -->
 
 ## Blocks

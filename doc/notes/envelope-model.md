@@ -59,4 +59,40 @@ envelope the same way.
 
 ## Results
 
-RESULTS_PENDING
+Figures from the run of .ci/run on a fresh clone of commit cdee9da (signoff run -j 8 on 8 cores, 2026-12-22, 35 minutes in all), by the model bench fitted to the extracted amplifier and the schematics of
+the other blocks at each corner. transistor_overshoot is VP's overshoot in the transistor step
+bench (amplitude_step) at the same corner, beside the model's step_overshoot_pct.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| zt0_kohm | 348.1 | 246.4 | 182.2 | 373.7 |
+| zt_half_vpp | 2.827 | 1.924 | 1.683 | 2.713 |
+| vp_unloaded_v | 4.298 | 3.964 | 3.918 | 4.585 |
+| r_out_kohm | 96.18 | 104.8 | 104.6 | 89.84 |
+| c_vp_pf | 16.22 | 17.81 | 17.8 | 14.59 |
+| load_max_ua | 106.2 | 65.8 | 96.07 | 158.3 |
+| load_mid_vpp | 0.5223 | 0.5094 | 0.5381 | 0.555 |
+| load_width_vpp | 0.0245 | 0.01972 | 0.03231 | 0.03122 |
+| tau_attack_ns | 7.04 | 7.969 | 9.02 | 7.969 |
+| tau_decay_ns | 7.04 | 7.04 | 7.04 | 7.969 |
+| tau_chain_ns | 7.838 | 7.838 | 9.288 | 6.614 |
+| amplitude_vpp | 0.4924 | 0.4879 | 0.4737 | 0.5078 |
+| vp_v | 1.907 | 2.303 | 2.697 | 1.844 |
+| load_ua | 24.15 | 16.52 | 11.51 | 28.61 |
+| settling_us | 6.94 | 13.73 | 23.52 | 5.475 |
+| q_shift_pct | 2.452 | 4.114 | 29.39 | 2.369 |
+| phase_margin_deg | 73.32 | 78.03 | 78.56 | 72.33 |
+| crossover_khz | 1858 | 1021 | 452.5 | 2221 |
+| step_overshoot_pct | -0 | 3.751e-06 | 0.02486 | 4.133e-07 |
+| transistor_overshoot | 0.5416 | 0.03815 | 0.02433 | 2.759 |
+
+At ss_hot the loop gain at the unloaded output with Q 3000 is below one, so the model does not
+sustain the oscillation there and q_shift_pct reads 29%. The q_sensitivity row is judged at tt
+only. The step fit searches a grid whose steps are 14% apart, so the three detector time
+constants are resolved to that step. The model's overshoot after a 3% step agrees with the
+transistor step bench within 3 points at every corner.
+
+The planted fault (C_vp at a tenth of its area) gave a fitted C_vp of 2.38 pF and a phase margin
+of 16.2 degrees at ff_hot, with the degenerated detector and the amplifier's schematic before
+its resize (`signoff sim signoff/apuro.toml model --corner ff_hot` on a copy with the patch
+applied), and the whole CI run's fault check caught it on the extracted amplifier.
