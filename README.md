@@ -26,7 +26,7 @@ VP. VP falls until the loop gain is one, where the sink current equals what the 
 ## Results
 
 <!-- results: written by doc/results_table.py from a signoff run's spec/values.csv -->
-Figures from the run of .ci/run on a fresh clone of commit cdee9da (signoff run -j 8 on 8 cores, 2026-12-22, 35 minutes in all). The column 'from' says where a row's figures come from: the model, the extracted layout of the amplifier (with the schematics of the other blocks), or the schematic of the block alone. A blank cell was not run there.
+Figures from the run of .ci/run on a fresh clone of commit cdee9da (signoff run -j 8 on 8 cores, 2026-12-22, 37.7 minutes in all). The column 'from' says where a row's figures come from: the model, the extracted layout of the amplifier (with the schematics of the other blocks), or the schematic of the block alone. A blank cell was not run there.
 
 | row | limit | unit | from | tt | ss_cold | ss_hot | ff_hot | other runs |
 |---|---|---|---|---|---|---|---|---|

@@ -33,3 +33,10 @@ The closed-loop runs themselves were made cheaper, and what they check was kept.
 
 The figures come from `signoff sim signoff/apuro.toml BENCH --corner C -j 1` and from the same
 decks rerun by hand with `ngspice -b`.
+
+## Result
+
+The whole `.ci/run` on a fresh clone of this state took 37.7 minutes on 8 cores (the spec check
+1883 s, the planted faults 344 s, the drawn amplifier's configuration under a minute), against
+the aim of 30. The handoff runs at ss_cold and ss_hot are the longest, about 15 minutes each, and
+the loop runs about 9 to 10 minutes. The aim is still missed by 7.7 minutes.
