@@ -25,6 +25,6 @@ figures come from the envelope model fitted at each corner.
 | bench-envelope-floor.md, bench-strongest-tone.md, bench-pump-first-guess.md, bench-loop-tolerance.md, bench-loop-kick.md, bench-closed-loop-cost.md | closed-loop benches |
 | envelope-model.md | the envelope model, its parameters and the model bench |
 | bench-bias-slow-ramp.md | bias bench |
-| bench-steepness-dead-zone.md | equilibrium bench |
+| bench-steepness-dead-zone.md, bench-staircase-top.md | equilibrium bench |
 | bench-bias-load.md | equilibrium, detector and amplitude step benches |
 | bench-detector-pump-clock.md | detector bench with the pump's wells |

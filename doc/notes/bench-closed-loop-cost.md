@@ -27,9 +27,12 @@ The closed-loop runs themselves were made cheaper, and what they check was kept.
   stopped, the bare ringdown then read 1.965 us at tt, more than 3% from 2.03 us, so every
   closed-loop run keeps 10 ps.
 - The pump settles alone for 4 us instead of 8 us before the loop bench, which saves about 80 s.
-- The equilibrium staircase has ten steps instead of fifteen. At tt the amplitude moved from
-  0.48568 to 0.48565 Vpp and the run from 3.2 to 2.0 minutes. The model bench uses the same
-  staircase.
+- The equilibrium staircase was cut to ten steps. At tt the amplitude moved from 0.48568 to
+  0.48565 Vpp and the run from 3.2 to 2.0 minutes. Two top steps then came back (note
+  "Equilibrium bench: steps at the top of the staircase"), so it has twelve. The model bench uses
+  the same staircase.
+- ngspice's KLU solver ran a 0.3 us loop deck 15% faster, but on a handoff deck it warned of a
+  singular matrix, so the runs keep the default solver.
 
 The figures come from `signoff sim signoff/apuro.toml BENCH --corner C -j 1` and from the same
 decks rerun by hand with `ngspice -b`.

@@ -27,3 +27,7 @@ before the wells were added (note "Detector: the fast amplitude loop").
 
 The figures come from the deck of `signoff sim signoff/apuro.toml detector --corner ff_hot`, rerun
 by hand with `ngspice -b` on the schematic.
+
+At the crossing ff 1.32 V 85 C with slow passives, where the run had also stalled, the bench then
+ended and gave 0.45% and 15.9 ns (`signoff sim bench/crossings.toml detector --corner
+ff_hot_slow_passives`), and the whole CI run passed the detector bench at the four corners.

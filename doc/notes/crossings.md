@@ -31,8 +31,10 @@ block, and the block notes named beside them hold the full tables with the four 
 | tia_ac | Rin at 940 MHz (Ohm) | 1684 | 1863 | 1008 | 1185 | 953 | 1742 | tia-input-resistance.md |
 | tia_ac | phase per 10 fF at res_sense (deg) | -5.9 | -6.5 | -3.4 | -4.0 | -3.3 | -6.0 | tia-input-resistance.md |
 | tia_ac | amplifier power (mW) | 2.29 | 2.02 | 3.33 | 2.85 | 2.18 | 2.87 | tia-extracted-sizing.md |
-| detector | overshoot (%) | 0.59 | 0.54 | 0.55 | 0.46 | 0.69 | no end | detector-loop.md |
-| detector | pole (ns) | 12.6 | 13.7 | 13.4 | 17.0 | 11.4 | no end | detector-loop.md |
+| detector | overshoot (%) | 0.56 | 0.51 | 0.52 | 0.43 | 0.68 | 0.45 | bench-detector-pump-clock.md |
+| detector | pole (ns) | 12.6 | 13.7 | 13.4 | 17.0 | 11.4 | 15.9 | bench-detector-pump-clock.md |
+| equilibrium | amplitude (Vpp) | 0.494 | 0.480 | 0.491 | 0.479 | 0.491 | 0.487 | detector-loop.md |
+| equilibrium | steepness | 17.8 | 22.4 | 16.5 | 20.1 | 20.5 | 15.5 | detector-loop.md |
 | amplitude_step | overshoot (%) | 0.03 | 0.02 | 15.9 | 12.7 | 0.06 | 0.38 | detector-loop.md |
 | amplitude_step | settling (us) | 0.23 | 0.36 | 0.19 | 0.17 | 0.20 | 0.17 | detector-loop.md |
 | pump | unloaded at -40 C, 1.08 V (V) | 3.81 | 3.89 | 3.81 | 3.89 | 3.88 | 3.89 | pump-design.md |
@@ -46,8 +48,9 @@ The rows marked schematic come from the same bench with `--schematic`: the ampli
 against its extracted loads, so without them its phase lies above the trim's range at most
 points. The amplitude step figures were taken with the schematic of the amplifier, before it was resized
 against its extracted loads, and the pump figures before the amplifier changed, which the pump
-bench does not include. The equilibrium bench has not been run at the crossings with the
-degenerated detector and the extracted amplifier.
+bench does not include. The detector and equilibrium rows come from the final state, with the
+pump's clock stopped in the detector bench (note "Detector bench: the pump's clock and the wells'
+diodes").
 
 ## Misses
 
@@ -58,9 +61,9 @@ more crossings, and its compression is 1.06 dB at ss_cold_fast_passives. These s
 the misses at ss_cold and ss_hot (low supply and the phase spread, note "Sustaining amplifier:
 resized against its extracted loads") and stay open with them.
 
-The detector bench at ff_hot_slow_passives did not end: its 950 ns deck was still at its first
-time points after 25 minutes, and the run was stopped by hand. Its cause has not been found. The
-fast loop's overshoot is 15.9% at ff_cold against 18%. Every other figure holds its row at every
+The detector bench at ff_hot_slow_passives first did not end within 25 minutes. The cause was the
+wells' diodes going forward with the pump's clock running from the operating point, and with the
+clock stopped it ran. The fast loop's overshoot is 15.9% at ff_cold against 18%. Every other figure holds its row at every
 crossing.
 
 ## Commands
@@ -71,3 +74,4 @@ crossing.
 | amplitude_step | `signoff sim bench/crossings.toml amplitude_step --corner C --samples 0 -j 1` |
 | pump | `signoff sim bench/crossings.toml pump --corner C` |
 | bias, detector | `signoff sim bench/crossings.toml bias detector --corner C1,C2,... -j 2` |
+| detector, equilibrium (final) | `signoff sim bench/crossings.toml detector equilibrium --samples 0 --corner C1,C2,... -j 7` |
