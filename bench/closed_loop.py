@@ -19,7 +19,7 @@ def held_polarization(vp):
     return f"vhold vp_hold 0 {vp:.6g}\nrhold vp vp_hold 10"
 
 
-def deck(corner, code, initial, kick, extra_saves, step=STEP, running=True):
+def deck(corner, code, initial, kick, extra_saves, step=STEP, running=True, length=LENGTH):
     """The macro closing the loop through the resonator, with a bare resonator beside."""
     saves = ["v(res_drive)", "v(vp)", "v.xbare.vmotion#branch", "i(vvdda)", "i(vvddp)"] + list(extra_saves)
     saves = list(dict.fromkeys(saves))
@@ -42,7 +42,7 @@ def deck(corner, code, initial, kick, extra_saves, step=STEP, running=True):
         ".options method=trap abstol=1e-15 vntol=1e-12 reltol=1e-4",
         ".control",
         "save " + " ".join(saves),
-        f"tran {step:.3g} {LENGTH:.3g} 0 {step:.3g}",
+        f"tran {step:.3g} {length:.4g} 0 {step:.3g}",
         "let finish = time[length(time)-1]",
         "echo run_end = $&finish",
         "wrdata loop.txt " + " ".join(saves),
@@ -52,10 +52,10 @@ def deck(corner, code, initial, kick, extra_saves, step=STEP, running=True):
     ]), saves
 
 
-def load_run(corner, saves, found):
+def load_run(corner, saves, found, length=LENGTH):
     """Waveforms of a closed-loop run, failing one that stopped early."""
     end = found.get("run_end")
-    if end is None or end < LENGTH * (1 - 1e-6):
+    if end is None or end < length * (1 - 1e-6):
         raise SimulationError(f"run stopped early at {end}")
     time, columns = corner.data("loop.txt", len(saves))
     return time, dict(zip(saves, columns))
@@ -80,21 +80,22 @@ def supply_power(time, columns, vdd, start):
     return vdd * np.trapezoid(current[chosen], time[chosen]) / (time[chosen][-1] - time[chosen][0])
 
 
-def run(corner, name, code, state, kick, step=STEP):
+def run(corner, name, code, state, kick, step=STEP, length=LENGTH, stress=True, timeout=3000):
     """Closed loop from a handed-over pump state and a motional kick, the clock running.
 
-    Prints the bare ringdown and the hv stress, and returns the time, the
-    saved waveforms and the bare resonator's frequency.
+    Prints the bare ringdown and, with stress, the hv stress, and returns the
+    time, the saved waveforms and the bare resonator's frequency.
     """
-    saved, terms = pump_state.stress_vectors(corner)
-    text, saves = deck(corner, code, pump_state.handed_over(state), kick, saved, step)
-    found = figures(corner.run(name, text, timeout=3000))
-    time, columns = load_run(corner, saves, found)
+    saved, terms = pump_state.stress_vectors(corner) if stress else ([], [])
+    text, saves = deck(corner, code, pump_state.handed_over(state), kick, saved, step, length=length)
+    found = figures(corner.run(name, text, timeout=timeout))
+    time, columns = load_run(corner, saves, found, length)
     ringdown, bare = bare_reference(time, columns)
     report("ringdown_tau_us", ringdown * 1e6)
-    drain_source, gate_source = pump_state.worst_stress(columns, terms)
-    report("hv_stress_v", max(drain_source, gate_source))
-    report("hv_gate_stress_v", gate_source)
+    if stress:
+        drain_source, gate_source = pump_state.worst_stress(columns, terms)
+        report("hv_stress_v", max(drain_source, gate_source))
+        report("hv_gate_stress_v", gate_source)
     return time, columns, bare
 
 

@@ -15,8 +15,8 @@ from measure.envelope import demodulate
 from measure.equilibrium import equilibrium_polarization, steepness, zero_crossing
 
 SOURCE_VPP = [0.30, 0.40, 0.45, 0.48, 0.50, 0.52, 0.55, 0.60, 0.64, 0.68, 0.74, 0.80]
-DWELL = 200e-9
-AVERAGE = 100e-9
+DWELL = 120e-9
+AVERAGE = 60e-9
 
 
 def staircase():

@@ -8,46 +8,44 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from bench import amplifier, closed_loop, pump_state, simulate
+from bench import closed_loop, pump_state, simulate
+from bench import model as envelope
 from bench.simulate import report
 from measure.envelope import demodulate, envelope_change_pct, offset_ppm, tone_frequency
-from measure.equilibrium import equilibrium_polarization
+from measure.model_fit import settled_state
 from measure.spectrum import thd_dbc
 from measure.waveform import ripple_pp
 
-# The detector's design threshold sets the settled amplitude until the
-# envelope model gives the state.
-SETTLED_VPP = 0.5
 QUALITY = 6000
 CLOCK_PERIOD = 10e-9
 
 
 def body(corner):
-    code, magnitude, phase = amplifier.trimmed(corner)
-    vp_eq = equilibrium_polarization(magnitude)
-    report("vp_eq_v", vp_eq)
+    # settled point of the model fitted at this corner
+    parameters, context = envelope.static_fit(corner)
+    settled = settled_state(parameters)
+    report("model_amplitude_vpp", settled["amplitude"])
+    report("model_vp_v", settled["vp"])
+    report("model_load_ua", settled["load"])
 
-    # pump state at the settled load
-    _, delivered = pump_state.settle(corner, "pump_delivered", held_vp=vp_eq, length=2e-6)
-    state, _ = pump_state.settle(corner, "pump_loaded", held_vp=vp_eq, load=max(delivered, 0.0), length=1e-6)
-    state["vp"] = vp_eq
-    report("settled_load_ua", delivered * 1e6)
+    # pump state at that VP and load
+    state, _ = pump_state.settle(corner, "pump_loaded", held_vp=settled["vp"], load=settled["load"] * 1e-6,
+                                 length=1e-6, initial=context["pump"])
+    state["vp"] = settled["vp"]
 
     # motional capacitor voltage for the settled drive amplitude
-    eta = vp_eq / 2.5
-    kick = eta * (SETTLED_VPP / 2) * QUALITY
-    time, columns, bare = closed_loop.run(corner, "handoff", code, state, kick)
+    eta = settled["vp"] / closed_loop.BARE_VP
+    kick = eta * (settled["amplitude"] / 2) * QUALITY
+    time, columns, bare = closed_loop.run(corner, "handoff", context["code"], state, kick)
     output = columns["v(res_drive)"]
     centres, amplitude, _ = demodulate(time, output, bare)
     start = amplitude[np.argmin(np.abs(centres - 0.2e-6))]
     report("envelope_start_vpp", 2 * start)
     report("envelope_end_vpp", 2 * amplitude[-1])
 
-    # The handoff row judges the envelope model's state, so the change from
-    # the design-equation state is printed under its own name. It is the
-    # largest deviation of any window from the handed-over amplitude, not
-    # from the first window, which the loop has already pulled halfway.
-    report("envelope_change_design_pct", envelope_change_pct(amplitude, SETTLED_VPP / 2))
+    # largest deviation of any window from the handed-over amplitude, not from the first
+    # window, which the loop has already moved
+    report("envelope_change_pct", envelope_change_pct(amplitude, settled["amplitude"] / 2))
 
     frequency = tone_frequency(time, output, bare, start=0.2e-6)
     report("frequency_offset_ppm", offset_ppm(frequency, bare))

@@ -24,7 +24,7 @@ MODEL = ROOT / "build/model/envelope.osdi"
 SMALL_VPP, LARGE_VPP = 0.06, 0.6
 PUMP_RISE = 1.0
 STEP = 0.03
-STEP_DWELL = 400e-9
+STEP_DWELL = 200e-9
 REST_FREQUENCY = 100e3
 
 # resonator bench model at 2.5 V, and the kick across its motional capacitor
@@ -147,8 +147,12 @@ def detector_dynamics(corner, vp_eq, output, level, initial, amplitude):
     return attack, decay, chain
 
 
-def fitted_parameters(corner):
-    """Every model parameter from block runs at this corner."""
+def static_fit(corner):
+    """Parameters of the settled point from block runs at this corner.
+
+    Returns them with what the dynamic fits and the handoff reuse: the trim
+    code, VP_eq, the amplifier's output, the pump's state and the crossing.
+    """
     code, magnitude, half = amplifier_parameters(corner)
     output, level = amplifier.output_impedance(corner, code)
     vp_eq = equilibrium_polarization(magnitude)
@@ -157,15 +161,25 @@ def fitted_parameters(corner):
     state.pop("vp")
     initial = ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in state.items())
     crossing, load, ceiling, middle, width = detector_static(corner, vp_eq, output, level, initial)
-    attack, decay, chain = detector_dynamics(corner, vp_eq, output, level, initial, crossing)
     c_vp, gain, knee, soft = sink_parameters(corner, vp_eq, max(load, 1e-6))
-    return {
+    parameters = {
         "rm0": RM0, "lm0": LM0, "zt0": magnitude, "zt_half": half,
         "load_max": ceiling, "load_mid": middle, "load_width": width,
-        "tau_attack": attack, "tau_decay": decay, "tau_stage": chain, "tau_load": chain,
         "vp_unloaded": unloaded, "r_out": resistance, "c_vp": c_vp,
         "sink_gain": gain, "sink_knee": knee, "sink_soft": soft,
     }
+    context = {"code": code, "vp_eq": vp_eq, "output": output, "level": level, "initial": initial,
+               "pump": state, "crossing": crossing}
+    return parameters, context
+
+
+def fitted_parameters(corner):
+    """Every model parameter from block runs at this corner."""
+    parameters, context = static_fit(corner)
+    attack, decay, chain = detector_dynamics(corner, context["vp_eq"], context["output"], context["level"],
+                                             context["initial"], context["crossing"])
+    parameters.update(tau_attack=attack, tau_decay=decay, tau_stage=chain, tau_load=chain)
+    return parameters
 
 
 def model_deck(parameters, control, initial="", nodeset=""):
@@ -189,13 +203,13 @@ def model_deck(parameters, control, initial="", nodeset=""):
     ])
 
 
-def kick(corner, parameters, name):
-    """Model run from the 1 mV kick with VP unloaded: time, amplitude, VP and the final state."""
-    current = 2 * np.pi * CARRIER * CM0 * KICK
+def kick(corner, parameters, name, voltage=KICK, length=KICK_LENGTH):
+    """Model run from a kick on the motional capacitor with VP unloaded: time and every state."""
+    current = 2 * np.pi * CARRIER * CM0 * voltage
     initial = (f".ic v(motion)={np.log(current):.8g} v(vp)={parameters['vp_unloaded']:.8g} "
                "v(held)=0 v(stage)=0 v(load)=0 v(amplitude)=0")
     control = "\n".join([
-        f"tran 10n {KICK_LENGTH:.6g} uic",
+        f"tran 10n {length:.6g} uic",
         f"wrdata {name}.txt " + " ".join(f"v({state})" for state in STATES),
     ])
     corner.run(name, model_deck(parameters, control, initial))
