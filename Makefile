@@ -7,7 +7,7 @@ LEAVES := tia detector pump bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM_RC := xschem/xschemrc
 
-.PHONY: all netlist layout model main test clean
+.PHONY: all netlist layout model main capture test clean
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
@@ -16,6 +16,10 @@ all: netlist
 # closed loop at typical
 main: netlist
 	signoff sim signoff/apuro.toml loop --corner tt
+
+# transistors from a kick to equilibrium beside the envelope model, outside CI
+capture: netlist layout model
+	signoff sim bench/capture.toml capture --corner tt,ss_hot,ff_hot --samples 0 -j 3
 
 # measurement tests, then sign-off of every configuration
 test: netlist layout model

@@ -74,6 +74,8 @@ Figures from the run of .ci/run on a fresh clone of commit cdee9da (signoff run 
 
 ## Blocks
 
+Apuro has no logic. The trim is a set of static pins and the pump clock comes from outside, so there is no RTL, logic flow or logic fault. How to use the macro is in the [datasheet](doc/datasheet.md).
+
 | block | source | content |
 |---|---|---|
 | tia | `xschem/tia.sch`, `xschem/tia_trim.sch` | flipped-voltage-follower input and current mirrors, regulated-cascode current-to-voltage stage, cascoded first common-source stage with resistive feedback and the trim array of equal rppd units, nMOS source follower, complementary output stage with resistive feedback |
@@ -138,8 +140,9 @@ find their own trim code and VP_eq.
 | equilibrium | command | the amplitude where the pump's net current crosses zero with VP held at VP_eq, and the detector's steepness there |
 | amplitude_step | command | the fast loop (bias, detector and pump, the amplifier's output as a source following VP): VP's overshoot and settling after a 3% amplitude step |
 | loop | command | 2 us of closed loop from the 1 mV kick, with VP held at the unloaded output of the pump (settled alone first) and the clock stopped: growth time constant and whether it oscillates |
-| handoff | command | 2 us of closed loop from the settled state: frequency against the bare resonator, power, THD, VP ripple at the clock, the largest envelope deviation from the handed-over state |
+| handoff | command | 2 us of closed loop from the envelope model's settled state at the corner (VP, the drive on the motional branch, the pump's node voltages at that load): frequency against the bare resonator, power, THD, VP ripple at the clock, the largest envelope deviation from the handed-over amplitude |
 | model | command | the envelope model (`model/envelope.va`) fitted to block runs at the corner: settling from the kick, the amplitude's shift at Q 3000, the amplitude loop's phase margin, and VP's overshoot after a 3% gain step with the envelope held |
+| capture | command, outside CI | `make capture`: the closed loop with the clock running from a kick at 5% of the settled drive to equilibrium at tt, ss_hot and ff_hot, beside the envelope model over the same time (`bench/capture.toml`) |
 
 The closed-loop benches pin `method=trap` with a 10 ps maximum step, run the bare resonator in
 the same netlist, and fail when its ringdown time constant is more than 3% from 2.03 us or
