@@ -1,0 +1,308 @@
+# Apuro datasheet
+
+Apuro sustains a 940 MHz ring-shape anchored contour-mode disk resonator in IHP SG13G2 and holds its drive at
+0.5 Vpp. The sustaining amplifier has a fixed gain and phase, set once by a static 3-bit trim code, so the
+oscillation stays on the resonator's own zero-phase frequency. The amplitude is regulated by moving the resonator's
+polarization voltage VP, which scales the motional resistance as (2.5 V/VP)². You supply the macro from two 1.2 V
+domains, feed it a 100 MHz clock for its charge pump and set the trim pins.
+
+## How it works
+
+At power-up the detector draws no current and VP rises to the pump's unloaded output (3.9 to 4.6 V over the corners).
+The loop gain |Zt|/Rm(VP) is then well above one and the oscillation grows from noise or a motional kick with a time
+constant under 1.7 us. When the drive amplitude reaches the detector's threshold, the detector sources a load current
+that the pump mirrors into a sink on VP. VP falls until the loop gain is exactly one, which happens at VP_eq of 1.8 to
+2.6 V. C_vp integrates the pump's net current, and the zero that the resonator's η term adds to the path from VP to
+the amplitude keeps this slow loop stable.
+
+| block | what it does |
+|---|---|
+| tia | Sustaining transimpedance amplifier. A pMOS flipped-voltage-follower input and current mirrors feed a regulated-cascode current-to-voltage stage. A cascoded common-source stage with resistive feedback follows, whose feedback resistor holds the trim array of equal rppd units switched by trim[2:0]. An nMOS source follower and a complementary output stage with resistive feedback drive res_drive. |
+| detector | AC-coupled pMOS peak hold compared with a replica held at vref, a weak-inversion gain stage and a source-degenerated pMOS transconductor. A x10 output mirror delivers iload, which is steep in amplitude near 0.5 Vpp (steepness S of 14 to 28). |
+| pump | Three cross-coupled sg13_hv stages with 0.6 pF flying capacitors in isolated p-wells, driven by lv inverters from clk. A 78 kOhm output resistor feeds C_vp (15 pF to vssa), and a stacked hv sink mirrored from iload pulls VP down. |
+| bias | Weak-inversion beta multiplier with cascodes and start-up, giving 10 uA to the amplifier and the detector, and vref (0.149 V) from a scaled npn13G2 Vbe plus a PTAT current. |
+
+![Amplifier layout](tia_layout.png)
+
+The amplifier is the only drawn block (doc/layout_png.py on build/layout/tia.gds). The other three blocks exist as
+schematics, and every result below that involves them is from their schematics.
+
+## Pins
+
+| pin | direction | domain | connect to | load or drive |
+|---|---|---|---|---|
+| vdda | supply | analog, 1.08 to 1.32 V | clean supply | 1.9 to 3.6 mW for tia, detector and bias together |
+| vssa | supply | analog ground | ground | also returns C_vp |
+| vddp | supply | pump, 1.08 to 1.32 V | separate supply pin | 0.18 to 0.32 mW with 30 uA of sink load |
+| vssp | supply | pump ground | ground | pump drivers and sink |
+| res_sense | input | vdda | resonator sense electrode | Rin 1.1 to 1.9 kOhm at 940 MHz, held near vdda - 0.35 V |
+| res_drive | output | vdda | resonator drive electrode | Ro 0.96 to 1.22 kOhm, 0.37 to 0.66 V DC, 0.5 Vpp at equilibrium |
+| vp | output | 1.0 to 5.0 V | resonator body | 90 to 105 kOhm source with C_vp of 15 pF inside, ripple under 11.2 mV pp |
+| clk | input | vddp | 100 MHz clock, vddp levels | one lv inverter (2 um pMOS, 1 um nMOS at 0.13 um) |
+| trim2, trim1, trim0 | input | vdda | static levels, 0 or vdda | gates of the trim switches |
+
+The load figures are from the amplifier AC bench (Rin, Ro and the output level at the picked code), the handoff bench
+(VP ripple) and the envelope model's fit of the pump (source resistance) at the four corners below. Note that
+res_sense and res_drive already carry the resonator's own C0 of 13.35 fF in every run. Extra capacitance on either
+pin moves the phase, as shown under "Pin loads".
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| vdda, vddp | 1.08 to 1.32 V |
+| temperature | -40 to 85 C |
+| clk | 100 MHz square wave at vddp levels, supplied from outside |
+| trim[2:0] | static, chosen once for the board and corner |
+
+Every result is simulated with the supplies fed through 1 nH and 0.2 Ohm and the clock and trim pins through 50 Ohm
+with 100 ps edges. The clock is 100 MHz so that its harmonics stay at least 40 MHz from the carrier.
+
+The four corners of the results are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, slow passives), ss_hot (1.08 V, 85 C,
+slow passives) and ff_hot (1.32 V, 85 C, fast passives).
+
+## Choosing the trim code
+
+The trim sets the amplifier's phase at 940 MHz, and the loop needs 180 degrees within 10 degrees. The code is not
+found by the macro. You pick it from an AC sweep of the amplifier with your board's loads on res_sense and res_drive.
+
+1. Build the macro's netlist with the resonator's C0 and your board's extra capacitance on both resonator pins, the
+   clock held and the trim pins driven as in the bench (`bench/amplifier.py` holds such a deck).
+2. Run an AC analysis at 940 MHz for each of the eight codes, with a 1 A AC current into res_sense, and read the
+   phase of v(res_drive).
+3. Take the code whose phase is nearest 180 degrees, counted round the circle. On a tie take the lower code.
+
+`bench/sweeps.py` runs step 2 over 700 MHz to 1.2 GHz, and `bench/pin_load.py` repeats it with extra capacitance.
+Both run from `bench/datasheet.toml`, for example:
+
+    signoff sim bench/datasheet.toml sweeps --corner tt --samples 0 -j 1 --out build/signoff/datasheet.sweeps.tt
+
+![Transimpedance of the trim codes](figures/transimpedance.png)
+
+The figure is from the extracted amplifier at tt, made by
+`python3 doc/plots.py transimpedance build/signoff/datasheet.sweeps.tt`. The codes at 940 MHz, with the resonator's
+C0 as the only pin load, are given in the next table for every corner. It was printed by
+`python3 doc/plots.py codes build/signoff/datasheet.sweeps.*` after the sweeps run at each corner, and it agrees with
+the amplifier AC bench (tia_ac) of the sign-off run to the printed digit.
+
+| code | tt abs(Zt) (kOhm) | tt phase (deg) | ss_cold abs(Zt) (kOhm) | ss_cold phase (deg) | ss_hot abs(Zt) (kOhm) | ss_hot phase (deg) | ff_hot abs(Zt) (kOhm) | ff_hot phase (deg) |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 313.1 | 149.6 | 226.4 | 153.2 | 177.0 | 125.2 | 349.5 | 159.5 |
+| 1 | 316.1 | 152.4 | 226.6 | 155.3 | 177.5 | 127.1 | 351.1 | 162.7 |
+| 2 | 327.9 | 155.3 | 233.4 | 157.4 | 183.6 | 129.2 | 362.7 | 166.3 |
+| 3 | 326.0 | 161.0 | 231.0 | 161.6 | 183.0 | 133.0 | 355.4 | 172.5 |
+| 4 | 348.5 | 166.2 | 245.8 | 164.6 | 195.2 | 136.1 | 373.7 | 179.2 |
+| 5 | 348.1 | 175.5 | 247.0 | 171.2 | 198.4 | 142.3 | 361.8 | 189.0 |
+| 6 | 330.5 | 191.2 | 246.4 | 182.8 | 202.3 | 154.2 | 325.5 | 204.2 |
+| 7 | 258.5 | 210.2 | 215.0 | 199.6 | 182.2 | 171.8 | 245.3 | 220.1 |
+
+Note that ss_hot needs the last code, 7, and lands only 1.8 degrees inside the window there, so no spare code is
+left at low supply and high temperature. The steps between neighbouring codes are 16 to 19 degrees, so the phase
+after trim can sit up to half a step (9.5 degrees) from 180.
+
+## Results
+
+The figures come from the sign-off run named above the table, in which every bench that holds the amplifier
+simulates its extracted layout with the schematics of the other three blocks. The column "bench" names the bench of
+`signoff/apuro.toml` that made each figure, and "from" says whether it comes from the extracted amplifier, a block's
+schematic alone or the envelope model. A single bench can be rerun at one corner with
+`signoff sim signoff/apuro.toml BENCH --corner CORNER -j 1`.
+
+<!-- results: written by doc/plots.py table from a signoff run's spec/values.csv -->
+Figures from the run of .ci/run on a fresh clone of commit cdee9da (signoff run -j 8 on 8 cores, 2026-12-22), whose circuits are those of this datasheet.
+
+| row | limit | unit | bench | from | tt | ss_cold | ss_hot | ff_hot | other runs |
+|---|---|---|---|---|---|---|---|---|---|
+| transimpedance | min 300 | kOhm | tia_ac | extracted tia | 348.1 | 246.4 | 182.2 | 373.7 |  |
+| phase | 170 to 190 | deg | tia_ac | extracted tia | 175.5 | 182.8 | 171.8 | 179.2 |  |
+| transimpedance_mismatch | min 300 | kOhm | tia_ac | extracted tia |  |  |  |  | 313.9 to 364.5 (16 runs) |
+| phase_mismatch | 170 to 190 | deg | tia_ac | extracted tia |  |  |  |  | 173.1 to 187.2 (16 runs) |
+| input_resistance | max 1000 | Ohm | tia_ac | extracted tia | 1405 | 1129 | 1916 | 1482 |  |
+| compression | max 1 | dB | tia_ac | extracted tia | 0.3789 | 0.7974 | 1.028 | 0.4106 |  |
+| headroom | min 50 | mV | tia_ac | extracted tia | 55.61 | 50.7 | 53.1 | 55.33 |  |
+| tia_stability | max 50 | ns | tia_step | extracted tia | 10.32 | 8.481 | 13.61 | 9.718 |  |
+| oscillates | min 1 |  | loop | extracted tia | 1 | 1 | 1 | 1 |  |
+| growth | max 3 | us | loop | extracted tia | 0.4894 | 0.9752 | 1.65 | 0.3808 |  |
+| frequency | -25 to 25 | ppm | handoff | extracted tia | -5.463 | 6.32 | -9.153 | -0.2348 |  |
+| amplitude | 0.4 to 0.6 | Vpp | equilibrium | extracted tia | 0.4893 | 0.4857 | 0.4774 | 0.5019 |  |
+| amplitude_mismatch | 0.4 to 0.6 | Vpp | equilibrium | extracted tia |  |  |  |  | 0.4572 to 0.5359 (16 runs) |
+| steepness | min 12 |  | equilibrium | extracted tia | 14.12 | 28.3 | 18.76 | 15.48 |  |
+| power | max 5 | mW | handoff | extracted tia | 2.846 |  |  |  |  |
+| vp_ripple | max 15 | mV | handoff | extracted tia | 9.53 | 9.941 | 9.597 | 11.14 |  |
+| pump_unloaded | min 3 | V | pump | schematic |  |  |  |  | 3.813 to 3.943 (4 runs) |
+| threshold_reference | 0.143 to 0.155 | V | bias | schematic | 0.1488 | 0.1479 | 0.1489 | 0.1535 |  |
+| bias_startup | max 1 | us | bias | schematic | 0.4878 | 0.5656 | 0.4212 | 0.2767 |  |
+| detector_stability | max 20 | % | detector | schematic | 0.4886 | 0.5568 | 0.4746 | 0.5572 |  |
+| fast_loop_overshoot | max 18 | % | amplitude_step | extracted tia | 0.5416 | 0.03815 | 0.02433 | 2.759 |  |
+| settling | max 50 | us | model | model | 6.94 | 13.73 | 23.52 | 5.475 |  |
+| q_sensitivity | max 10 | % | model | model | 2.452 |  |  |  |  |
+| loop_phase_margin | min 45 | deg | model | model | 73.32 | 78.03 | 78.56 | 72.33 |  |
+| handoff | max 10 | % | handoff |  |  |  |  |  | no figure |
+| thd (stretch) | max -25 | dBc | handoff | extracted tia | -35.83 | -26.01 | -23.56 | -42.66 |  |
+| phase_noise (stretch) | max -110 | dBc/Hz | tia_ac | extracted tia, Leeson estimate | -102.5 | -106.1 | -107.8 | -101.4 |  |
+
+The trim code picked at each corner, with the amplifier's figures at that code:
+
+| corner | code | abs(Zt) (kOhm) | phase (deg) |
+|---|---|---|---|
+| tt | 5 | 348.1 | 175.5 |
+| ss_cold | 6 | 246.4 | 182.8 |
+| ss_hot | 7 | 182.2 | 171.8 |
+| ff_hot | 4 | 373.7 | 179.2 |
+<!-- end of results -->
+
+The column "other runs" gives the spread of the 16 fixed-seed mismatch samples at tt and of pump_unloaded, which is
+judged at -40 C and 1.08 V with each corner's process. The results table is written by `python3 doc/plots.py table build/signoff/apuro/spec/values.csv "RUN"`, where RUN
+describes the sign-off run. The following rows miss the specification's limits in this run and stay open:
+
+- transimpedance at ss_cold and ss_hot, where the extracted amplifier gives 246.4 and 182.2 kOhm against 300 kOhm;
+- compression at ss_hot (1.03 dB against the project's 1 dB);
+- trim_spare at ss_hot, which picks the last code, and trim_step at every corner (15.9 to 19.1 degrees against the
+  project's 10);
+- input resistance at every corner (1.13 to 1.92 kOhm against the project's 1 kOhm);
+- the handoff row, because the handoff bench still starts from the design equations and not from the model's settled
+  state (its envelope change from that start is 1.4 to 7.3%);
+- the stretch rows thd at ss_hot (-23.6 dBc against -25 dBc) and phase_noise at every corner.
+
+The oscillation still starts and settles at ss_cold and ss_hot, because VP_eq rises to 2.2 and 2.6 V there, which
+lowers the motional resistance to match the lower |Zt|.
+
+### Equilibrium amplitude
+
+![Settled amplitude](figures/amplitude.png)
+
+The settled amplitude is the zero crossing of the pump's net current with VP held at VP_eq (equilibrium bench, with
+the extracted amplifier), at the four corners and for the 16 fixed-seed mismatch samples at tt. The figure was made by
+`python3 doc/plots.py amplitude build/signoff/apuro/spec/values.csv` from the same run as the table.
+
+### Phase-noise and distortion figures
+
+The phase_noise row is a Leeson estimate and not a measured or simulated spectrum. ngspice has no periodic noise
+analysis, so the amplifier AC bench runs a `.noise` analysis of the macro with the clock held and the trim code
+picked, and takes the output noise density Sv at 940 MHz. With the peak drive A of 0.25 V, the offset of 100 kHz and
+the loaded Q, the estimate is
+
+    L(100 kHz) = 10 log10( Sv / A² · (1 + (f0 / (2 QL · 100 kHz))²) )
+
+where QL is the resonator's Q of 6000 scaled by Rm/(Rm + Rin + Ro), with Rm equal to |Zt| at equilibrium. The
+estimate leaves out flicker noise upconverted by the amplifier's nonlinearity, the noise of VP and the pump's clock,
+and the clock's spurs. The thd row is measured on the transistor waveform of res_drive in the handoff bench, in its
+closed loop from the settled state.
+
+## Pin loads
+
+Extra capacitance on a resonator pin shifts the amplifier's phase, and a different code can bring it back. The
+pin-load bench adds 1 to 200 fF on one pin at a time, beside the resonator's C0, runs the AC analysis of all eight
+codes at 940 MHz and keeps the code nearest 180 degrees. The figure shows the phase at that code.
+
+![Trimmed phase against pin load](figures/pin_load.png)
+
+| pin | largest extra capacitance, all four corners | next step of the sweep | largest at tt, ss_cold and ff_hot |
+|---|---|---|---|
+| res_sense | 2 fF | 3 fF (169.8 degrees at ss_hot) | 50 fF |
+| res_drive | 3 fF | 5 fF (169.9 degrees at ss_hot) | 100 fF |
+
+ss_hot sets the limit because it already uses the last code. At the other three corners a code change absorbs the
+load over a much wider range. Note that the table judges the phase alone. The transimpedance at the picked code falls
+as the load grows (at tt to 276 kOhm with 50 fF on res_sense and to 167 kOhm with 100 fF on res_drive), which raises
+VP_eq and lowers the growth rate. The runs were
+
+    signoff sim bench/datasheet.toml pin_load --corner CORNER --samples 0 -j 1 --out build/signoff/datasheet.pin_load.CORNER
+    python3 doc/plots.py pin_load build/signoff/datasheet.pin_load.*
+
+for CORNER of tt, ss_cold, ss_hot and ff_hot, each on the extracted amplifier with the schematics of the other blocks.
+Each corner takes about 3 minutes on one core.
+
+## Power
+
+| block | tt (mW) | ss_cold (mW) | ss_hot (mW) | ff_hot (mW) | run |
+|---|---|---|---|---|---|
+| tia | 2.463 | 1.847 | 1.809 | 3.359 | tia_ac, operating point at the picked code, channel currents of the amplifier's devices on vdda (extracted) |
+| detector | 0.126 | 0.080 | 0.104 | 0.175 | detector deck, vdda averaged over 900 to 950 ns with 0.5 Vpp at the input, iload included (schematic) |
+| pump | 0.247 | 0.176 | 0.176 | 0.323 | pump deck, vddp averaged over 2.95 to 3.2 us with the clock running and 30 uA of load (schematic) |
+| bias | 0.039 | 0.025 | 0.037 | 0.061 | bias deck, the forced copy loaded by its next stages, averaged over 12 to 13 us (schematic) |
+| sum of the blocks | 2.875 | 2.129 | 2.126 | 3.917 | |
+| whole macro | 2.846 | 2.087 | 2.064 | 3.900 | handoff, vdda and vddp averaged from 1 us to the end of 2 us of settled closed loop (extracted amplifier) |
+
+The figures are those the benches printed in the sign-off run of commit cdee9da (the logs under
+`build/signoff/apuro/spec/BENCH/CORNER/`), whose circuits are those of this datasheet. The block runs do not share one
+operating state (the pump runs at 30 uA, while the settled load is 12.6 to 30.9 uA), so their sum differs from the
+whole macro by up to 3%. The specification's power limit of 5 mW applies at tt.
+
+## Area
+
+| block | area (um²) | source |
+|---|---|---|
+| tia | 19 320 (249.3 x 77.5 um) | bounding box of the drawn layout, build/layout/tia.gds |
+| detector | 472 | summed device area of the schematic, an estimate |
+| pump | 39 915 | summed device area of the schematic, an estimate |
+| bias | 952 | summed device area of the schematic, an estimate |
+| macro | about 60 700 | drawn amplifier plus the three estimates |
+
+Only the amplifier is drawn. For the other blocks the figure is the sum of MOS gate areas (W x L), capacitor plates
+and resistor bodies, which leaves out routing, spacing, wells and guard rings, so the drawn blocks will be larger. As
+a guide, the amplifier's drawn area is 3.1 times its own summed device area of 6 205 um². The pump's figure is almost
+all capacitance, of which 25 600 um² is its vddp decoupling capacitor, 10 000 um² is C_vp and 2 400 um² the six
+flying capacitors. The figures were printed by
+
+    python3 doc/plots.py area build/layout/tia.gds build/xschem/tia.spice build/xschem/detector.spice build/xschem/pump.spice build/xschem/bias.spice
+
+## Capture from the kick
+
+The capture is a transistor run of the whole macro from the 1 mV motional kick to equilibrium, compared with the
+envelope model from the same start. Its figures will come from the capture bench's files
+`build/signoff/capture/spec/capture/CORNER/capture.txt`, drawn by
+
+    python3 doc/plots.py capture build/signoff/capture/spec/capture/CORNER/capture.txt
+
+which writes `doc/figures/capture_CORNER.png`.
+
+**Not run yet.** The capture's settling time, overshoot and the model's error against the transistors are still
+missing here, at tt and ss_hot.
+
+| figure | tt | ss_hot |
+|---|---|---|
+| settling to 2% on transistors (us) | not run | not run |
+| settling to 2% in the model (us) | not run | not run |
+| largest amplitude difference, model against transistors (%) | not run | not run |
+| VP at the end, transistors and model (V) | not run | not run |
+
+The figure below only shows the layout of the plot. It is drawn from the synthetic test input
+`tests/cases/capture_synthetic.txt` by
+`python3 doc/plots.py capture tests/cases/capture_synthetic.txt --label synthetic --note "test input, not a simulation"`,
+and it is not a simulation.
+
+![Capture layout from synthetic input](figures/capture_synthetic.png)
+
+## Limits of the envelope model
+
+The envelope model (`model/envelope.va`) gives the settling, Q-sensitivity and loop phase-margin rows. Its parameters
+are fitted at each corner from block runs on the extracted amplifier and the schematics of the other blocks, as the
+design note "Envelope model" describes. You should read its figures with these limits in mind.
+
+- It is averaged over the 940 MHz carrier and the 100 MHz clock. It has no frequency, no VP ripple and no clock spur,
+  and the resonator's state is the log of its motional current amplitude alone.
+- The amplifier is one real transimpedance at the picked code, compressed as Zt0/(1 + (A/A_half)²) from two drive
+  levels (0.06 and 0.6 Vpp). Its phase error, its own dynamics and any frequency pulling are left out.
+- The resonator is the bench model's motional branch at 2.5 V scaled by η = VP/2.5 V. C0 and feedthrough do not
+  enter.
+- The detector is a peak hold with one attack and one decay time constant, switched smoothly over 1 mV, then a
+  logistic static load against the held amplitude and two equal single poles. The logistic is fitted with VP at VP_eq,
+  so any dependence of the detector on VP or on the supply is lost, and the time constants are resolved only to the
+  fit grid's 14% steps.
+- The pump is a straight line, an unloaded voltage V_unl behind R_out, into C_vp, fitted at VP_eq and VP_eq + 1 V. The
+  sink is k_sink times the load current with an exponential knee. Far from those two points, as near the unloaded output at
+  start-up, the line can depart from the pump, and hv stress is not modelled.
+- It has no noise and no mismatch. The Q 3000 case only doubles Rm0, and at ss_hot the loop then fails to sustain in
+  the model, which the q_sensitivity row (judged at tt) does not show.
+
+## Runs behind this datasheet
+
+| figure or table | command | netlist |
+|---|---|---|
+| results table, amplitude figure, power | `signoff run signoff/apuro.toml` (the sign-off run above), then `python3 doc/plots.py table ...` and `python3 doc/plots.py amplitude ...` | extracted amplifier, other blocks schematic, model where stated |
+| transimpedance figure | `signoff sim bench/datasheet.toml sweeps --corner tt --samples 0 -j 1 --out build/signoff/datasheet.sweeps.tt` | extracted amplifier |
+| code table | the same at ss_cold, ss_hot and ff_hot, then `python3 doc/plots.py codes build/signoff/datasheet.sweeps.*` | extracted amplifier |
+| pin loads | `signoff sim bench/datasheet.toml pin_load --corner CORNER --samples 0 -j 1 --out build/signoff/datasheet.pin_load.CORNER` | extracted amplifier |
+| area | `python3 doc/plots.py area ...` | drawn amplifier, schematics |
+| layout picture | `$PYTHON_EXE doc/layout_png.py` | drawn amplifier |
