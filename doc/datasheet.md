@@ -11,7 +11,7 @@ domains, feed it a 100 MHz clock for its charge pump and set the trim pins.
 At power-up the detector draws no current and VP rises to the pump's unloaded output (3.9 to 4.6 V over the corners).
 The loop gain |Zt|/Rm(VP) is then well above one and the oscillation grows from noise or a motional kick with a time
 constant under 1.7 us. When the drive amplitude reaches the detector's threshold, the detector sources a load current
-that the pump mirrors into a sink on VP. VP falls until the loop gain is exactly one, which happens at VP_eq of 1.8 to
+that the pump mirrors into a sink on VP. VP falls until the loop gain is one, which happens at VP_eq of 1.8 to
 2.6 V. C_vp integrates the pump's net current, and the zero that the resonator's η term adds to the path from VP to
 the amplitude keeps this slow loop stable.
 
@@ -152,17 +152,20 @@ The trim code picked at each corner, with the amplifier's figures at that code:
 <!-- end of results -->
 
 The column "other runs" gives the spread of the 16 fixed-seed mismatch samples at tt and of pump_unloaded, which is
-judged at -40 C and 1.08 V with each corner's process. The results table is written by `python3 doc/plots.py table build/signoff/apuro/spec/values.csv "RUN"`, where RUN
-describes the sign-off run. The following rows miss the specification's limits in this run and stay open:
+judged at -40 C and 1.08 V with each corner's process. The table is written by
 
-- transimpedance at ss_cold and ss_hot, where the extracted amplifier gives 246.4 and 182.2 kOhm against 300 kOhm;
-- compression at ss_hot (1.03 dB against the project's 1 dB);
-- trim_spare at ss_hot, which picks the last code, and trim_step at every corner (15.9 to 19.1 degrees against the
-  project's 10);
-- input resistance at every corner (1.13 to 1.92 kOhm against the project's 1 kOhm);
-- the handoff row, because the handoff bench still starts from the design equations and not from the model's settled
-  state (its envelope change from that start is 1.4 to 7.3%);
-- the stretch rows thd at ss_hot (-23.6 dBc against -25 dBc) and phase_noise at every corner.
+    python3 doc/plots.py table build/signoff/apuro/spec/values.csv "RUN"
+
+where RUN describes the sign-off run. These rows miss their limits in this run and stay open:
+
+- transimpedance at ss_cold and ss_hot, where the extracted amplifier gives 246.4 and 182.2 kOhm against 300 kOhm
+- compression at ss_hot, 1.03 dB against the project's 1 dB
+- trim_spare at ss_hot, which picks the last code, and trim_step at every corner, 15.9 to 19.1 degrees against the
+  project's 10
+- input_resistance at every corner, 1.13 to 1.92 kOhm against the project's 1 kOhm
+- handoff, because the handoff bench still starts from the design equations and not from the model's settled state
+  (its envelope change from that start is 1.4 to 7.3%)
+- the stretch rows thd at ss_hot (-23.6 dBc against -25 dBc) and phase_noise at every corner
 
 The oscillation still starts and settles at ss_cold and ss_hot, because VP_eq rises to 2.2 and 2.6 V there, which
 lowers the motional resistance to match the lower |Zt|.
@@ -193,7 +196,9 @@ closed loop from the settled state.
 
 Extra capacitance on a resonator pin shifts the amplifier's phase, and a different code can bring it back. The
 pin-load bench adds 1 to 200 fF on one pin at a time, beside the resonator's C0, runs the AC analysis of all eight
-codes at 940 MHz and keeps the code nearest 180 degrees. The figure shows the phase at that code.
+codes at 940 MHz and keeps the code nearest 180 degrees. The figure shows the phase at that code. At a fixed code the
+first steps agree with the shift that the amplifier AC bench predicts from the port impedances (at tt, -1.8 degrees
+for 5 fF on res_drive in both, and -2.4 against -2.43 degrees for 5 fF on res_sense).
 
 ![Trimmed phase against pin load](figures/pin_load.png)
 
@@ -268,9 +273,9 @@ missing here, at tt and ss_hot.
 | VP at the end, transistors and model (V) | not run | not run |
 
 The figure below only shows the layout of the plot. It is drawn from the synthetic test input
-`tests/cases/capture_synthetic.txt` by
-`python3 doc/plots.py capture tests/cases/capture_synthetic.txt --label synthetic --note "test input, not a simulation"`,
-and it is not a simulation.
+`tests/cases/capture_synthetic.txt` and is not a simulation. It was made by
+
+    python3 doc/plots.py capture tests/cases/capture_synthetic.txt --label synthetic --note "test input, not a simulation"
 
 ![Capture layout from synthetic input](figures/capture_synthetic.png)
 
@@ -290,9 +295,9 @@ design note "Envelope model" describes. You should read its figures with these l
   logistic static load against the held amplitude and two equal single poles. The logistic is fitted with VP at VP_eq,
   so any dependence of the detector on VP or on the supply is lost, and the time constants are resolved only to the
   fit grid's 14% steps.
-- The pump is a straight line, an unloaded voltage V_unl behind R_out, into C_vp, fitted at VP_eq and VP_eq + 1 V. The
-  sink is k_sink times the load current with an exponential knee. Far from those two points, as near the unloaded output at
-  start-up, the line can depart from the pump, and hv stress is not modelled.
+- The pump is a straight line, an unloaded voltage V_unl behind R_out, into C_vp, fitted at VP_eq and VP_eq + 1 V.
+  The sink is k_sink times the load current with an exponential knee. Far from those two points, as near the unloaded
+  output at start-up, the line can depart from the pump, and hv stress is not modelled.
 - It has no noise and no mismatch. The Q 3000 case only doubles Rm0, and at ss_hot the loop then fails to sustain in
   the model, which the q_sensitivity row (judged at tt) does not show.
 
