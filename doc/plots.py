@@ -61,6 +61,17 @@ def locate(path, name):
     raise InputError(f"{path} not found")
 
 
+def locate_all(path, name):
+    """The file itself, or every file of that name under a run folder."""
+    path = Path(path)
+    if path.is_file():
+        return [path]
+    found = sorted(path.rglob(name)) if path.is_dir() else []
+    if not found:
+        raise InputError(f"no {name} at {path}")
+    return found
+
+
 def header_names(path):
     """Column names from a first line that starts with '#'."""
     try:
@@ -486,8 +497,8 @@ def main(arguments=None):
     command = commands.add_parser("amplitude", help="settled amplitude from a values.csv")
     command.add_argument("source", help="values.csv or a run folder holding one")
     command = commands.add_parser("capture", help="amplitude and VP from the kick, model beside transistors")
-    command.add_argument("source", help="capture.txt or a run folder holding one")
-    command.add_argument("--label", help="name in the file and the title, by default the corner")
+    command.add_argument("sources", nargs="+", help="capture.txt files or run folders, one figure for each file")
+    command.add_argument("--label", help="name in the file and the title for a single file, by default its corner")
     command.add_argument("--note", help="words added to the title")
     command = commands.add_parser("pin_load", help="trimmed phase against pin load, one run per corner")
     command.add_argument("sources", nargs="+", help="pin_load.txt files or run folders")
@@ -526,13 +537,16 @@ def main(arguments=None):
             plot_amplitude(path, FIGURES / "amplitude.png")
 
         elif options.command == "capture":
-            path = locate(options.source, "capture.txt")
-            label = options.label or corner_of(path)
-            if not label:
-                raise InputError(f"no corner in {path}, give --label")
-            print(f"reading {path}")
-            title = f"{label}, {options.note}" if options.note else label
-            plot_capture(path, FIGURES / f"capture_{label}.png", title)
+            paths = [path for source in options.sources for path in locate_all(source, "capture.txt")]
+            if options.label and len(paths) > 1:
+                raise InputError("--label names a single capture file")
+            for path in paths:
+                label = options.label or corner_of(path)
+                if not label:
+                    raise InputError(f"no corner in {path}, give --label")
+                print(f"reading {path}")
+                title = f"{label}, {options.note}" if options.note else label
+                plot_capture(path, FIGURES / f"capture_{label}.png", title)
 
         elif options.command == "pin_load":
             tables = {}

@@ -210,6 +210,17 @@ def test_locate_finds_one_file_in_a_run_folder(tmp_path):
         plots.locate(tmp_path, "sweeps.txt")
 
 
+def test_locate_all_finds_every_corner(tmp_path):
+    print("locate: every capture of a run folder, none")
+    for corner in ("tt", "ss_hot"):
+        (tmp_path / "spec/capture" / corner).mkdir(parents=True)
+        write(tmp_path / "spec/capture" / corner, "capture.txt", "#\n")
+    found = plots.locate_all(tmp_path, "capture.txt")
+    assert [plots.corner_of(path) for path in found] == ["ss_hot", "tt"]
+    with pytest.raises(plots.InputError):
+        plots.locate_all(tmp_path / "spec/sweeps", "capture.txt")
+
+
 def test_figures_are_small(tmp_path):
     print("figures: size of each picture")
     outputs = [

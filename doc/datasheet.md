@@ -163,8 +163,8 @@ where RUN describes the sign-off run. These rows miss their limits in this run a
 - trim_spare at ss_hot, which picks the last code, and trim_step at every corner, 15.9 to 19.1 degrees against the
   project's 10
 - input_resistance at every corner, 1.13 to 1.92 kOhm against the project's 1 kOhm
-- handoff, because the handoff bench still starts from the design equations and not from the model's settled state
-  (its envelope change from that start is 1.4 to 7.3%)
+- handoff, which has no figure because the handoff bench of this run started from the design equations and not from
+  the model's settled state (its envelope change from that start is 1.4 to 7.3%)
 - the stretch rows thd at ss_hot (-23.6 dBc against -25 dBc) and phase_noise at every corner
 
 The oscillation still starts and settles at ss_cold and ss_hot, because VP_eq rises to 2.2 and 2.6 V there, which
@@ -254,23 +254,25 @@ flying capacitors. The figures were printed by
 
 ## Capture from the kick
 
-The capture is a transistor run of the whole macro from the 1 mV motional kick to equilibrium, compared with the
-envelope model from the same start. Its figures will come from the capture bench's files
-`build/signoff/capture/spec/capture/CORNER/capture.txt`, drawn by
+The capture is a transistor run of the whole macro from a motional kick to equilibrium, beside the envelope model
+from the same start. The capture bench sizes the kick so that the drive starts at 5% of the settled amplitude, because
+the growth from the 1 mV kick up to that level is the loop bench's figure. Its figures will come from the capture
+bench's files `build/signoff/capture/spec/capture/CORNER/capture.txt` at tt, ss_hot and ff_hot, drawn by
 
-    python3 doc/plots.py capture build/signoff/capture/spec/capture/CORNER/capture.txt
+    python3 doc/plots.py capture build/signoff/capture
 
-which writes `doc/figures/capture_CORNER.png`.
+which writes `doc/figures/capture_CORNER.png` for every corner it finds.
 
-**Not run yet.** The capture's settling time, overshoot and the model's error against the transistors are still
-missing here, at tt and ss_hot.
+**Not run yet.** The capture's figures are still missing here.
 
-| figure | tt | ss_hot |
-|---|---|---|
-| settling to 2% on transistors (us) | not run | not run |
-| settling to 2% in the model (us) | not run | not run |
-| largest amplitude difference, model against transistors (%) | not run | not run |
-| VP at the end, transistors and model (V) | not run | not run |
+| figure (capture bench) | tt | ss_hot | ff_hot |
+|---|---|---|---|
+| settling_us, transistors (us) | not run | not run | not run |
+| model_settling_us (us) | not run | not run | not run |
+| overshoot_pct and model_overshoot_pct (%) | not run | not run | not run |
+| final_vpp and model_final_vpp (Vpp) | not run | not run | not run |
+| final_vp_v and model_final_vp_v (V) | not run | not run | not run |
+| largest_difference_pct, model against transistors (%) | not run | not run | not run |
 
 The figure below only shows the layout of the plot. It is drawn from the synthetic test input
 `tests/cases/capture_synthetic.txt` and is not a simulation. It was made by
