@@ -13,9 +13,19 @@ JOBS ?= $(shell nproc)
 
 all: netlist
 
-# closed loop at typical
-main: netlist
-	signoff sim signoff/apuro.toml loop --corner tt
+# closed loop at typical, followed from its logs, then its start-up plot
+LOOP_RUN := build/signoff/apuro.sim.loop/spec/loop/tt
+main: netlist layout
+	@echo "signoff sim signoff/apuro.toml loop --corner tt -j 1 (8 to 10 minutes)"
+	@$(PYTHON) bench/follow.py $(LOOP_RUN) & follower=$$!; \
+	signoff sim signoff/apuro.toml loop --corner tt -j 1; status=$$?; \
+	kill $$follower 2>/dev/null; wait $$follower; \
+	if [ -f $(LOOP_RUN)/start.csv ] && $(PYTHON) doc/plot_start.py $(LOOP_RUN)/start.csv $(LOOP_RUN)/start.png; then \
+		echo "start-up plot: $(LOOP_RUN)/start.png"; \
+	else \
+		echo "no start-up plot"; [ $$status -ne 0 ] || status=1; \
+	fi; \
+	exit $$status
 
 # measurement tests, then sign-off of every configuration
 test: netlist layout model

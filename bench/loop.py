@@ -4,6 +4,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bench import amplifier, closed_loop, pump_state, simulate
@@ -30,6 +32,12 @@ def body(corner):
     time, columns, bare = closed_loop.run_held(corner, "loop", code, state["vp"], KICK)
     output = columns["v(res_drive)"]
     centres, amplitude, _ = demodulate(time, output, bare)
+
+    # keep the envelope and VP for the start-up plot
+    polarization = np.interp(centres, time, columns["v(vp)"])
+    np.savetxt(corner.folder / "start.csv", np.column_stack([centres, amplitude, polarization]),
+               fmt="%.6e", delimiter=",", header="time_s,envelope_v,vp_v", comments="")
+
     rate, tau = log_fit(centres, amplitude, 0.3e-6, closed_loop.LENGTH)
 
     # A decaying envelope has no growth time constant, so the row stays unmeasured

@@ -67,12 +67,16 @@ class Corner:
         path.write_text(deck)
         log = self.folder / f"{name}.log"
         print(f"running {name} at {self.name}", flush=True)
+
+        # Send ngspice's output straight to the log, so that its progress can be followed during
+        # the run, then append its errors as before
         try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True,
-                                  text=True, timeout=timeout)
+            with log.open("w") as output:
+                done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=output,
+                                      stderr=subprocess.PIPE, text=True, timeout=timeout)
         except subprocess.TimeoutExpired as error:
             raise SimulationError(f"{name}: no end after {timeout} s") from error
-        text = done.stdout + done.stderr
+        text = log.read_text() + done.stderr
         log.write_text(text)
         bad = [line for line in text.splitlines() if FAILURE.search(line)]
         if done.returncode != 0 or bad:

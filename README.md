@@ -107,9 +107,20 @@ specification. Its last line is the verdict, and only `SIGNOFF PASS` means signe
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine, this runs the main job, the closed loop at the typical corner from the
-1 mV motional kick, and prints its figures:
+1 mV motional kick:
 
     bash .ci/setup && make main
+
+It takes 8 to 10 minutes. While the bench runs, `make main` reads its logs as they grow and shows
+you each step with the time since the start: the trim search, the pump settling alone, the closed
+loop with how much of its 2 us has been simulated, and the measurement. The lines that the bench
+prints appear as they come. At the end, signoff prints the figures and the rows they meet or miss,
+and `make main` fails when the bench fails. The last line names the start-up plot,
+`build/signoff/apuro.sim.loop/spec/loop/tt/start.png`, with the envelope at res_drive on a log
+scale above VP, both against time. `doc/plot_start.py` draws it from `start.csv` in the same
+folder, where the loop bench writes both every 10 ns. The envelope begins at 100 ns, half a
+demodulation window after the kick, and VP stays flat because the bench holds it at the pump's
+unloaded output with the clock stopped.
 
 This runs the tests, the measurement tests first and then `signoff run` on every configuration
 in `signoff/`, and prints the open items:
