@@ -23,7 +23,7 @@ PUMP_SETTLE = 4e-6
 # where the solver's error at each clock edge outweighs it (the loop bench holds VP for that
 # reason), and the small-signal growth up to 5% is the loop bench's own figure.
 START = 0.05
-MARGIN = 1.3
+MARGIN = 1.5e-6
 ROW_STEP = 50e-9
 
 
@@ -48,11 +48,13 @@ def body(corner):
     kick = QUALITY * parameters["rm0"] * current
     report("kick_v", kick)
 
-    # run the model first, so the transistors run until it has settled
+    # run the model first, so the transistors run until its amplitude and VP have settled
     model_time, states = envelope.kick(corner, parameters, "model_capture", voltage=kick)
     model_settling = settling_time(model_time, states["amplitude"])
     report("model_settling_us", model_settling * 1e6)
-    length = round(MARGIN * model_settling / 1e-6 + 1) * 1e-6
+    model_vp_settling = settling_time(model_time, states["vp"])
+    report("model_vp_settling_us", model_vp_settling * 1e6)
+    length = np.ceil((max(model_settling, model_vp_settling) + MARGIN) / 1e-6) * 1e-6
     print(f"transistor capture over {length * 1e6:.0f} us", flush=True)
 
     time, columns, bare = closed_loop.run(corner, "capture", code, state, kick, length=length, stress=False,
@@ -66,10 +68,11 @@ def body(corner):
     model_vp = np.interp(centres, model_time, states["vp"])
     for name, value in compare(centres, drive, vp, model_drive, model_vp).items():
         report(name, value)
-    try:
-        report("settling_us", settling_time(centres, drive) * 1e6)
-    except MeasureError as error:
-        print(f"no transistor settling time: {error}", flush=True)
+    for name, series in (("settling_us", drive), ("vp_settling_us", vp)):
+        try:
+            report(name, settling_time(centres, series) * 1e6)
+        except MeasureError as error:
+            print(f"no transistor {name}: {error}", flush=True)
 
     # rows every 50 ns for the plots
     rows = np.arange(centres[0], centres[-1], ROW_STEP)
