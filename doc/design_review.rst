@@ -51,8 +51,7 @@ covers the finding. A row whose covering figure is not met yet is listed in
      - High
      - A single C_vp on VP, with the crossover between twice the zero at 2/tau_r and a
        third of the detector pole.
-     - ``model.phase_margin_deg`` (pending until the envelope model exists) and
-       ``handoff.vp_ripple_mv``.
+     - ``model.phase_margin_deg`` (locked row, every corner) and ``handoff.vp_ripple_mv``.
    * - 5
      - The large-signal capture after start-up is judged only by a model that lacks its
        nonlinearity.
@@ -225,4 +224,5 @@ it. Figures are from the schematic.
      - Medium
      - The change is the largest deviation of any window, the last included, from the
        amplitude handed over.
-     - ``handoff`` (the model's state is not handed over yet, so the row is pending).
+     - ``handoff`` at every corner, from the envelope model's settled state fitted at that
+       corner.

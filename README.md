@@ -166,10 +166,10 @@ when the run stops early. The envelope is demodulated at the bare resonator's fr
 |---|---|
 | `xschem/` | leaf schematics and symbols |
 | `spice/` | the level above |
-| `bench/` | resonator model, decks, command benches and the crossing corners |
+| `bench/` | resonator model, decks, command benches, the make main follower, and the configurations run outside CI (`crossings.toml`, `capture.toml`, `datasheet.toml`) |
 | `layout/` | Magic Tcl for the amplifier |
 | `model/` | the envelope model in Verilog-A, compiled by `make model` with OpenVAF |
 | `measure/` | measurement code shared by the benches |
 | `signoff/` | `apuro.toml`, the locked `apuro.limits.toml`, `tia.toml` for the drawn amplifier, and `pending` |
-| `tests/` | pytest for `measure/`, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | the design review table, design notes and the layout picture |
+| `tests/` | pytest for `measure/`, the plot readers and the follower, with `cases/`, `fixtures/` and `faults/` |
+| `doc/` | the datasheet, its plot script and figures, the design review table, design notes and the layout picture |
