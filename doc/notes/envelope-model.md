@@ -39,7 +39,7 @@ netlist, and runs nothing from another bench's folder.
 | A_half | the drive gain at 0.06 and 0.6 Vpp out, from 60 ns transients at that code |
 | V_unl, R_out | the pump alone with VP held at VP_eq and at VP_eq + 1 V, 2 us each |
 | I_max, A_mid, A_width | the equilibrium staircase (bias, detector and pump, VP held at VP_eq), a logistic through the load current at each step |
-| τ_attack, τ_decay, τ_chain | a 3% amplitude step up and back down from the staircase's crossing, 400 ns each, the load current fitted by a hold pole and two equal chain poles |
+| τ_attack, τ_decay, τ_chain | a 3% amplitude step up and back down from the staircase's crossing, 200 ns each, the load current fitted by a hold pole and two equal chain poles |
 | C_vp | the pump with its clock held, admittance at VP_eq and 100 kHz |
 | k_sink, V_knee, V_soft | the same deck, sink current against held VP with and without the load |
 
