@@ -5,10 +5,12 @@ import argparse
 import csv
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from results_table import SOURCES, limit, rows  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ROOT / "doc/figures"
@@ -28,18 +30,6 @@ RESULT_ROWS = (
     "power", "vp_ripple", "pump_unloaded", "threshold_reference", "bias_startup", "detector_stability",
     "fast_loop_overshoot", "settling", "q_sensitivity", "loop_phase_margin", "handoff", "thd", "phase_noise",
 )
-SOURCES = {
-    "tia_ac": "extracted tia",
-    "tia_step": "extracted tia",
-    "loop": "extracted tia",
-    "handoff": "extracted tia",
-    "equilibrium": "extracted tia",
-    "amplitude_step": "extracted tia",
-    "detector": "schematic",
-    "pump": "schematic",
-    "bias": "schematic",
-    "model": "model",
-}
 
 
 class InputError(ValueError):
@@ -381,19 +371,7 @@ def layout_area(path):
 
 def spec_rows():
     """Every [[spec]] row of the main configuration, by name."""
-    found = {}
-    for name in ("signoff/apuro.limits.toml", "signoff/apuro.toml"):
-        for row in tomllib.loads((ROOT / name).read_text()).get("spec", []):
-            found[row["name"]] = row
-    return found
-
-
-def limit_text(row):
-    if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}"
-    if "min" in row:
-        return f"min {row['min']:g}"
-    return f"max {row['max']:g}"
+    return {row["name"]: row for row in rows()}
 
 
 def results_table(values, limits):
@@ -413,7 +391,7 @@ def results_table(values, limits):
         if not measured:
             extra, source = "no figure", ""
         label = name + (" (stretch)" if row.get("stretch") else "")
-        lines.append(f"| {label} | {limit_text(row)} | {row.get('unit', '')} | {bench} | {source} | "
+        lines.append(f"| {label} | {limit(row)} | {row.get('unit', '')} | {bench} | {source} | "
                      + " | ".join(cells) + f" | {extra} |")
     return lines
 
@@ -487,6 +465,19 @@ def corner_of(path):
     return None
 
 
+def by_corner(sources, name):
+    """One file of the given name for each corner's run folder, in corner order."""
+    found = {}
+    for source in sources:
+        path = locate(source, name)
+        corner = corner_of(path)
+        if corner is None or corner in found:
+            raise InputError(f"{path}: no corner folder, or a corner twice")
+        print(f"reading {path}")
+        found[corner] = path
+    return {corner: found[corner] for corner in CORNERS if corner in found}
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Apuro datasheet figures")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -521,15 +512,8 @@ def main(arguments=None):
                 print(f"code {code}: {value / 1e3:.1f} kOhm, {angle:.1f} deg at 940 MHz")
 
         elif options.command == "codes":
-            sweeps = {}
-            for source in options.sources:
-                path = locate(source, "sweeps.txt")
-                corner = corner_of(path)
-                if corner is None or corner in sweeps:
-                    raise InputError(f"{path}: no corner folder, or a corner twice")
-                print(f"reading {path}")
-                sweeps[corner] = path
-            print("\n".join(codes_table({corner: sweeps[corner] for corner in CORNERS if corner in sweeps})))
+            sweeps = by_corner(options.sources, "sweeps.txt")
+            print("\n".join(codes_table(sweeps)))
 
         elif options.command == "amplitude":
             path = locate(options.source, "values.csv")
@@ -549,15 +533,7 @@ def main(arguments=None):
                 plot_capture(path, FIGURES / f"capture_{label}.png", title)
 
         elif options.command == "pin_load":
-            tables = {}
-            for source in options.sources:
-                path = locate(source, "pin_load.txt")
-                corner = corner_of(path)
-                if corner is None or corner in tables:
-                    raise InputError(f"{path}: no corner folder, or a corner twice")
-                print(f"reading {path}")
-                tables[corner] = read_pin_load(path)
-            tables = {corner: tables[corner] for corner in CORNERS if corner in tables}
+            tables = {corner: read_pin_load(path) for corner, path in by_corner(options.sources, "pin_load.txt").items()}
             plot_pin_load(tables, FIGURES / "pin_load.png")
             for pin in ("sense", "drive"):
                 passed, failed = largest_load(tables, pin)
