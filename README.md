@@ -72,6 +72,9 @@ Figures from the run of .ci/run on a fresh clone of commit cdee9da (signoff run 
 | handoff_stress | max 3.6 | V | extracted tia | 1.047 | 1.348 | 1.669 | 1.11 |  |
 <!-- end of results -->
 
+The [datasheet](doc/datasheet.md) gives the same rows with the bench behind each, the trim codes, the pin loads,
+the power by block, the area, the capture from a kick beside the envelope model, and the model's limits.
+
 ## Blocks
 
 Apuro has no logic. The trim is a set of static pins and the pump clock comes from outside, so there is no RTL, logic flow or logic fault. How to use the macro is in the [datasheet](doc/datasheet.md).
