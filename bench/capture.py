@@ -25,6 +25,7 @@ PUMP_SETTLE = 4e-6
 START = 0.05
 MARGIN = 1.5e-6
 ROW_STEP = 50e-9
+WINDOW = 200e-9
 
 
 def body(corner):
@@ -59,9 +60,12 @@ def body(corner):
 
     time, columns, bare = closed_loop.run(corner, "capture", code, state, kick, length=length, stress=False,
                                           timeout=6 * 3600)
-    centres, amplitude, _ = demodulate(time, columns["v(res_drive)"], bare)
-    drive = 2 * amplitude
-    vp = window_mean(time, columns["v(vp)"], centres, 200e-9)
+    centres, amplitude, _ = demodulate(time, columns["v(res_drive)"], bare, window=WINDOW)
+
+    # The last demodulation window may end up to half a hop past the record
+    inside = centres + WINDOW / 2 <= time[-1]
+    centres, drive = centres[inside], 2 * amplitude[inside]
+    vp = window_mean(time, columns["v(vp)"], centres, WINDOW)
 
     # compare over the same time
     model_drive = np.interp(centres, model_time, states["amplitude"])
