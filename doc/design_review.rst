@@ -60,7 +60,9 @@ covers the finding. A row whose covering figure is not met yet is listed in
      - Medium
      - The envelope model holds Zt(A), Iload(A, VP) with saturation, the sink's
        compliance, the pump's Vunl and Rout, and the polarization term.
-     - A recorded transistor capture compared with the model (pending with the model).
+     - ``make capture``, outside CI: the transistors from a kick at 5% of the settled drive
+       to equilibrium at tt, ss_hot and ff_hot, beside the model from the same kick (design
+       note "Capture from a kick, transistors beside the envelope model").
    * - 6
      - Trim switches are off at ss_cold, and trimming costs transimpedance.
      - Switches at the stage's Vgs see 0.37 V of gate drive, and at ss_cold the trimmed

@@ -26,7 +26,7 @@ VP. VP falls until the loop gain is one, where the sink current equals what the 
 ## Results
 
 <!-- results: written by doc/results_table.py from a signoff run's spec/values.csv -->
-Figures from the run of .ci/run on a fresh clone of commit cdee9da (signoff run -j 8 on 8 cores, 2026-12-22, 37.7 minutes in all). The column 'from' says where a row's figures come from: the model, the extracted layout of the amplifier (with the schematics of the other blocks), or the schematic of the block alone. A blank cell was not run there.
+Figures from the run of .ci/run on a fresh clone of commit 01ab973 (signoff run -j 8 on 8 cores, 2026-12-22, 37.6 minutes in all, beside one capture run). The column 'from' says where a row's figures come from: the model, the extracted layout of the amplifier (with the schematics of the other blocks), or the schematic of the block alone. A blank cell was not run there.
 
 | row | limit | unit | from | tt | ss_cold | ss_hot | ff_hot | other runs |
 |---|---|---|---|---|---|---|---|---|
@@ -36,20 +36,22 @@ Figures from the run of .ci/run on a fresh clone of commit cdee9da (signoff run 
 | oscillates_typical | min 1 |  | extracted tia | 1 |  |  |  |  |
 | oscillates | min 1 |  | extracted tia | 1 | 1 | 1 | 1 |  |
 | growth | max 3 | us | extracted tia | 0.4894 | 0.9752 | 1.65 | 0.3808 |  |
-| frequency | -25 to 25 | ppm | extracted tia | -5.463 | 6.32 | -9.153 | -0.2348 |  |
-| amplitude | 0.4 to 0.6 | Vpp | extracted tia | 0.4893 | 0.4857 | 0.4774 | 0.5019 |  |
-| amplitude_mismatch | 0.4 to 0.6 | Vpp | extracted tia |  |  |  |  | 0.4572 to 0.5359 (16 runs) |
+| frequency | -25 to 25 | ppm | extracted tia | -5.457 | 6.232 | -9.265 | -0.2281 |  |
+| amplitude | 0.4 to 0.6 | Vpp | extracted tia | 0.4895 | 0.4862 | 0.4785 | 0.5021 |  |
+| amplitude_mismatch | 0.4 to 0.6 | Vpp | extracted tia |  |  |  |  | 0.4579 to 0.5362 (16 runs) |
 | pump_unloaded | min 3 | V | schematic |  |  |  |  | 3.813 to 3.943 (4 runs) |
 | detector_stability | max 20 | % | schematic | 0.4886 | 0.5568 | 0.4746 | 0.5572 |  |
 | bias_startup | max 1 | us | schematic | 0.4878 | 0.5656 | 0.4212 | 0.2767 |  |
 | power | max 5 | mW | extracted tia | 2.846 |  |  |  |  |
-| settling | max 50 | us | model | 6.94 | 13.73 | 23.52 | 5.475 |  |
-| q_sensitivity | max 10 | % | model | 2.452 |  |  |  |  |
-| loop_phase_margin | min 45 | deg | model | 73.32 | 78.03 | 78.56 | 72.33 |  |
-| handoff | max 10 | % |  |  |  |  |  | pending |
+| settling | max 50 | us | model | 6.94 | 13.72 | 23.52 | 5.476 |  |
+| q_sensitivity | max 10 | % | model | 2.445 |  |  |  |  |
+| loop_phase_margin | min 45 | deg | model | 73.48 | 78.08 | 78.61 | 72.81 |  |
+| handoff | max 10 | % | extracted tia | 1.428 | 2.937 | 2.202 | 1.208 |  |
 | thd (stretch) | max -25 | dBc | extracted tia | -35.83 | -26.01 | -23.56 | -42.66 |  |
 | phase_noise (stretch) | max -110 | dBc/Hz | extracted tia | -102.5 | -106.1 | -107.8 | -101.4 |  |
 | headroom | min 50 | mV | extracted tia | 55.61 | 50.7 | 53.1 | 55.33 |  |
+| fast_loop_overshoot | max 18 | % | extracted tia | 0.5416 | 0.03815 | 0.02433 | 2.759 |  |
+| fast_loop_settling | max 1 | us | extracted tia | 0.1488 | 0.3145 | 0.5302 | 0.1764 |  |
 | transimpedance_mismatch | min 300 | kOhm | extracted tia |  |  |  |  | 313.9 to 364.5 (16 runs) |
 | phase_mismatch | 170 to 190 | deg | extracted tia |  |  |  |  | 173.1 to 187.2 (16 runs) |
 | trim_spare | 1 to 6 |  | extracted tia | 5 | 6 | 7 | 4 |  |
@@ -61,15 +63,13 @@ Figures from the run of .ci/run on a fresh clone of commit cdee9da (signoff run 
 | margin_booster | min 50 | deg | extracted tia | 76.77 | 87.59 | 81.89 | 75.87 |  |
 | margin_stage1 | min 50 | deg | extracted tia | 83.74 | 111.3 | 86.55 | 76.27 |  |
 | margin_stage2 | min 50 | deg | extracted tia | 145.6 | 106 | 102.2 | 110.3 |  |
-| fast_loop_overshoot | max 18 | % | extracted tia | 0.5416 | 0.03815 | 0.02433 | 2.759 |  |
-| fast_loop_settling | max 1 | us | extracted tia | 0.1488 | 0.3145 | 0.5302 | 0.1764 |  |
-| steepness | min 12 |  | extracted tia | 14.12 | 28.3 | 18.76 | 15.48 |  |
+| steepness | min 12 |  | extracted tia | 14.16 | 30.89 | 19.23 | 15.51 |  |
 | threshold_reference | 0.143 to 0.155 | V | schematic | 0.1488 | 0.1479 | 0.1489 | 0.1535 |  |
 | pump_stress | max 3.6 | V | schematic | 3.077 | 2.921 | 2.913 | 3.196 |  |
 | pump_gate_stress | max 3.3 | V | schematic | 2.186 | 1.963 | 1.958 | 2.432 |  |
 | pump_well_reverse | min 0 | V | schematic | 0.62 | 0.5115 | 0.5868 | 0.6276 |  |
-| vp_ripple | max 15 | mV | extracted tia | 9.53 | 9.941 | 9.597 | 11.14 |  |
-| handoff_stress | max 3.6 | V | extracted tia | 1.047 | 1.348 | 1.669 | 1.11 |  |
+| vp_ripple | max 15 | mV | extracted tia | 9.541 | 9.877 | 9.578 | 10.06 |  |
+| handoff_stress | max 3.6 | V | extracted tia | 1.047 | 1.407 | 1.699 | 1.11 |  |
 <!-- end of results -->
 
 The [datasheet](doc/datasheet.md) gives the same rows with the bench behind each, the trim codes, the pin loads,

@@ -20,29 +20,29 @@ block, and the block notes named beside them hold the full tables with the four 
 
 | bench | figure | ff_low_hot | tt_low_hot | ff_cold | ff_cold_slow_passives | ss_cold_fast_passives | ff_hot_slow_passives | note |
 |---|---|---|---|---|---|---|---|---|
-| tia_ac | abs(Zt) after trim (kOhm) | 247.0 | 186.6 | 423.6 | 496.9 | 197.9 | 399.2 | tia-extracted-sizing.md |
-| tia_ac | phase after trim (deg) | 175.9 | 187.1 | 180.1 | 179.1 | 180.9 | 172.2 | tia-extracted-sizing.md |
-| tia_ac | picked code | 5 | 7 | 1 | 5 | 1 | 6 | tia-extracted-sizing.md |
-| tia_ac, schematic | abs(Zt) after trim (kOhm) | 402.0 | 395.6 | 683.2 | 812.1 | 318.9 | 690.5 | tia-extracted-sizing.md |
-| tia_ac, schematic | phase after trim (deg), code | 198.8, 0 | 182.5, 0 | 218.5, 0 | 194.5, 0 | 217.0, 0 | 179.6, 0 | tia-extracted-sizing.md |
-| tia_ac | largest trim step (deg) | 15.2 | 17.3 | 16.7 | 22.8 | 12.4 | 22.6 | tia-trim-steps.md |
-| tia_ac | headroom (mV) | 31.9 | 47.3 | 56.6 | 49.3 | 9.5 | 41.3 | tia-extracted-sizing.md |
-| tia_ac | compression (dB) | 0.83 | 0.88 | 0.24 | 0.22 | 1.06 | 0.37 | tia-extracted-sizing.md |
-| tia_ac | Rin at 940 MHz (Ohm) | 1684 | 1863 | 1008 | 1185 | 953 | 1742 | tia-input-resistance.md |
-| tia_ac | phase per 10 fF at res_sense (deg) | -5.9 | -6.5 | -3.4 | -4.0 | -3.3 | -6.0 | tia-input-resistance.md |
-| tia_ac | amplifier power (mW) | 2.29 | 2.02 | 3.33 | 2.85 | 2.18 | 2.87 | tia-extracted-sizing.md |
-| detector | overshoot (%) | 0.56 | 0.51 | 0.52 | 0.43 | 0.68 | 0.45 | bench-detector-pump-clock.md |
-| detector | pole (ns) | 12.6 | 13.7 | 13.4 | 17.0 | 11.4 | 15.9 | bench-detector-pump-clock.md |
-| equilibrium | amplitude (Vpp) | 0.494 | 0.480 | 0.491 | 0.479 | 0.491 | 0.487 | detector-loop.md |
-| equilibrium | steepness | 17.8 | 22.4 | 16.5 | 20.1 | 20.5 | 15.5 | detector-loop.md |
-| amplitude_step | overshoot (%) | 0.03 | 0.02 | 15.9 | 12.7 | 0.06 | 0.38 | detector-loop.md |
-| amplitude_step | settling (us) | 0.23 | 0.36 | 0.19 | 0.17 | 0.20 | 0.17 | detector-loop.md |
-| pump | unloaded at -40 C, 1.08 V (V) | 3.81 | 3.89 | 3.81 | 3.89 | 3.88 | 3.89 | pump-design.md |
-| pump | hv stress (V) | 2.74 | 2.84 | 3.19 | 3.24 | 2.89 | 3.25 | pump-design.md |
-| pump | least reverse bias of the wells (V) | 0.49 | 0.55 | 0.62 | 0.76 | 0.29 | 0.76 | pump-design.md |
-| bias | startup_us | 0.464 | 0.175 | 0.475 | 0.521 | 0.519 | 0.365 | bias-design.md |
-| bias | vref (V) | 0.1527 | 0.1501 | 0.1491 | 0.1480 | 0.1491 | 0.1514 | bias-design.md |
-| bias | start-up node (mV) | 6.7 | 6.8 | 17.2 | 22.6 | 7.1 | 13.3 | bias-design.md |
+| tia_ac | abs(Zt) after trim (kOhm) | 247.0 | 186.6 | 423.6 | 496.9 | 197.9 | 399.2 | Sustaining amplifier: sizing against the extracted loads |
+| tia_ac | phase after trim (deg) | 175.9 | 187.1 | 180.1 | 179.1 | 180.9 | 172.2 | Sustaining amplifier: sizing against the extracted loads |
+| tia_ac | picked code | 5 | 7 | 1 | 5 | 1 | 6 | Sustaining amplifier: sizing against the extracted loads |
+| tia_ac, schematic | abs(Zt) after trim (kOhm) | 402.0 | 395.6 | 683.2 | 812.1 | 318.9 | 690.5 | Sustaining amplifier: sizing against the extracted loads |
+| tia_ac, schematic | phase after trim (deg), code | 198.8, 0 | 182.5, 0 | 218.5, 0 | 194.5, 0 | 217.0, 0 | 179.6, 0 | Sustaining amplifier: sizing against the extracted loads |
+| tia_ac | largest trim step (deg) | 15.2 | 17.3 | 16.7 | 22.8 | 12.4 | 22.6 | Sustaining amplifier: trim step law |
+| tia_ac | headroom (mV) | 31.9 | 47.3 | 56.6 | 49.3 | 9.5 | 41.3 | Sustaining amplifier: sizing against the extracted loads |
+| tia_ac | compression (dB) | 0.83 | 0.88 | 0.24 | 0.22 | 1.06 | 0.37 | Sustaining amplifier: sizing against the extracted loads |
+| tia_ac | Rin at 940 MHz (Ohm) | 1684 | 1863 | 1008 | 1185 | 953 | 1742 | Sustaining amplifier: input resistance at 940 MHz |
+| tia_ac | phase per 10 fF at res_sense (deg) | -5.9 | -6.5 | -3.4 | -4.0 | -3.3 | -6.0 | Sustaining amplifier: input resistance at 940 MHz |
+| tia_ac | amplifier power (mW) | 2.29 | 2.02 | 3.33 | 2.85 | 2.18 | 2.87 | Sustaining amplifier: sizing against the extracted loads |
+| detector | overshoot (%) | 0.56 | 0.51 | 0.52 | 0.43 | 0.68 | 0.45 | Detector bench: the pump's clock and the wells' diodes |
+| detector | pole (ns) | 12.6 | 13.7 | 13.4 | 17.0 | 11.4 | 15.9 | Detector bench: the pump's clock and the wells' diodes |
+| equilibrium | amplitude (Vpp) | 0.494 | 0.480 | 0.491 | 0.479 | 0.491 | 0.487 | Detector: the fast amplitude loop |
+| equilibrium | steepness | 17.8 | 22.4 | 16.5 | 20.1 | 20.5 | 15.5 | Detector: the fast amplitude loop |
+| amplitude_step | overshoot (%) | 0.03 | 0.02 | 15.9 | 12.7 | 0.06 | 0.38 | Detector: the fast amplitude loop |
+| amplitude_step | settling (us) | 0.23 | 0.36 | 0.19 | 0.17 | 0.20 | 0.17 | Detector: the fast amplitude loop |
+| pump | unloaded at -40 C, 1.08 V (V) | 3.81 | 3.89 | 3.81 | 3.89 | 3.88 | 3.89 | Charge pump design |
+| pump | hv stress (V) | 2.74 | 2.84 | 3.19 | 3.24 | 2.89 | 3.25 | Charge pump design |
+| pump | least reverse bias of the wells (V) | 0.49 | 0.55 | 0.62 | 0.76 | 0.29 | 0.76 | Charge pump design |
+| bias | startup_us | 0.464 | 0.175 | 0.475 | 0.521 | 0.519 | 0.365 | Bias and threshold reference design |
+| bias | vref (V) | 0.1527 | 0.1501 | 0.1491 | 0.1480 | 0.1491 | 0.1514 | Bias and threshold reference design |
+| bias | start-up node (mV) | 6.7 | 6.8 | 17.2 | 22.6 | 7.1 | 13.3 | Bias and threshold reference design |
 
 The rows marked schematic come from the same bench with `--schematic`: the amplifier is sized
 against its extracted loads, so without them its phase lies above the trim's range at most
@@ -50,7 +50,10 @@ points. The amplitude step figures were taken with the schematic of the amplifie
 against its extracted loads, and the pump figures before the amplifier changed, which the pump
 bench does not include. The detector and equilibrium rows come from the final state, with the
 pump's clock stopped in the detector bench (note "Detector bench: the pump's clock and the wells'
-diodes").
+diodes"). The equilibrium staircase has since been shortened to 120 ns a
+step (note "Closed-loop benches: run time with the extracted amplifier"), which moved the amplitude
+at tt by 0.03%, and was not rerun at the crossings. The closed-loop benches (loop and handoff) and the
+model bench have not been run at the crossings.
 
 ## Misses
 

@@ -59,9 +59,10 @@ envelope the same way.
 
 ## Results
 
-Figures from the run of .ci/run on a fresh clone of commit cdee9da (signoff run -j 8 on 8 cores, 2026-12-22, 37.7 minutes in all), by the model bench fitted to the extracted amplifier and the schematics of
-the other blocks at each corner. transistor_overshoot is VP's overshoot in the transistor step
-bench (amplitude_step) at the same corner, beside the model's step_overshoot_pct.
+Figures from the run of .ci/run on a fresh clone of commit 01ab973 (signoff run -j 8 on 8 cores, 2026-12-22), by the
+model bench fitted to the extracted amplifier and the schematics of the other blocks at each corner.
+transistor_overshoot is VP's overshoot in the transistor step bench (amplitude_step) at the same corner, beside the
+model's step_overshoot_pct.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -69,26 +70,26 @@ bench (amplitude_step) at the same corner, beside the model's step_overshoot_pct
 | zt_half_vpp | 2.827 | 1.924 | 1.683 | 2.713 |
 | vp_unloaded_v | 4.298 | 3.964 | 3.918 | 4.585 |
 | r_out_kohm | 96.18 | 104.8 | 104.6 | 89.84 |
-| c_vp_pf | 16.22 | 17.81 | 17.8 | 14.59 |
-| load_max_ua | 106.2 | 65.8 | 96.07 | 158.3 |
-| load_mid_vpp | 0.5223 | 0.5094 | 0.5381 | 0.555 |
-| load_width_vpp | 0.0245 | 0.01972 | 0.03231 | 0.03122 |
-| tau_attack_ns | 7.04 | 7.969 | 9.02 | 7.969 |
-| tau_decay_ns | 7.04 | 7.04 | 7.04 | 7.969 |
-| tau_chain_ns | 7.838 | 7.838 | 9.288 | 6.614 |
-| amplitude_vpp | 0.4924 | 0.4879 | 0.4737 | 0.5078 |
+| c_vp_pf | 16.22 | 17.8 | 17.8 | 14.59 |
+| load_max_ua | 106.2 | 65.8 | 96.08 | 158.3 |
+| load_mid_vpp | 0.5225 | 0.5101 | 0.5384 | 0.5551 |
+| load_width_vpp | 0.02444 | 0.01944 | 0.03225 | 0.03119 |
+| tau_attack_ns | 7.405 | 8.382 | 8.382 | 5.105 |
+| tau_decay_ns | 6.542 | 6.542 | 7.405 | 5.105 |
+| tau_chain_ns | 7.728 | 7.727 | 9.157 | 7.727 |
+| amplitude_vpp | 0.4926 | 0.4889 | 0.4741 | 0.508 |
 | vp_v | 1.907 | 2.303 | 2.697 | 1.844 |
-| load_ua | 24.15 | 16.52 | 11.51 | 28.61 |
-| settling_us | 6.94 | 13.73 | 23.52 | 5.475 |
-| q_shift_pct | 2.452 | 4.114 | 29.39 | 2.369 |
-| phase_margin_deg | 73.32 | 78.03 | 78.56 | 72.33 |
-| crossover_khz | 1858 | 1021 | 452.5 | 2221 |
-| step_overshoot_pct | -0 | 3.751e-06 | 0.02486 | 4.133e-07 |
+| load_ua | 24.16 | 16.61 | 11.52 | 28.61 |
+| settling_us | 6.94 | 13.72 | 23.52 | 5.476 |
+| q_shift_pct | 2.445 | 4.054 | 29.45 | 2.366 |
+| phase_margin_deg | 73.48 | 78.08 | 78.61 | 72.81 |
+| crossover_khz | 1864 | 1035 | 453.5 | 2225 |
+| step_overshoot_pct | -0 | 3.092e-06 | 0.02458 | 8.697e-13 |
 | transistor_overshoot | 0.5416 | 0.03815 | 0.02433 | 2.759 |
 
 At ss_hot the loop gain at the unloaded output with Q 3000 is below one, so the model does not
 sustain the oscillation there and q_shift_pct reads 29%. The q_sensitivity row is judged at tt
-only. The step fit searches a grid whose steps are 14% apart, so the three detector time
+only. The step fit searches a grid whose steps are 13% apart, so the three detector time
 constants are resolved to that step. The model's overshoot after a 3% step agrees with the
 transistor step bench within 3 points at every corner.
 
@@ -96,3 +97,26 @@ The planted fault (C_vp at a tenth of its area) gave a fitted C_vp of 2.38 pF an
 of 16.2 degrees at ff_hot, with the degenerated detector and the amplifier's schematic before
 its resize (`signoff sim signoff/apuro.toml model --corner ff_hot` on a copy with the patch
 applied), and the whole CI run's fault check caught it on the extracted amplifier.
+
+## Handoff from the model
+
+The handoff bench fits the same parameters at its corner (all but the detector's time constants,
+which the settled point does not need), finds the model's settled point, settles the pump alone
+with VP held there and the model's load current on iload, and starts 2 us of closed loop with the
+motional capacitor at η Q A/2. Its row judges the largest deviation of any 200 ns window from the
+model's amplitude. From the same run:
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| model_amplitude_vpp | 0.4926 | 0.4889 | 0.4741 | 0.508 |
+| model_vp_v | 1.907 | 2.303 | 2.697 | 1.844 |
+| model_load_ua | 24.16 | 16.61 | 11.52 | 28.61 |
+| envelope_start_vpp | 0.4881 | 0.4804 | 0.4689 | 0.5035 |
+| envelope_end_vpp | 0.4866 | 0.4749 | 0.4638 | 0.5032 |
+| envelope_change_pct | 1.428 | 2.937 | 2.202 | 1.208 |
+| frequency_offset_ppm | -5.457 | 6.232 | -9.265 | -0.2281 |
+| vp_ripple_mv | 9.541 | 9.877 | 9.578 | 10.06 |
+| power_mw | 2.846 | 2.087 | 2.064 | 3.9 |
+
+The transistors settle 1 to 3% below the model's amplitude, within the row's 10%. From the design
+equations' 0.5 Vpp the same bench had changed by 1.4 to 7.3%.
