@@ -18,7 +18,7 @@ the amplitude keeps this slow loop stable.
 | block | what it does |
 |---|---|
 | tia | Sustaining transimpedance amplifier. A pMOS flipped-voltage-follower input and current mirrors feed a regulated-cascode current-to-voltage stage. A cascoded common-source stage with resistive feedback follows, whose feedback resistor holds the trim array of equal rppd units switched by trim[2:0]. An nMOS source follower and a complementary output stage with resistive feedback drive res_drive. |
-| detector | AC-coupled pMOS peak hold compared with a replica held at vref, a weak-inversion gain stage and a source-degenerated pMOS transconductor. A x10 output mirror delivers iload, which is steep in amplitude near 0.5 Vpp (steepness S of 14 to 28). |
+| detector | AC-coupled pMOS peak hold compared with a replica held at vref, a weak-inversion gain stage and a source-degenerated pMOS transconductor. A x10 output mirror delivers iload, which is steep in amplitude near 0.5 Vpp (steepness S of 14 to 31). |
 | pump | Three cross-coupled sg13_hv stages with 0.6 pF flying capacitors in isolated p-wells, driven by lv inverters from clk. A 78 kOhm output resistor feeds C_vp (15 pF to vssa), and a stacked hv sink mirrored from iload pulls VP down. |
 | bias | Weak-inversion beta multiplier with cascodes and start-up, giving 10 uA to the amplifier and the detector, and vref (0.149 V) from a scaled npn13G2 Vbe plus a PTAT current. |
 
@@ -37,7 +37,7 @@ schematics, and every result below that involves them is from their schematics.
 | vssp | supply | pump ground | ground | pump drivers and sink |
 | res_sense | input | vdda | resonator sense electrode | Rin 1.1 to 1.9 kOhm at 940 MHz, held near vdda - 0.35 V |
 | res_drive | output | vdda | resonator drive electrode | Ro 0.96 to 1.22 kOhm, 0.37 to 0.66 V DC, 0.5 Vpp at equilibrium |
-| vp | output | 1.0 to 5.0 V | resonator body | 90 to 105 kOhm source with C_vp of 15 pF inside, ripple under 11.2 mV pp |
+| vp | output | 1.0 to 5.0 V | resonator body | 90 to 105 kOhm source with C_vp of 15 pF inside, ripple under 10.1 mV pp |
 | clk | input | vddp | 100 MHz clock, vddp levels | one lv inverter (2 um pMOS, 1 um nMOS at 0.13 um) |
 | trim2, trim1, trim0 | input | vdda | static levels, 0 or vdda | gates of the trim switches |
 
@@ -109,7 +109,7 @@ schematic alone or the envelope model. A single bench can be rerun at one corner
 `signoff sim signoff/apuro.toml BENCH --corner CORNER -j 1`.
 
 <!-- results: written by doc/plots.py table from a signoff run's spec/values.csv -->
-Figures from the run of .ci/run on a fresh clone of commit cdee9da (signoff run -j 8 on 8 cores, 2026-12-22), whose circuits are those of this datasheet.
+Figures from the run of .ci/run on a fresh clone of commit 01ab973 (signoff run -j 8 on 8 cores, 2026-12-22, 37.6 minutes in all beside one capture run).
 
 | row | limit | unit | bench | from | tt | ss_cold | ss_hot | ff_hot | other runs |
 |---|---|---|---|---|---|---|---|---|---|
@@ -123,21 +123,21 @@ Figures from the run of .ci/run on a fresh clone of commit cdee9da (signoff run 
 | tia_stability | max 50 | ns | tia_step | extracted tia | 10.32 | 8.481 | 13.61 | 9.718 |  |
 | oscillates | min 1 |  | loop | extracted tia | 1 | 1 | 1 | 1 |  |
 | growth | max 3 | us | loop | extracted tia | 0.4894 | 0.9752 | 1.65 | 0.3808 |  |
-| frequency | -25 to 25 | ppm | handoff | extracted tia | -5.463 | 6.32 | -9.153 | -0.2348 |  |
-| amplitude | 0.4 to 0.6 | Vpp | equilibrium | extracted tia | 0.4893 | 0.4857 | 0.4774 | 0.5019 |  |
-| amplitude_mismatch | 0.4 to 0.6 | Vpp | equilibrium | extracted tia |  |  |  |  | 0.4572 to 0.5359 (16 runs) |
-| steepness | min 12 |  | equilibrium | extracted tia | 14.12 | 28.3 | 18.76 | 15.48 |  |
+| frequency | -25 to 25 | ppm | handoff | extracted tia | -5.457 | 6.232 | -9.265 | -0.2281 |  |
+| amplitude | 0.4 to 0.6 | Vpp | equilibrium | extracted tia | 0.4895 | 0.4862 | 0.4785 | 0.5021 |  |
+| amplitude_mismatch | 0.4 to 0.6 | Vpp | equilibrium | extracted tia |  |  |  |  | 0.4579 to 0.5362 (16 runs) |
+| steepness | min 12 |  | equilibrium | extracted tia | 14.16 | 30.89 | 19.23 | 15.51 |  |
 | power | max 5 | mW | handoff | extracted tia | 2.846 |  |  |  |  |
-| vp_ripple | max 15 | mV | handoff | extracted tia | 9.53 | 9.941 | 9.597 | 11.14 |  |
+| vp_ripple | max 15 | mV | handoff | extracted tia | 9.541 | 9.877 | 9.578 | 10.06 |  |
 | pump_unloaded | min 3 | V | pump | schematic |  |  |  |  | 3.813 to 3.943 (4 runs) |
 | threshold_reference | 0.143 to 0.155 | V | bias | schematic | 0.1488 | 0.1479 | 0.1489 | 0.1535 |  |
 | bias_startup | max 1 | us | bias | schematic | 0.4878 | 0.5656 | 0.4212 | 0.2767 |  |
 | detector_stability | max 20 | % | detector | schematic | 0.4886 | 0.5568 | 0.4746 | 0.5572 |  |
 | fast_loop_overshoot | max 18 | % | amplitude_step | extracted tia | 0.5416 | 0.03815 | 0.02433 | 2.759 |  |
-| settling | max 50 | us | model | model | 6.94 | 13.73 | 23.52 | 5.475 |  |
-| q_sensitivity | max 10 | % | model | model | 2.452 |  |  |  |  |
-| loop_phase_margin | min 45 | deg | model | model | 73.32 | 78.03 | 78.56 | 72.33 |  |
-| handoff | max 10 | % | handoff |  |  |  |  |  | no figure |
+| settling | max 50 | us | model | model | 6.94 | 13.72 | 23.52 | 5.476 |  |
+| q_sensitivity | max 10 | % | model | model | 2.445 |  |  |  |  |
+| loop_phase_margin | min 45 | deg | model | model | 73.48 | 78.08 | 78.61 | 72.81 |  |
+| handoff | max 10 | % | handoff | extracted tia | 1.428 | 2.937 | 2.202 | 1.208 |  |
 | thd (stretch) | max -25 | dBc | handoff | extracted tia | -35.83 | -26.01 | -23.56 | -42.66 |  |
 | phase_noise (stretch) | max -110 | dBc/Hz | tia_ac | extracted tia, Leeson estimate | -102.5 | -106.1 | -107.8 | -101.4 |  |
 
@@ -163,8 +163,6 @@ where RUN describes the sign-off run. These rows miss their limits in this run a
 - trim_spare at ss_hot, which picks the last code, and trim_step at every corner, 15.9 to 19.1 degrees against the
   project's 10
 - input_resistance at every corner, 1.13 to 1.92 kOhm against the project's 1 kOhm
-- handoff, which has no figure because the handoff bench of this run started from the design equations and not from
-  the model's settled state (its envelope change from that start is 1.4 to 7.3%)
 - the stretch rows thd at ss_hot (-23.6 dBc against -25 dBc) and phase_noise at every corner
 
 The oscillation still starts and settles at ss_cold and ss_hot, because VP_eq rises to 2.2 and 2.6 V there, which
@@ -229,9 +227,9 @@ Each corner takes about 3 minutes on one core.
 | sum of the blocks | 2.875 | 2.129 | 2.126 | 3.917 | |
 | whole macro | 2.846 | 2.087 | 2.064 | 3.900 | handoff, vdda and vddp averaged from 1 us to the end of 2 us of settled closed loop (extracted amplifier) |
 
-The figures are those the benches printed in the sign-off run of commit cdee9da (the logs under
+The figures are those the benches printed in the sign-off run of commit 01ab973 (the logs under
 `build/signoff/apuro/spec/BENCH/CORNER/`), whose circuits are those of this datasheet. The block runs do not share one
-operating state (the pump runs at 30 uA, while the settled load is 12.6 to 30.9 uA), so their sum differs from the
+operating state (the pump runs at 30 uA, while the settled load is 11.5 to 28.6 uA), so their sum differs from the
 whole macro by up to 3%. The specification's power limit of 5 mW applies at tt.
 
 ## Area
@@ -254,32 +252,36 @@ flying capacitors. The figures were printed by
 
 ## Capture from the kick
 
-The capture is a transistor run of the whole macro from a motional kick to equilibrium, beside the envelope model
-from the same start. The capture bench sizes the kick so that the drive starts at 5% of the settled amplitude, because
-the growth from the 1 mV kick up to that level is the loop bench's figure. Its figures will come from the capture
-bench's files `build/signoff/capture/spec/capture/CORNER/capture.txt` at tt, ss_hot and ff_hot, drawn by
+The capture is a transistor run of the whole macro, with the clock running, from a motional kick to equilibrium,
+beside the envelope model started from the same kick. The kick sets the drive at 5% of the model's settled amplitude,
+because the growth from the 1 mV kick up to that level is the loop bench's figure and is small-signal. The model is
+fitted at the corner by the same block runs as the model bench. Both then pass the detector's threshold with VP at
+the pump's unloaded output, overshoot, and pull VP down to its settled value. The design note "Capture from a kick,
+transistors beside the envelope model" describes the bench.
 
-    python3 doc/plots.py capture build/signoff/capture
+![Capture at tt](figures/capture_tt.png)
 
-which writes `doc/figures/capture_CORNER.png` for every corner it finds.
+![Capture at ss_hot](figures/capture_ss_hot.png)
 
-**Not run yet.** The capture's figures are still missing here.
+| figure | tt transistors | tt model | ss_hot transistors | ss_hot model | ff_hot transistors | ff_hot model |
+|---|---|---|---|---|---|---|
+| rise to 90% of the final drive (us) | 1.43 | 1.41 | 4.94 | 4.81 | 1.12 | 1.11 |
+| drive overshoot (%) | 13.4 | 13.4 | 4.5 | 5.7 | 14.1 | 13.8 |
+| drive settling within 2% (us) | 2.09 | 2.10 | 6.12 | 6.36 | 1.70 | 1.72 |
+| VP settling within 2% (us) | 4.12 | 4.29 | not settled at 9 us | 7.15 | 3.93 | 4.08 |
+| drive at the end (Vpp) | 0.4867 | 0.4927 | 0.4642 | 0.4743 | 0.5033 | 0.5080 |
+| VP at the end (V) | 1.928 | 1.914 | 2.744 | 2.701 | 1.864 | 1.850 |
+| largest drive difference, against the model's final drive (%) | 4.9 | | 7.2 | | 3.6 | |
 
-| figure (capture bench) | tt | ss_hot | ff_hot |
-|---|---|---|---|
-| settling_us, transistors (us) | not run | not run | not run |
-| model_settling_us (us) | not run | not run | not run |
-| overshoot_pct and model_overshoot_pct (%) | not run | not run | not run |
-| final_vpp and model_final_vpp (Vpp) | not run | not run | not run |
-| final_vp_v and model_final_vp_v (V) | not run | not run | not run |
-| largest_difference_pct, model against transistors (%) | not run | not run | not run |
+The drive in the transistors ends 0.9 to 2.1% below the model's, about the gap that the handoff bench shows
+from the model's settled state. VP falls monotonically to its settled value, without the dip below the sink's
+compliance that a linear model predicts. The runs were
 
-The figure below only shows the layout of the plot. It is drawn from the synthetic test input
-`tests/cases/capture_synthetic.txt` and is not a simulation. It was made by
+    make capture
 
-    python3 doc/plots.py capture tests/cases/capture_synthetic.txt --label synthetic --note "test input, not a simulation"
-
-![Capture layout from synthetic input](figures/capture_synthetic.png)
+which runs `signoff sim bench/capture.toml capture --corner tt,ss_hot,ff_hot --samples 0 -j 3` on the extracted
+amplifier with the schematics of the other blocks, and `python3 doc/plots.py capture RUN_FOLDER` for the figures. The
+transistor runs took 39 minutes at tt, 70 at ss_hot and 37 at ff_hot of one core each, beside other jobs.
 
 ## Limits of the envelope model
 

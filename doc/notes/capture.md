@@ -26,3 +26,35 @@ Three first attempts at the bench did not give a fair comparison.
   final value in both the model and the transistors. The run now also waits for VP.
 
 ## Results
+
+Transistors on the extracted amplifier with the schematics of the other blocks, beside the model
+fitted at the same corner, from `make capture`. Rise is the first time the drive reaches 90% of its
+final value, and the largest difference is that of the drive at any window, against the model's
+final drive.
+
+| figure | tt | tt model | ss_hot | ss_hot model | ff_hot | ff_hot model |
+|---|---|---|---|---|---|---|
+| kick on the motional capacitor (V) | 24.3 | | 49.0 | | 21.9 | |
+| run length (us) | 6 | | 9 | | 6 | |
+| rise (us) | 1.43 | 1.41 | 4.94 | 4.81 | 1.12 | 1.11 |
+| drive overshoot (%) | 13.4 | 13.4 | 4.5 | 5.7 | 14.1 | 13.8 |
+| drive settling within 2% (us) | 2.09 | 2.10 | 6.12 | 6.36 | 1.70 | 1.72 |
+| VP settling within 2% (us) | 4.12 | 4.29 | not settled at 9 us | 7.15 | 3.93 | 4.08 |
+| drive at the end (Vpp) | 0.4867 | 0.4927 | 0.4642 | 0.4743 | 0.5033 | 0.5080 |
+| VP at the end (V) | 1.928 | 1.914 | 2.744 | 2.701 | 1.864 | 1.850 |
+| largest drive difference (%) | 4.9 | | 7.2 | | 3.6 | |
+| bare ringdown (us) | 2.014 | | 2.027 | | 2.006 | |
+
+The model follows the transistors through the threshold, the overshoot and VP's fall. At tt and
+ff_hot its drive stays within 5% and its rise within 0.02 us. At ss_hot its drive grows slightly
+faster, reaches the threshold about 0.1 us earlier and overshoots by 5.7% against 4.5%, so the
+largest difference is 7.2% there. It ends 1 to 2.1% above the transistors' drive, about what the
+handoff bench measures from the model's settled state. VP falls without a dip, so the sink keeps
+its compliance through the capture. At ss_hot the transistors' VP still moves at 9 us, 43 mV above
+the model's.
+
+The transistor runs took 39 minutes at tt, 70 at ss_hot and 37 at ff_hot of one core each (wall
+time of the closed-loop run, with other ngspice jobs on the machine). The tt and ff_hot runs come from
+`signoff sim bench/capture.toml capture --corner tt,ff_hot --samples 0 -j 2`, and the ss_hot run from
+`signoff sim bench/capture.toml capture --corner ss_hot --samples 0 -j 1`, each of the state that
+`make capture` now runs.
