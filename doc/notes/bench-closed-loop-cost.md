@@ -43,3 +43,35 @@ The whole `.ci/run` on a fresh clone of this state took 37.7 minutes on 8 cores 
 1883 s, the planted faults 344 s, the drawn amplifier's configuration under a minute), against
 the aim of 30. The handoff runs at ss_cold and ss_hot are the longest, about 15 minutes each, and
 the loop runs about 9 to 10 minutes. The aim is still missed by 7.7 minutes.
+
+## Second and third attempts
+
+The envelope model's benches added work. The handoff bench now fits the model at its corner before
+its closed loop (about 4 minutes of block runs), and the model bench runs the same fits. Against
+that, the runs that do not close the loop were shortened:
+
+- The equilibrium staircase dwells 120 ns a step and averages the last 60 ns (six clock periods),
+  against 200 and 100 ns. The detector's poles are 5 to 9 ns. At tt the amplitude moved from
+  0.48935 to 0.48951 Vpp and the steepness from 14.12 to 14.16, and the staircase ran in 91 s
+  against about 160 s.
+- The detector step of the model bench dwells 200 ns against 400 ns. At tt the phase margin moved
+  from 73.3 to 73.5 degrees, the settling stayed at 6.94 us, and the model bench took 205 s against
+  332 s.
+
+In the whole run of .ci/run on a fresh clone of commit 01ab973, the equilibrium benches took 2687 s
+of one core in all against 4083 s and the model benches 984 s against 1419 s, while the handoff
+benches took 4897 s against 3726 s. The spec check took 1894 s and the whole run 37.6 minutes, with
+one capture run (one ngspice job) beside it for the whole time.
+
+That run also showed that signoff starts the benches in the order of the rows that use them, so the
+four amplitude step runs (about 250 s each) started last, after the sixteen mismatch samples of the
+amplifier, and left cores idle at the end. The fast loop's rows now come before the mismatch rows
+among the project's rows.
+
+The whole run of .ci/run on a fresh clone of commit 32414cc, with nothing else on the machine,
+took 31.8 minutes on 8 cores (the spec check 1636 s, the planted faults 238 s) against the aim of
+30. Of one core's time, the handoff benches took 4384 s in all, the loop benches 2616 s and the
+equilibrium benches 2503 s. The three attempts leave the aim missed by 1.8 minutes. What remains
+is set by the closed-loop runs, 2 us each at a 10 ps step on the extracted amplifier, which the
+architecture fixes, and by the model's fits, which the model bench and the handoff bench each run
+at their own corner.

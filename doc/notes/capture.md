@@ -11,11 +11,11 @@ same windows, which removes its clock ripple.
 
 ## What failed
 
-Three first attempts at the bench did not give a fair comparison.
+The bench starts above the loop bench's kick by choice, and its first runs failed in two ways.
 
 - From the 1 mV kick of the loop bench the drive starts near 1 uV, where the solver's error at each
   clock edge outweighs it (note "Closed loop: the kick lost at tt"), and at ss_hot the run would
-  last about 26 us. The capture therefore starts at 5% of the model's settled drive. The
+  last about 26 us, by the model's settling from that kick. The capture therefore starts at 5% of the model's settled drive. The
   small-signal growth below that level is the loop bench's figure.
 - The kick was first sized with the handoff's relation (motional capacitor voltage η Q A/2), which
   holds only where the loop gain is one. At the unloaded VP the loop gain is 2.3 to 6.4, so the

@@ -59,7 +59,7 @@ envelope the same way.
 
 ## Results
 
-Figures from the run of .ci/run on a fresh clone of commit 01ab973 (signoff run -j 8 on 8 cores, 2026-12-22), by the
+Figures from the run of .ci/run on a fresh clone of commit 32414cc (signoff run -j 8 on 8 cores, 2026-12-23), by the
 model bench fitted to the extracted amplifier and the schematics of the other blocks at each corner.
 transistor_overshoot is VP's overshoot in the transistor step bench (amplitude_step) at the same corner, beside the
 model's step_overshoot_pct.
