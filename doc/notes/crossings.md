@@ -52,8 +52,36 @@ bench does not include. The detector and equilibrium rows come from the final st
 pump's clock stopped in the detector bench (note "Detector bench: the pump's clock and the wells'
 diodes"). The equilibrium staircase has since been shortened to 120 ns a
 step (note "Closed-loop benches: run time with the extracted amplifier"), which moved the amplitude
-at tt by 0.03%, and was not rerun at the crossings. The closed-loop benches (loop and handoff) and the
-model bench have not been run at the crossings.
+at tt by 0.03%, and was not rerun at the crossings. The closed-loop benches and the model bench are in
+the section "Closed loop at the crossings".
+
+## Closed loop at the crossings
+
+The loop, handoff and model benches ran once at each crossing on the extracted amplifier with the
+schematics of the other blocks, from commit 05d47f6 with
+`signoff sim bench/crossings.toml loop handoff model --samples 0 --corner C1,C2,... -j 7`.
+
+| bench | figure | ff_low_hot | tt_low_hot | ff_cold | ff_cold_slow_passives | ss_cold_fast_passives | ff_hot_slow_passives |
+|---|---|---|---|---|---|---|---|
+| loop | growth (us) | 1.10 | 1.65 | 0.324 | 0.257 | 1.44 | 0.338 |
+| loop | oscillates | 1 | 1 | 1 | 1 | 1 | 1 |
+| model | settling (us) | 15.6 | 23.5 | 4.47 | 3.97 | 20.2 | 4.92 |
+| model | phase margin (deg) | 80.5 | 80.4 | 61.8 | 61.9 | 81.3 | 71.6 |
+| model | Q 3000 shift (%) | 6.67 | 60.1 | 1.39 | 1.24 | 7.82 | 2.01 |
+| handoff | envelope change (%) | 2.79 | 1.83 | 0.97 | 1.95 | 3.04 | 1.57 |
+| handoff | frequency (ppm) | -3.97 | 12.5 | 0.72 | -0.71 | 3.83 | -10.3 |
+| handoff | VP ripple (mV) | 8.57 | 9.14 | 11.0 | 11.2 | 8.49 | 11.2 |
+| handoff | hv stress (V) | 1.30 | 1.62 | 1.12 | 1.16 | 1.71 | 1.15 |
+| handoff | power (mW) | 2.61 | 2.30 | 3.81 | 3.31 | 2.42 | 3.37 |
+| handoff | THD (dBc) | -27.8 | -26.0 | -46.8 | -49.0 | -22.6 | -41.9 |
+
+Every locked and project row of these benches holds at every crossing. The oscillation starts
+everywhere, the model's margin is least at the fast cold crossings, where the crossover is highest,
+and the handoff changes the envelope by 3% at most. At tt_low_hot, as at ss_hot, the amplifier's |Zt|
+of 187 kOhm leaves a loop gain of 1.13 at the pump's unloaded output with Q 3000, and the model's
+oscillation is still growing at the end of its 100 us run, so the 60% printed there is not a settled
+shift. The Q 3000 row is judged at typical only. The stretch THD row
+misses -25 dBc at ss_cold_fast_passives (-22.6 dBc), where the amplifier has the least headroom.
 
 ## Misses
 

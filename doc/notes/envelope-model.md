@@ -87,9 +87,11 @@ model's step_overshoot_pct.
 | step_overshoot_pct | -0 | 3.092e-06 | 0.02458 | 8.697e-13 |
 | transistor_overshoot | 0.5416 | 0.03815 | 0.02433 | 2.759 |
 
-At ss_hot the loop gain at the unloaded output with Q 3000 is below one, so the model does not
-sustain the oscillation there and q_shift_pct reads 29%. The q_sensitivity row is judged at tt
-only. The step fit searches a grid whose steps are 13% apart, so the three detector time
+At ss_hot the loop gain at the unloaded output with Q 3000 is only 1.14, so the model's oscillation
+grows with a time constant near 7 us and is still growing at the end of the 100 us run (0.33 Vpp).
+The 29% that q_shift_pct reads there is that of an unsettled run, not a settled shift. The
+q_sensitivity row is judged at tt only, where the Q 3000 run settles within 2% at 8.9 us (ss_cold
+25 us, ff_hot 6.7 us). The step fit searches a grid whose steps are 13% apart, so the three detector time
 constants are resolved to that step. The model's overshoot after a 3% step agrees with the
 transistor step bench within 3 points at every corner.
 
