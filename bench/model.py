@@ -273,13 +273,15 @@ def body(corner):
     except MeasureError as error:
         print(f"no settling time: {error}", flush=True)
 
-    # Q 3000: the motional resistance doubles
+    # Q 3000: the motional resistance doubles. A run still moving at its end gives no shift.
     half_q = dict(parameters, rm0=2 * RM0)
-    _, lower = kick(corner, half_q, "kick_q3000")
-    final = lower["amplitude"][-1]
-    if final < 0.5 * lower["amplitude"].max():
-        print("at Q 3000 the loop does not sustain the oscillation", flush=True)
-    report("q_shift_pct", 100 * abs(final / settled - 1))
+    lower_time, lower = kick(corner, half_q, "kick_q3000")
+    try:
+        settling_time(lower_time, lower["amplitude"])
+    except MeasureError as error:
+        print(f"no Q 3000 shift: {error}", flush=True)
+    else:
+        report("q_shift_pct", 100 * abs(lower["amplitude"][-1] / settled - 1))
 
 
 if __name__ == "__main__":

@@ -303,8 +303,8 @@ design note "Envelope model" describes. You should read its figures with these l
   The sink is k_sink times the load current with an exponential knee. Far from those two points, as near the unloaded
   output at start-up, the line can depart from the pump, and hv stress is not modelled.
 - It has no noise and no mismatch. The Q 3000 case only doubles Rm0. At ss_hot that leaves a loop gain of 1.14 at the
-  unloaded output, and the model's oscillation is still growing at the end of its 100 us run, so the Q 3000 shift printed
-  there is not a settled figure. The q_sensitivity row is judged at tt, where the run settles.
+  unloaded output, and the model's oscillation is still growing at the end of its 100 us run, so the model bench gives no Q 3000
+  shift there. The q_sensitivity row is judged at tt, where the run settles.
 
 ## Runs behind this datasheet
 

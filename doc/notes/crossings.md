@@ -80,7 +80,7 @@ everywhere, the model's margin is least at the fast cold crossings, where the cr
 and the handoff changes the envelope by 3% at most. At tt_low_hot, as at ss_hot, the amplifier's |Zt|
 of 187 kOhm leaves a loop gain of 1.13 at the pump's unloaded output with Q 3000, and the model's
 oscillation is still growing at the end of its 100 us run, so the 60% printed there is not a settled
-shift. The Q 3000 row is judged at typical only. The stretch THD row
+shift (the model bench now prints no shift where that run has not settled). The Q 3000 row is judged at typical only. The stretch THD row
 misses -25 dBc at ss_cold_fast_passives (-22.6 dBc), where the amplifier has the least headroom.
 
 ## Misses

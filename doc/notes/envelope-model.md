@@ -89,9 +89,9 @@ model's step_overshoot_pct.
 
 At ss_hot the loop gain at the unloaded output with Q 3000 is only 1.14, so the model's oscillation
 grows with a time constant near 7 us and is still growing at the end of the 100 us run (0.33 Vpp).
-The 29% that q_shift_pct reads there is that of an unsettled run, not a settled shift. The
-q_sensitivity row is judged at tt only, where the Q 3000 run settles within 2% at 8.9 us (ss_cold
-25 us, ff_hot 6.7 us). The step fit searches a grid whose steps are 13% apart, so the three detector time
+The 29% in the table is that of the unsettled run. The bench now prints q_shift_pct only when the
+Q 3000 run has settled, so it prints none at ss_hot. The q_sensitivity row is judged at tt only,
+where the Q 3000 run settles within 2% at 8.9 us (ss_cold 25 us, ff_hot 6.7 us). The step fit searches a grid whose steps are 13% apart, so the three detector time
 constants are resolved to that step. The model's overshoot after a 3% step agrees with the
 transistor step bench within 3 points at every corner.
 
