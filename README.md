@@ -26,7 +26,7 @@ VP. VP falls until the loop gain is one, where the sink current equals what the 
 ## Results
 
 <!-- results: written by doc/results_table.py from a signoff run's spec/values.csv -->
-Figures from the run of .ci/run on a fresh clone of commit 32414cc (signoff run -j 8 on 8 cores, 2026-12-23, 31.8 minutes in all). The column 'from' says where a row's figures come from: the model, the extracted layout of the amplifier (with the schematics of the other blocks), or the schematic of the block alone. A blank cell was not run there.
+Figures from the run of .ci/run on a fresh clone of commit 5d845c9 (signoff run -j 8 on 8 cores, 2026-12-23, 27.7 minutes in all). The column 'from' says where a row's figures come from: the model, the extracted layout of the amplifier (with the schematics of the other blocks), or the schematic of the block alone. A blank cell was not run there.
 
 | row | limit | unit | from | tt | ss_cold | ss_hot | ff_hot | other runs |
 |---|---|---|---|---|---|---|---|---|
@@ -128,7 +128,7 @@ demodulation window after the kick, and VP stays flat because the bench holds it
 unloaded output with the clock stopped.
 
 This runs the tests, the measurement tests first and then `signoff run` on every configuration
-in `signoff/`, and prints the open items (about 32 minutes on 8 cores):
+in `signoff/`, and prints the open items (28 to 32 minutes on 8 cores):
 
     bash .ci/setup && make test
 

@@ -109,7 +109,7 @@ schematic alone or the envelope model. A single bench can be rerun at one corner
 `signoff sim signoff/apuro.toml BENCH --corner CORNER -j 1`.
 
 <!-- results: written by doc/plots.py table from a signoff run's spec/values.csv -->
-Figures from the run of .ci/run on a fresh clone of commit 32414cc (signoff run -j 8 on 8 cores, 2026-12-23, 31.8 minutes in all).
+Figures from the run of .ci/run on a fresh clone of commit 5d845c9 (signoff run -j 8 on 8 cores, 2026-12-23, 27.7 minutes in all).
 
 | row | limit | unit | bench | from | tt | ss_cold | ss_hot | ff_hot | other runs |
 |---|---|---|---|---|---|---|---|---|---|
@@ -227,7 +227,7 @@ Each corner takes about 3 minutes on one core.
 | sum of the blocks | 2.875 | 2.129 | 2.126 | 3.917 | |
 | whole macro | 2.846 | 2.087 | 2.064 | 3.900 | handoff, vdda and vddp averaged from 1 us to the end of 2 us of settled closed loop (extracted amplifier) |
 
-The figures are those the benches printed in the sign-off run of commit 32414cc (the logs under
+The figures are those the benches printed in the sign-off run of commit 5d845c9 (the logs under
 `build/signoff/apuro/spec/BENCH/CORNER/`), whose circuits are those of this datasheet. The block runs do not share one
 operating state (the pump runs at 30 uA, while the settled load is 11.5 to 28.6 uA), so their sum differs from the
 whole macro by up to 3%. The specification's power limit of 5 mW applies at tt.

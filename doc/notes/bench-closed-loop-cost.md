@@ -71,7 +71,10 @@ among the project's rows.
 The whole run of .ci/run on a fresh clone of commit 32414cc, with nothing else on the machine,
 took 31.8 minutes on 8 cores (the spec check 1636 s, the planted faults 238 s) against the aim of
 30. Of one core's time, the handoff benches took 4384 s in all, the loop benches 2616 s and the
-equilibrium benches 2503 s. The three attempts leave the aim missed by 1.8 minutes. What remains
+equilibrium benches 2503 s. The next run, on a fresh clone of commit 5d845c9 (the same benches, the
+model bench then leaving out an unsettled Q 3000 shift), took 27.7 minutes (the spec check 1412 s,
+the faults 223 s) with every bench 12 to 16% faster, which is the spread between runs on this
+machine. The aim is met in the last run and missed by 1.8 minutes in the one before. What remains
 is set by the closed-loop runs, 2 us each at a 10 ps step on the extracted amplifier, which the
 architecture fixes, and by the model's fits, which the model bench and the handoff bench each run
 at their own corner.
