@@ -11,7 +11,7 @@ same windows, which removes its clock ripple.
 
 ## What failed
 
-The bench starts above the loop bench's kick by choice, and its first runs failed in two ways.
+The bench starts above the loop bench's kick by choice, and its first runs failed in three ways.
 
 - From the 1 mV kick of the loop bench the drive starts near 1 uV, where the solver's error at each
   clock edge outweighs it (note "Closed loop: the kick lost at tt"), and at ss_hot the run would
@@ -24,6 +24,10 @@ The bench starts above the loop bench's kick by choice, and its first runs faile
 - The run first lasted until the model's amplitude had settled. At ff_hot VP was then still
   falling, 1.99 V at 3 us against its settled 1.84 V, while the amplitude stood within 1% of its
   final value in both the model and the transistors. The run now also waits for VP.
+- The first ss_hot run stopped after its 9 us closed loop with "a window reaches outside the
+  record". The last demodulation window can end up to half a hop (5 ns) past the record, and VP's
+  window mean over the same centres refused it. The bench now drops the centres whose window ends
+  past the record, and the ss_hot run was repeated from the start with that fix.
 
 ## Results
 

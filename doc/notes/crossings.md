@@ -51,8 +51,10 @@ against its extracted loads, and the pump figures before the amplifier changed, 
 bench does not include. The detector and equilibrium rows come from the final state, with the
 pump's clock stopped in the detector bench (note "Detector bench: the pump's clock and the wells'
 diodes"). The equilibrium staircase has since been shortened to 120 ns a
-step (note "Closed-loop benches: run time with the extracted amplifier"), which moved the amplitude
-at tt by 0.03%, and was not rerun at the crossings. The closed-loop benches and the model bench are in
+step (note "Closed-loop benches: run time with the extracted amplifier"). Rerun with it at every
+crossing from commit 7042de6 (`signoff sim bench/crossings.toml equilibrium --samples 0 --corner
+C1,C2,... -j 1`), it gives 0.4945, 0.4813, 0.4909, 0.4794, 0.4906 and 0.4874 Vpp with steepness
+17.9, 23.0, 16.5, 20.5, 20.5 and 15.6, in the column order of the table. The closed-loop benches and the model bench are in
 the section "Closed loop at the crossings".
 
 ## Closed loop at the crossings
