@@ -10,12 +10,13 @@ from measure.trim import pick_code
 C0 = 13.35e-15
 
 
-def loads(current=None, output_test=False):
-    """C0 at both ports, the test current into res_sense, and an optional output probe."""
+def loads(current=None, output_test=False, pad=0.0):
+    """C0 at both ports with an optional pad on each, the test current into res_sense, and an
+    optional output probe."""
     drive = f" sin(0 {current} 940meg)" if current else ""
     lines = [
-        f"csense res_sense 0 {C0:.6g}",
-        f"cdrive res_drive 0 {C0:.6g}",
+        f"csense res_sense 0 {C0 + pad:.6g}",
+        f"cdrive res_drive 0 {C0 + pad:.6g}",
         f"iin 0 res_sense dc 0 ac {0 if output_test else 1}{drive}",
     ]
     if output_test:
@@ -23,7 +24,7 @@ def loads(current=None, output_test=False):
     return "\n".join(lines)
 
 
-def deck(corner, code, control, current=None, output_test=False):
+def deck(corner, code, control, current=None, output_test=False, pad=0.0):
     """The macro with its pump clock held, the amplifier loaded as in the loop."""
     return "\n".join([
         "Apuro amplifier bench",
@@ -32,7 +33,7 @@ def deck(corner, code, control, current=None, output_test=False):
         trim_pins(code, corner.vdd),
         clock(corner.vdd, running=False),
         macro(),
-        loads(current, output_test),
+        loads(current, output_test, pad),
         # Newton and gmin stepping miss the macro's operating point at ff_hot (the bias npn stalls
         # the transient fallback), so source stepping gets more steps and every node a 1e13 Ohm
         # shunt (0.1 pA/V). No resonator is in these decks for the shunt to damp.
@@ -51,8 +52,9 @@ def sweep_codes(corner):
     return magnitude, phase, inputs.real
 
 
-def sweep_impedances(corner):
-    """|Zt|, phase (deg, 0..360) and complex input impedance at 940 MHz for every code."""
+def sweep_impedances(corner, pad=0.0):
+    """|Zt|, phase (deg, 0..360) and complex input impedance at 940 MHz for every code, with an
+    optional pad capacitance added on each resonator pin."""
     control = []
     for code in range(8):
         for bit in (2, 1, 0):
@@ -70,7 +72,8 @@ def sweep_impedances(corner):
             f"echo zinimag_{code} = $&zinimag",
             "destroy all",
         ]
-    found = figures(corner.run("codes", deck(corner, 0, "\n".join(control))))
+    name = "codes_padded" if pad else "codes"
+    found = figures(corner.run(name, deck(corner, 0, "\n".join(control), pad=pad)))
     magnitude = np.array(need(found, *[f"zmag_{code}" for code in range(8)]))
     phase = np.array(need(found, *[f"zphase_{code}" for code in range(8)]))
     real = np.array(need(found, *[f"zin_{code}" for code in range(8)]))

@@ -20,6 +20,7 @@ AMPLITUDE = 0.25
 OFFSET = 100e3
 UNLOADED_Q = 6000
 PIN_LOAD = 10e-15
+PAD = 50e-15
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 TRIM_PINS = ("trim2", "trim1", "trim0")
 SUPPLIES = {"vdda", "vssa"}
@@ -111,6 +112,13 @@ def body(corner):
     report("phase_deg", phase[code])
     report("input_resistance_ohm", inputs[code].real)
     output, level = amplifier.output_impedance(corner, code)
+
+    # Pick the code again with a bond pad on each pin, as a user of the macro would
+    padded_magnitude, padded_phase, _ = amplifier.sweep_impedances(corner, pad=PAD)
+    padded_code = pick_code(padded_phase)
+    report("pad_trim_code", padded_code)
+    report("pad_transimpedance_kohm", padded_magnitude[padded_code] / 1e3)
+    report("pad_phase_deg", padded_phase[padded_code])
 
     # Take the 10 fF pin loads from the port impedances, since more operating points risk the bias npn
     report("phase_per_10ff_sense_deg", shunt_phase_shift(inputs[code], PIN_LOAD, CARRIER))

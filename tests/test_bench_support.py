@@ -54,3 +54,13 @@ def test_figures_and_missing_ones():
     assert need(found, "zmag_0") == [6.5e5]
     with pytest.raises(SimulationError):
         need(found, "zphase_0")
+
+
+def test_pad_adds_to_c0_on_both_pins():
+    from bench.amplifier import C0, loads
+    plain = loads().splitlines()
+    padded = loads(pad=50e-15).splitlines()
+    assert plain[0] == f"csense res_sense 0 {C0:.6g}"
+    assert padded[0] == f"csense res_sense 0 {C0 + 50e-15:.6g}"
+    assert padded[1] == f"cdrive res_drive 0 {C0 + 50e-15:.6g}"
+    assert padded[2:] == plain[2:]

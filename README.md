@@ -146,7 +146,7 @@ find their own trim code and VP_eq.
 
 | bench | kind | what it prints |
 |---|---|---|
-| tia_ac | command | transimpedance and phase of every trim code at 940 MHz in the macro, the code nearest 180 degrees, the largest trim step, headroom, compression at 0.6 Vpp, Ro, Rin, the phase shift per 10 fF on each pin, the amplifier's power and a Leeson estimate |
+| tia_ac | command | transimpedance and phase of every trim code at 940 MHz in the macro, the code nearest 180 degrees, the largest trim step, the code, phase and transimpedance picked again with 50 fF more on each pin, headroom, compression at 0.6 Vpp, Ro, Rin, the phase shift per 10 fF on each pin, the amplifier's power and a Leeson estimate |
 | tia_step | deck | settling after a small input step and the phase margin of each local loop |
 | detector | deck | overshoot, attack and decay after amplitude steps of 0.4, 0.6 and 0.4 Vpp |
 | pump | deck | unloaded output, output resistance, hv stress, VP ripple, vssp bounce and power |
