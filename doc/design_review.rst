@@ -228,3 +228,55 @@ it. Figures are from the schematic.
        amplitude handed over.
      - ``handoff`` at every corner, from the envelope model's settled state fitted at that
        corner.
+   * - 21
+     - The amplifier's 180 degrees come from seven lags near 940 MHz, so its untrimmed
+       phase spreads 70 degrees and the plan's dominant pole sits on a node that this
+       design holds at low impedance.
+     - At tt, code 4, the lag splits into 59.6 degrees in the input follower, 19.1 in the
+       mirror, 13.7 in the cascode, 19.1 and 30.0 in the first stage, 20.1 in the follower
+       and 22.8 in the output stage. The first stage alone spreads 35 degrees, and the
+       cascode output feeds that stage's shunt-feedback input, whose resistance
+       R_F/(1 + A) caps the node's lag.
+     - High
+     - Open. The plan now sets a lag budget by stage: the input and mirrors 20 degrees at
+       most, the cascode output dominant (80 to 90 degrees) and loaded by a gate, the trim
+       on a later stage, the follower and output stage 25 degrees together, and an
+       untrimmed spread of 45 degrees at most. A first signal path in that order is
+       recorded in the note "Sustaining amplifier: a signal path by lag budget, first
+       attempt"; the present amplifier is unchanged.
+     - ``transimpedance``, ``phase``, ``trim_spare`` and ``trim_step`` at every corner,
+       and ``tia_ac`` once at the crossings.
+   * - 22
+     - The layout costs 40 to 47% of the transimpedance.
+     - Schematic to extracted after trim: 589 to 348 kOhm at tt, 426 to 246 at ss_cold,
+       344 to 182 at ss_hot and 571 to 374 at ff_hot. The devices stand in one row under
+       13 full-width routing tracks (249 by 77 um, 691 fF of wiring).
+     - High
+     - A floorplan in signal-flow order, the high-impedance nodes short, no full-width
+       tracks. The extracted abs(Zt) must stay within 12% of the schematic's.
+     - ``transimpedance`` on the extracted amplifier at every corner, against
+       ``tia_ac`` on the schematic (``--schematic``); the note "Sustaining amplifier:
+       layout".
+   * - 23
+     - The oscillator does not tolerate a user's bond pads.
+     - The datasheet's own table allows 2 fF on res_sense and 3 fF on res_drive. With
+       80 fF on each pin the last code gives 149 degrees at tt and 98 at ss_hot, and a
+       resonator with pads, a lower Q and feedthrough settles 89 ppm off at tt and does
+       not oscillate at ss_hot.
+     - High
+     - Open. Rin and Ro of about 0.5 kOhm at 940 MHz are needed. ``tia_ac`` now picks the
+       code again with 50 fF more on each pin, and a project row judges that phase.
+     - ``pad_phase`` (project row, 170 to 190 degrees at every corner), with
+       ``input_resistance`` and ``tia_ac.output_resistance_ohm``.
+   * - 24
+     - The sign-off costs more CPU time than a small machine can give CI.
+     - 186 CPU minutes for the whole run, 27 minutes on 8 cores: handoff 12.9 to 17.5
+       minutes a corner and loop 8.1 to 9.5. A machine of 2 cores needs over 90 of CI's
+       120 minutes, and a start from en at a 10 ps step would add 20 to 44 minutes a
+       corner.
+     - High
+     - Each closed-loop run at most 5 CPU minutes and the whole run at most 150, with the
+       mode changes of the enable pin on short transients and the restart of the
+       oscillation from the model.
+     - The CPU minutes of every bench folder of a whole ``signoff run``, recorded in the
+       note "Sign-off run: CPU time by bench".
