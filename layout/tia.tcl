@@ -19,9 +19,10 @@ set row_top 0.0
 set unit_limit 40.0
 
 # Nets that cost the most transimpedance per fF at 940 MHz, then the rest of the signal path
-set sensitive {cs1_in rgc_out cs1_out fvf_gate fb_a}
-set signal_path {res_sense mirror_n rgc_in rgc_shift rgc_gate cs1_mid seg_a seg_e sf_out
+set sensitive {cs1_in seg_e cs1_out rgc_gate rgc_out fvf_gate fb_a}
+set signal_path {res_sense mirror_n rgc_in rgc_shift cs1_mid seg_a seg_b seg_c seg_d sf_out
     cs2_gn cs2_gp res_drive}
+set groups {}
 
 # Read device sizes from the schematic netlist
 proc to_microns {value} {
@@ -93,17 +94,29 @@ proc claim_column {x} {
     lappend claimed $x
 }
 
-proc free_column {low high} {
+# Free column between low and high, nearest to target when one is given
+proc free_column {low high {target ""}} {
     global claimed
+    set best ""
     for {set x $low} {$x <= $high} {set x [expr {$x + 0.005}]} {
         set x [on_grid $x]
         set clear 1
         foreach other $claimed {
             if {abs($other - $x) < 0.595} { set clear 0; break }
         }
-        if {$clear} { return $x }
+        if {!$clear} continue
+        if {$target eq ""} { return $x }
+        if {$best eq "" || abs($x - $target) < abs($best - $target)} { set best $x }
     }
+    if {$best ne ""} { return $best }
     error "no free column between $low and $high"
+}
+
+# Start a group of the floorplan a little apart from the last one
+proc group {name} {
+    global cursor groups
+    if {[llength $groups]} { set cursor [expr {$cursor + 1.0}] }
+    lappend groups [list $name $cursor]
 }
 
 proc add_drop {x top net {layer metal3}} {
@@ -394,8 +407,8 @@ proc series {names nets} {
 }
 
 # Place a cap_cmim with its plates brought down on Metal4 risers, either under its
-# own plate or, for one stacked above another, in the gap on its left
-proc capacitor {name top bottom x y {aside 0}} {
+# own plate nearest the given x, or, for one stacked above another, in the gap on its left
+proc capacitor {name top bottom x y {aside 0} {top_target ""} {bottom_target ""}} {
     set width [to_microns [size_of $name w]]
     set length [to_microns [size_of $name l]]
     box $x $y $x $y
@@ -416,7 +429,7 @@ proc capacitor {name top bottom x y {aside 0}} {
         set bottom_x [free_column [expr {$x - 2.0}] [expr {$x - 0.3}]]
         paint_box metal5 [expr {$bottom_x - 0.25}] [expr {$y + 0.05}] [expr {$x + 0.1}] [expr {$y + 0.55}]
     } else {
-        set bottom_x [free_column [expr {$x + 4.0}] [expr {$x + $side - 0.5}]]
+        set bottom_x [free_column [expr {$x + 4.0}] [expr {$x + $side - 0.5}] $bottom_target]
     }
     cut via4 $bottom_x [expr {$y + 0.3}]
     add_drop $bottom_x [expr {$y + 0.3}] $bottom metal4
@@ -428,7 +441,7 @@ proc capacitor {name top bottom x y {aside 0}} {
         set top_x [free_column [expr {$x - 2.0}] [expr {$x - 0.3}]]
         paint_box metal5 [expr {$top_x - 0.25}] [expr {$y - 1.4}] [expr {$tab_x + 0.41}] [expr {$y - 0.7}]
     } else {
-        set top_x [free_column [expr {$tab_x + 0.8}] [expr {$x + $side - 0.5}]]
+        set top_x [free_column [expr {$tab_x + 0.8}] [expr {$x + $side - 0.5}] $top_target]
         paint_box metal5 [expr {$tab_x - 0.41}] [expr {$y - 1.4}] [expr {$top_x + 0.25}] [expr {$y - 0.7}]
     }
     paint_box metal6 [expr {$tab_x - 0.85}] [expr {$y - 1.75}] [expr {$tab_x + 0.85}] [expr {$y + 1.5}]
@@ -438,23 +451,8 @@ proc capacitor {name top bottom x y {aside 0}} {
     return $side
 }
 
-# Bias
-transistor MBIAS ibias ibias vssa vssa
-transistor MPREF pbias ibias vssa vssa
-transistor MPTR pbias_ptat ibias vssa vssa
-transistor MPTF pbias_ptat nbias vssa vssa
-transistor MNB nbias nbias vssa vssa
-transistor MPREFH pbias_hi nbias vssa vssa
-transistor MVT vr_d vr_a vssa vssa
-transistor MVF pbias vr_d vr_a vssa
-resistor RVT vr_a vssa
-transistor MVR1 vr_d pbias_ptat vdda vdda
-transistor MNBS nbias pbias vdda vdda
-transistor MPBIAS pbias pbias vdda vdda
-transistor MPBIASH pbias_hi pbias_hi vdda vdda
-transistor MPTD pbias_ptat pbias_ptat vdda vdda
-
 # Input follower and its replica
+group input
 transistor MREPD fvf_rep fvf_rep vdda vdda 8  ;# twice the schematic's fingers, to keep the row low
 transistor MREPC fvf_bias fvf_bias fvf_rep vdda
 resistor RREP fvf_bias vssa
@@ -463,38 +461,62 @@ transistor MFVC fvf_gate fvf_bias res_sense vdda
 transistor MIN res_sense fvf_gate vdda vdda
 transistor MMIR mirror_n fvf_gate vdda vdda
 
+# Bias lines
+group bias
+transistor MBIAS ibias ibias vssa vssa
+transistor MPREF pbias ibias vssa vssa
+transistor MVT vr_d vr_a vssa vssa
+transistor MVF pbias vr_d vr_a vssa
+resistor RVT vr_a vssa
+transistor MVR1 vr_d pbias_ptat vdda vdda
+transistor MNB nbias nbias vssa vssa
+transistor MNBS nbias pbias vdda vdda
+transistor MPBIAS pbias pbias vdda vdda
+
 # Mirror and regulated cascode
+group mirror
 dummy_mos MDUMMY1 MMD
 interdigitated MMDO MMD MMO mirror_n vssa {mirror_n rgc_in mirror_n}
 dummy_mos MDUMMY2 MMD
 transistor MCAS rgc_out rgc_gate rgc_in vssa
+group booster
 transistor MBST rgc_gate rgc_shift vssa vssa
+transistor MBSTL rgc_gate pbias vdda vdda 2  ;# two fingers put the booster nodes on one inner strip
+transistor MBSFS rgc_shift pbias vdda vdda 2
 transistor MBSF vssa rgc_in rgc_shift rgc_shift
-transistor MBSFS rgc_shift pbias vdda vdda 2  ;# two fingers put the booster nodes on one inner strip
-transistor MBSTL rgc_gate pbias vdda vdda 2
+group load
 transistor MRGCL rgc_out rgc_lp vdda vdda
 resistor RRGC rgc_out rgc_lp
 
-# First stage, feedback and trim
+# Cascode gate feed, under CRGC
+group gate_feed
+transistor MCGD cs1_cgd cs1_cgd vssa vssa
+resistor RCG cs1_cg cs1_cgd
+resistor RCGT cs1_cg vdda
+
+# First stage and follower
+group first_stage
 transistor MSHIFT cs1_in ibias vssa vssa
 transistor MCS1 cs1_mid cs1_in vssa vssa
 transistor MCS1C cs1_out cs1_cg cs1_mid vssa 4  ;# even finger counts put cs1_out on inner strips only
 transistor MCS1L cs1_out pbias_hi vdda vdda 4
-transistor MCGD cs1_cgd cs1_cgd vssa vssa
-resistor RCG cs1_cg cs1_cgd
-resistor RCGT cs1_cg vdda
-resistor RFB cs1_out fb_a
-resistor RFBDC fb_a cs1_in
-transistor MSW2 seg_a trim2 seg_b vssa
-transistor MSW1 seg_b trim1 seg_c vssa
-transistor MSW0 seg_c trim0 seg_d vssa
-resistor RDUMMY1 vssa vssa RSEG0
-series {RSEG4A RSEG4B RSEG4C RSEG4D RSEG2A RSEG2B RSEG1 RSEG0} {seg_a {} {} {} seg_b {} seg_c seg_d seg_e}
-resistor RDUMMY2 vssa vssa RSEG0
-resistor RRET seg_e vssa
-
-# Follower and output stage
 transistor MSF vdda cs1_out sf_out vssa
+
+# Feedback and trim
+group feedback
+resistor RFBDC fb_a cs1_in
+resistor RFB cs1_out fb_a
+group trim
+resistor RRET seg_e vssa
+resistor RDUMMY2 vssa vssa RSEG0
+series {RSEG0 RSEG1 RSEG2B RSEG2A RSEG4D RSEG4C RSEG4B RSEG4A} {seg_e seg_d seg_c {} seg_b {} {} {} seg_a}
+resistor RDUMMY1 vssa vssa RSEG0
+transistor MSW0 seg_c trim0 seg_d vssa
+transistor MSW1 seg_b trim1 seg_c vssa
+transistor MSW2 seg_a trim2 seg_b vssa
+
+# Follower sink and output stage
+group output
 transistor MSFS sf_out nbias vssa vssa
 transistor MCS2D cs2_bn cs2_bn vssa vssa
 transistor MCS2DS cs2_bn pbias_ptat vdda vdda
@@ -502,10 +524,19 @@ resistor RBN cs2_bn cs2_gn
 transistor MCS2N res_drive cs2_gn vssa vssa
 transistor MCS2P res_drive cs2_gp vdda vdda
 resistor RF2 res_drive cs2_gp
+
+# Bias lines of the first and output stages
+group bias_out
+transistor MPTR pbias_ptat ibias vssa vssa
+transistor MPTF pbias_ptat nbias vssa vssa
+transistor MPTD pbias_ptat pbias_ptat vdda vdda
+transistor MPREFH pbias_hi nbias vssa vssa
+transistor MPBIASH pbias_hi pbias_hi vdda vdda
 set row_right [expr {$cursor + 1.0}]
 set row_left -1.0
+lappend groups [list end $cursor]
 
-# Capacitors over the devices, stacked in columns above the nets they serve
+# Mean x of the drops of some nets
 proc preferred_x {nets} {
     global drops
     set sum 0.0
@@ -517,61 +548,75 @@ proc preferred_x {nets} {
             incr count
         }
     }
+    if {$count == 0} { return "" }
     return [expr {$sum / $count}]
 }
 
-set capacitors {}
+proc signal_nets {nets} {
+    return [lsearch -all -inline -not -regexp $nets {^vdd|^vss}]
+}
+
+# Capacitors in columns over the row, a signal capacitor alone at the foot of its
+# column over its own nodes, bias capacitors stacked where there is room
+set plates [dict create]
 foreach {name top bottom} {
     CBN nbias vssa   CBP pbias vdda   CBPH pbias_hi vdda   CBPT pbias_ptat vdda
     CVR vr_d vssa   CBF fvf_bias vdda   CLP rgc_lp vdda   CRGC rgc_out cs1_in
     CBCG cs1_cg vssa   CTOP fb_a seg_a   CBOT seg_e cs1_in   CCN sf_out cs2_gn
     CCP sf_out cs2_gp
 } {
-    set signals [lsearch -all -inline -not -regexp [list $top $bottom] {^vdd|^vss}]
-    lappend capacitors [list $name $top $bottom [preferred_x $signals]]
+    dict set plates $name [list $top $bottom]
 }
-set largest 0.0
-foreach entry $capacitors {
-    set largest [expr {max($largest, [to_microns [size_of [lindex $entry 0] w]] + 1.2)}]
-}
-set cap_top [expr {$row_bottom + 2.0 + 2 * ($largest + 2.8)}]
-# Group the capacitors into columns, with one on a sensitive net at the foot of its
-# column, where its risers are shortest
-set columns {}
-set column {}
-set height 0.0
-foreach entry [lsort -real -index 3 $capacitors] {
-    set side [expr {[to_microns [size_of [lindex $entry 0] w]] + 1.2}]
-    if {$height + $side > $cap_top - $row_bottom - 2.0} {
-        lappend columns $column
-        set column {}
-        set height 0.0
-    }
-    if {[lsearch -exact $sensitive [lindex $entry 1]] >= 0 || [lsearch -exact $sensitive [lindex $entry 2]] >= 0} {
-        set column [linsert $column 0 $entry]
-    } else {
-        lappend column $entry
-    }
-    set height [expr {$height + $side + 2.8}]
-}
-lappend columns $column
+set stacks {{CBF} {CBN CBP CVR} {CLP} {CRGC} {CBCG} {CBOT} {CTOP} {CCN} {CCP} {CBPT CBPH}}
 
-set column_x [expr {$row_left + 1.6}]
-foreach column $columns {
+# Columns as close to their nets as they can stand, at least 2.6 um apart
+set columns {}
+foreach stack $stacks {
     set width 0.0
-    foreach entry $column {
-        set width [expr {max($width, [to_microns [size_of [lindex $entry 0] w]] + 1.2)}]
+    foreach name $stack {
+        set width [expr {max($width, [to_microns [size_of $name w]] + 1.2)}]
     }
-    set wanted [lindex $column 0 3]
-    set column_x [on_grid [expr {max($column_x, min($wanted - $width / 2.0, $row_right - $width))}]]
-    set column_y [expr {$row_bottom + 2.0}]
-    foreach entry $column {
-        lassign $entry name top bottom
-        set side [capacitor $name $top $bottom $column_x $column_y [expr {$column_y > $row_bottom + 2.0}]]
-        set column_y [expr {$column_y + $side + 2.8}]
-    }
-    set column_x [expr {$column_x + $width + 2.6}]
+    set wanted [preferred_x [signal_nets [dict get $plates [lindex $stack 0]]]]
+    lappend columns [list $stack $width [expr {$wanted - $width / 2.0}]]
 }
+set columns [lsort -real -index 2 $columns]
+set clusters {}
+foreach column $columns {
+    lassign $column stack width wanted
+    lappend clusters [list [list $column] $wanted [expr {$width + 2.6}] $wanted 1]
+    while {[llength $clusters] > 1} {
+        lassign [lindex $clusters end-1] members start span total count
+        lassign [lindex $clusters end] more other extra total2 count2
+        if {$start + $span <= $other} break
+        set total [expr {$total + $total2 - $count2 * $span}]
+        set count [expr {$count + $count2}]
+        set merged [list [concat $members $more] [expr {$total / $count}] [expr {$span + $extra}] $total $count]
+        set clusters [lreplace $clusters end-1 end $merged]
+    }
+}
+set column_x [expr {$row_left + 1.6}]
+set placed {}
+foreach cluster $clusters {
+    lassign $cluster members start
+    set x [expr {max($column_x, $start)}]
+    foreach column $members {
+        lassign $column stack width
+        lappend placed [list $stack [on_grid $x]]
+        set x [expr {$x + $width + 2.6}]
+    }
+    set column_x $x
+}
+foreach column $placed {
+    lassign $column stack x
+    set y [expr {$row_bottom + 2.0}]
+    foreach name $stack {
+        lassign [dict get $plates $name] top bottom
+        set side [capacitor $name $top $bottom $x $y [expr {$y > $row_bottom + 2.0}] \
+            [preferred_x [signal_nets $top]] [preferred_x [signal_nets $bottom]]]
+        set y [expr {$y + $side + 2.8}]
+    }
+}
+set row_right [expr {max($row_right, $column_x)}]
 
 # Substrate tap under the row, tied to vssa
 set tap_y [expr {$row_bottom - 1.2}]
@@ -585,7 +630,7 @@ for {set x [expr {$row_left + 0.5}]} {$x < $row_right - 10.0} {set x [expr {$x +
     add_drop $tap_x $tap_y vssa
 }
 
-# Bus: one Metal2 track per net span, packed from the left
+# Local tracks: one Metal2 track per net span, packed from the left
 set spans [dict create]
 foreach drop $drops {
     lassign $drop x top net
@@ -603,7 +648,7 @@ dict for {net span} $spans {
 }
 
 # Pack the sensitive nets first and the rest of the signal path next, so that they
-# take the tracks nearest the row
+# take the tracks nearest the row, and the bias lines last
 set passes [list {} {} {}]
 foreach entry [lsort -real -index 1 $signals] {
     set net [lindex $entry 0]
@@ -674,7 +719,22 @@ foreach drop $drops {
     }
 }
 
-# Ports and probed nets, labelled on their tracks
+# Resonator pins on Metal3 stubs down to the lower edge of the cell
+set cell_bottom [expr {$supply_y + 0.4}]
+foreach net {res_sense res_drive} {
+    lassign [dict get $track_of $net] index low high
+    set y [dict get $track_y $index]
+    set x [free_column [expr {$low - 1.0}] [expr {$high + 1.0}] [expr {$net eq "res_sense" ? $low : $high}]]
+    claim_column $x
+    paint_box metal2 [expr {min($x, $low) - 0.15}] [expr {$y - 0.11}] [expr {max($x, $high) + 0.15}] [expr {$y + 0.11}]
+    paint_box metal3 [expr {$x - 0.15}] $cell_bottom [expr {$x + 0.15}] [expr {$y + 0.15}]
+    cut via2 $x $y
+    box [on_grid [expr {$x - 0.15}]] [on_grid $cell_bottom] [on_grid [expr {$x + 0.15}]] [on_grid [expr {$cell_bottom + 0.3}]]
+    label $net c metal3
+    port make
+}
+
+# Other ports and the probed nets, labelled on their tracks
 proc label_track {net is_port} {
     global track_of track_y
     lassign [dict get $track_of $net] index low high
@@ -683,7 +743,7 @@ proc label_track {net is_port} {
     label $net c metal2
     if {$is_port} { port make }
 }
-foreach net {vdda vssa res_sense res_drive trim2 trim1 trim0 ibias} {
+foreach net {vdda vssa trim2 trim1 trim0 ibias} {
     label_track $net 1
 }
 foreach net {fvf_gate rgc_in rgc_out rgc_shift cs1_in cs1_mid cs1_out sf_out cs2_gp cs2_gn vr_a} {
@@ -698,12 +758,18 @@ foreach entry $cuts {
 
 # Report and write the cell
 select top cell
-set lengths {}
-foreach net {res_sense res_drive} {
-    lassign [dict get $spans $net] low high
-    lappend lengths "$net [format %.1f [expr {$high - $low}]] um"
+set extents {}
+foreach this [lrange $groups 0 end-1] next [lrange $groups 1 end] {
+    lappend extents "[lindex $this 0] [format %.1f [lindex $this 1]]..[format %.1f [lindex $next 1]]"
 }
-puts "tia: [llength $drops] drops, [llength $track_ends] signal tracks, [join $lengths {, }], bounding box [box values]"
+set lengths {}
+foreach net {cs1_in seg_e cs1_out rgc_gate rgc_out fvf_gate fb_a sf_out res_drive} {
+    lassign [dict get $spans $net] low high
+    lappend lengths "$net [format %.1f [expr {$high - $low}]]"
+}
+puts "groups: [join $extents {, }]"
+puts "spans (um): [join $lengths {, }]"
+puts "tia: [llength $drops] drops, [llength $track_ends] local tracks, bounding box [box values]"
 save tia
 gds write tia.gds
 quit -noprompt
