@@ -17,6 +17,7 @@ set claimed {}
 set previous ""
 set row_top 0.0
 set unit_limit 40.0
+set cap_floor 12.5
 
 # Nets that cost the most transimpedance per fF at 940 MHz, then the rest of the signal path
 set sensitive {cs1_in seg_e cs1_out rgc_gate rgc_out fvf_gate fb_a}
@@ -567,7 +568,7 @@ foreach {name top bottom} {
 } {
     dict set plates $name [list $top $bottom]
 }
-set stacks {{CBF} {CBN CBP CVR} {CLP} {CRGC} {CBCG} {CBOT} {CTOP} {CCN} {CCP} {CBPT CBPH}}
+set stacks {{CBF CVR} {CBN CBP} {CLP CBCG} {CRGC} {CBOT} {CTOP} {CCN} {CCP} {CBPT CBPH}}
 
 # Columns as close to their nets as they can stand, at least 2.6 um apart
 set columns {}
@@ -608,10 +609,10 @@ foreach cluster $clusters {
 }
 foreach column $placed {
     lassign $column stack x
-    set y [expr {$row_bottom + 2.0}]
+    set y [expr {$row_bottom + $cap_floor}]
     foreach name $stack {
         lassign [dict get $plates $name] top bottom
-        set side [capacitor $name $top $bottom $x $y [expr {$y > $row_bottom + 2.0}] \
+        set side [capacitor $name $top $bottom $x $y [expr {$y > $row_bottom + $cap_floor}] \
             [preferred_x [signal_nets $top]] [preferred_x [signal_nets $bottom]]]
         set y [expr {$y + $side + 2.8}]
     }
