@@ -236,11 +236,11 @@ whole macro by up to 3%. The specification's power limit of 5 mW applies at tt.
 
 | block | area (um²) | source |
 |---|---|---|
-| tia | 19 320 (249.3 x 77.5 um) | bounding box of the drawn layout, build/layout/tia.gds |
+| tia | 22 480 (259.3 x 86.7 um) | bounding box of the drawn layout, build/layout/tia.gds |
 | detector | 472 | summed device area of the schematic, an estimate |
 | pump | 39 915 | summed device area of the schematic, an estimate |
 | bias | 952 | summed device area of the schematic, an estimate |
-| macro | about 60 700 | drawn amplifier plus the three estimates |
+| macro | about 63 800 | drawn amplifier plus the three estimates |
 
 Only the amplifier is drawn. For the other blocks the figure is the sum of MOS gate areas (W x L), capacitor plates
 and resistor bodies, which leaves out routing, spacing, wells and guard rings, so the drawn blocks will be larger. As
