@@ -169,7 +169,7 @@ when the run stops early. The envelope is demodulated at the bare resonator's fr
 |---|---|
 | `xschem/` | leaf schematics and symbols |
 | `spice/` | the level above |
-| `bench/` | resonator model, decks, command benches, the make main follower, and the configurations run outside CI (`crossings.toml`, `capture.toml`, `datasheet.toml`) |
+| `bench/` | resonator model, decks, command benches, the make main follower, and the configurations run outside CI (`crossings.toml`, `capture.toml`, `datasheet.toml`, and `design.toml` with the amplifier's lag by stage) |
 | `layout/` | Magic Tcl for the amplifier |
 | `model/` | the envelope model in Verilog-A, compiled by `make model` with OpenVAF |
 | `measure/` | measurement code shared by the benches |
