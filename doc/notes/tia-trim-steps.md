@@ -17,3 +17,14 @@ where n is the number of unit segments (9.48 um by 0.5 um rppd) left in the bran
 The segments are now built from one unit, 9.48 um by 0.5 um, repeated in series: four for bit 2, two for bit 1, one for bit 0 and one fixed. They match when drawn. The split adds the contact resistance of the extra instances, and the largest step at ss_hot is 18.3 degrees (signoff sim signoff/apuro.toml tia_ac --corner ss_hot, trim_step_max_deg). The unit is now 5.2 um, which moves the extracted amplifier's picked code away from code 7 at tt, ss_cold and ff_hot. The largest step on the extracted amplifier is 15.9 to 19.1 degrees over tt, ss_cold, ss_hot and ff_hot (see the note "Sustaining amplifier: sizing against the extracted loads").
 
 The step law is not fixed. Uniform steps need a trim whose phase is linear in the switched conductance, which needs the constant of the law to be small against the trimmed resistance. That comes with the signal path described in the note on the phase spread.
+
+## Sized segments
+
+Segments of other sizes than 4, 2 and 1 units do not rescue this law. With the law of the circuit before the resize,
+a search over every unit length from 1 to 30 um, segments of up to 9, 19 and 59 units (bit 0 smallest, each larger
+than the ones below it together, so that the codes stay in order) and a fixed part of up to 7 units found no set
+whose eight codes are all 7 degrees or more apart. Steps within a ratio of 1.43 (7 to 10 degrees) need the
+resistance at the last code to be within 1.2 times that at the first, so a 60 degree range needs
+K/(base + c) of 360 degrees or more. This stage gives K/c = 121.7 degrees whatever the unit, so the first stage
+must be about three times as sensitive to its trimmed resistance before any segment sizing can meet the steps.
+A single pole fares worse (note "Sustaining amplifier: a signal path by lag budget, first attempt").
