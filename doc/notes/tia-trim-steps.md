@@ -27,4 +27,9 @@ whose eight codes are all 7 degrees or more apart. Steps within a ratio of 1.43 
 resistance at the last code to be within 1.2 times that at the first, so a 60 degree range needs
 K/(base + c) of 360 degrees or more. This stage gives K/c = 121.7 degrees whatever the unit, so the first stage
 must be about three times as sensitive to its trimmed resistance before any segment sizing can meet the steps.
-A single pole fares worse (note "Sustaining amplifier: a signal path by lag budget, first attempt").
+A single pole fares worse (note "Sustaining amplifier: a signal path by lag budget, first attempt"). Note that in a
+shunt-feedback stage the feedback resistance and the device's gm set the poles together, as gm/R_F, so a stage that
+is three times as sensitive to R_F is also three times as sensitive to gm. The present first stage already moves by
+24.7 degrees between ss_hot and ff_cold (note "Sustaining amplifier: a signal path by lag budget, first attempt"),
+which puts steps of 7 to 10 degrees and a trimmed stage that spreads 25 degrees at most in conflict unless its gm is
+held far steadier over the corners than by the present bias.
