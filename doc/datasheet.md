@@ -22,10 +22,18 @@ the amplitude keeps this slow loop stable.
 | pump | Three cross-coupled sg13_hv stages with 0.6 pF flying capacitors in isolated p-wells, driven by lv inverters from clk. A 78 kOhm output resistor feeds C_vp (15 pF to vssa), and a stacked hv sink mirrored from iload pulls VP down. |
 | bias | Weak-inversion beta multiplier with cascodes and start-up, giving 10 uA to the amplifier and the detector, and vref (0.149 V) from a scaled npn13G2 Vbe plus a PTAT current. |
 
+The start-up and settled figures above (VP at power-up, the growth time constant, VP_eq and the steepness S) come
+from the closed-loop, equilibrium and model benches of the sign-off run under Results. That run simulated the earlier
+single-row layout of the amplifier, and these benches were not rerun after the redraw.
+
 ![Amplifier layout](tia_layout.png)
 
-The amplifier is the only drawn block (doc/layout_png.py on build/layout/tia.gds). The other three blocks exist as
-schematics, and every result below that involves them is from their schematics.
+The amplifier is the only drawn block (doc/layout_png.py on build/layout/tia.gds). It is drawn as groups in signal
+order, as the design note "Sustaining amplifier: layout" describes, and this floorplan replaced an earlier single-row
+layout. The amplifier's own figures (the trim codes, the pin loads, Rin, Ro, the pads and its power) were rerun on
+the extracted amplifier as now drawn. The closed-loop results, the capture, the whole macro's power and the envelope
+model were taken with the single-row layout and were not rerun, and each section says where its figures come from.
+The other three blocks exist as schematics, and every result below that involves them is from their schematics.
 
 ## Pins
 
@@ -35,16 +43,18 @@ schematics, and every result below that involves them is from their schematics.
 | vssa | supply | analog ground | ground | also returns C_vp |
 | vddp | supply | pump, 1.08 to 1.32 V | separate supply pin | 0.18 to 0.32 mW with 30 uA of sink load |
 | vssp | supply | pump ground | ground | pump drivers and sink |
-| res_sense | input | vdda | resonator sense electrode | Rin 1.1 to 1.9 kOhm at 940 MHz, held near vdda - 0.35 V |
-| res_drive | output | vdda | resonator drive electrode | Ro 0.96 to 1.22 kOhm, 0.37 to 0.66 V DC, 0.5 Vpp at equilibrium |
+| res_sense | input | vdda | resonator sense electrode | Rin 1.16 to 1.96 kOhm at 940 MHz, held near vdda - 0.35 V |
+| res_drive | output | vdda | resonator drive electrode | Ro 0.94 to 1.18 kOhm, 0.37 to 0.66 V DC, 0.5 Vpp at equilibrium |
 | vp | output | 1.0 to 5.0 V | resonator body | 90 to 105 kOhm source with C_vp of 15 pF inside, ripple under 10.1 mV pp |
 | clk | input | vddp | 100 MHz clock, vddp levels | one lv inverter (2 um pMOS, 1 um nMOS at 0.13 um) |
 | trim2, trim1, trim0 | input | vdda | static levels, 0 or vdda | gates of the trim switches |
 
-The load figures are from the amplifier AC bench (Rin, Ro and the output level at the picked code), the handoff bench
-(VP ripple) and the envelope model's fit of the pump (source resistance) at the four corners below. Note that
-res_sense and res_drive already carry the resonator's own C0 of 13.35 fF in every run. Extra capacitance on either
-pin moves the phase, as shown under "Pin loads".
+Rin, Ro and the output level at the picked code are from the amplifier AC bench (tia_ac) on the extracted amplifier
+as now drawn, at the four corners below (see "Amplifier at 940 MHz" under Results). The VP ripple (handoff bench) and
+the source resistance (the envelope model's fit of the pump) are from the sign-off run under Results, which simulated
+the earlier single-row layout of the amplifier, and were not rerun. The supply figures are the block powers under
+Power. Note that res_sense and res_drive already carry the resonator's own C0 of 13.35 fF in every run. Extra
+capacitance on either pin moves the phase, as shown under "Pin loads".
 
 ## Operating conditions
 
@@ -79,34 +89,82 @@ Both run from `bench/datasheet.toml`, for example:
 
 ![Transimpedance of the trim codes](figures/transimpedance.png)
 
-The figure is from the extracted amplifier at tt, made by
-`python3 doc/plots.py transimpedance build/signoff/datasheet.sweeps.tt`. The codes at 940 MHz, with the resonator's
-C0 as the only pin load, are given in the next table for every corner. It was printed by
-`python3 doc/plots.py codes build/signoff/datasheet.sweeps.*` after the sweeps run at each corner, and it agrees with
-the amplifier AC bench (tia_ac) of the sign-off run to the printed digit.
+The figure is from the extracted amplifier as now drawn, at tt, made by
+`python3 doc/plots.py transimpedance build/signoff/datasheet.sweeps.tt` after the sweeps run above. The codes at
+940 MHz, with the resonator's C0 as the only pin load, are given in the next table for every corner. It was printed
+by `python3 doc/plots.py codes build/signoff/datasheet.sweeps.*` after the sweeps run at each corner on the extracted
+amplifier, and it agrees to the printed digit with the amplifier AC bench (tia_ac) rerun at the same corners.
 
 | code | tt abs(Zt) (kOhm) | tt phase (deg) | ss_cold abs(Zt) (kOhm) | ss_cold phase (deg) | ss_hot abs(Zt) (kOhm) | ss_hot phase (deg) | ff_hot abs(Zt) (kOhm) | ff_hot phase (deg) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 313.1 | 149.6 | 226.4 | 153.2 | 177.0 | 125.2 | 349.5 | 159.5 |
-| 1 | 316.1 | 152.4 | 226.6 | 155.3 | 177.5 | 127.1 | 351.1 | 162.7 |
-| 2 | 327.9 | 155.3 | 233.4 | 157.4 | 183.6 | 129.2 | 362.7 | 166.3 |
-| 3 | 326.0 | 161.0 | 231.0 | 161.6 | 183.0 | 133.0 | 355.4 | 172.5 |
-| 4 | 348.5 | 166.2 | 245.8 | 164.6 | 195.2 | 136.1 | 373.7 | 179.2 |
-| 5 | 348.1 | 175.5 | 247.0 | 171.2 | 198.4 | 142.3 | 361.8 | 189.0 |
-| 6 | 330.5 | 191.2 | 246.4 | 182.8 | 202.3 | 154.2 | 325.5 | 204.2 |
-| 7 | 258.5 | 210.2 | 215.0 | 199.6 | 182.2 | 171.8 | 245.3 | 220.1 |
+| 0 | 364.9 | 150.9 | 259.0 | 153.7 | 206.6 | 125.6 | 405.0 | 161.9 |
+| 1 | 366.8 | 154.1 | 258.5 | 156.1 | 206.9 | 127.7 | 404.1 | 165.5 |
+| 2 | 380.9 | 157.7 | 266.4 | 158.7 | 213.9 | 130.3 | 416.6 | 169.8 |
+| 3 | 373.8 | 163.9 | 261.6 | 163.1 | 211.8 | 134.5 | 401.6 | 176.3 |
+| 4 | 408.9 | 171.2 | 285.0 | 167.7 | 231.8 | 139.0 | 426.8 | 185.3 |
+| 5 | 398.9 | 181.8 | 283.2 | 175.2 | 233.5 | 146.4 | 401.3 | 195.8 |
+| 6 | 362.9 | 199.2 | 277.2 | 188.8 | 233.6 | 160.4 | 345.5 | 211.7 |
+| 7 | 264.0 | 216.5 | 227.2 | 205.7 | 196.5 | 178.5 | 247.5 | 225.3 |
 
-Note that ss_hot needs the last code, 7, and lands only 1.8 degrees inside the window there, so no spare code is
-left at low supply and high temperature. The steps between neighbouring codes are 16 to 19 degrees, so the phase
-after trim can sit up to half a step (9.5 degrees) from 180.
+The picked codes are 5 at tt and ss_cold, 7 at ss_hot and 3 at ff_hot. Note that ss_hot still needs the last code,
+which gives 178.5 degrees there, so no spare code is left at low supply and high temperature. The steps between
+neighbouring codes are 15.9 to 18.1 degrees, so the phase after trim can sit up to half a step (9.1 degrees) from 180.
 
 ## Results
 
-The figures come from the sign-off run named above the table, in which every bench that holds the amplifier
-simulates its extracted layout with the schematics of the other three blocks. The column "bench" names the bench of
-`signoff/apuro.toml` that made each figure, and "from" says whether it comes from the extracted amplifier, a block's
-schematic alone or the envelope model. A single bench can be rerun at one corner with
-`signoff sim signoff/apuro.toml BENCH --corner CORNER -j 1`.
+The amplifier's own figures at 940 MHz were rerun on the extracted amplifier as now drawn and are given first. Every
+other figure comes from the sign-off run named above the second table, which simulated the earlier single-row layout
+of the amplifier with the schematics of the other three blocks and was not rerun after the redraw. A single bench can
+be rerun at one corner with `signoff sim signoff/apuro.toml BENCH --corner CORNER -j 1`.
+
+### Amplifier at 940 MHz
+
+The amplifier AC bench (tia_ac) picks the code nearest 180 degrees with the resonator's C0 on both pins and the clock
+held, and measures the amplifier at that code. Every figure in the next table is from the extracted amplifier as now
+drawn, with the schematics of the other blocks, and was printed by
+
+    signoff sim signoff/apuro.toml tia_ac --corner CORNER --samples 0 -j 1 --out build/signoff/tia_ac.CORNER
+
+for CORNER of tt, ss_cold, ss_hot and ff_hot (the figures are in `spec/tia_ac/CORNER/command.log` of each run folder).
+
+| figure | row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|---|
+| picked code | trim_spare | 1 to 6 |  | 5 | 5 | 7 | 3 |
+| abs(Zt) at the code | transimpedance | min 300 | kOhm | 398.9 | 283.2 | 196.5 | 401.6 |
+| phase at the code | phase | 170 to 190 | deg | 181.8 | 175.2 | 178.5 | 176.3 |
+| largest step between neighbouring codes | trim_step | max 10 | deg | 17.4 | 16.9 | 18.1 | 15.9 |
+| Rin, real part at 940 MHz | input_resistance | max 1000 | Ohm | 1503 | 1157 | 1959 | 1505 |
+| Ro, real part at 940 MHz |  |  | Ohm | 1071 | 1180 | 1094 | 939 |
+| DC level of res_drive |  |  | V | 0.519 | 0.373 | 0.379 | 0.664 |
+| phase shift for 10 fF on res_sense |  |  | deg | -5.18 | -4.01 | -6.83 | -5.15 |
+| phase shift for 10 fF on res_drive |  |  | deg | -3.48 | -3.79 | -3.54 | -3.09 |
+| least Vds - Vdsat | headroom | min 50 | mV | 55.61 | 50.70 | 53.10 | 55.33 |
+| gain lost at 0.6 Vpp | compression | max 1 | dB | 0.373 | 0.783 | 1.014 | 0.410 |
+| amplifier's vdda power | amplifier_power | max 3 at tt | mW | 2.463 | 1.847 | 1.809 | 3.359 |
+| phase noise at 100 kHz, Leeson estimate | phase_noise (stretch) | max -110 | dBc/Hz | -101.3 | -104.9 | -107.1 | -100.8 |
+
+The transimpedance after trim is 7 to 15% above that of the single-row layout in the sign-off table below. Headroom
+and power equal the sign-off run's to the printed digit, because the extraction adds only capacitance and leaves the
+operating point unchanged. The code picked with a user's bond pads is given under "Pin loads". These rows miss their
+limits on the amplifier as now drawn and stay open:
+
+- transimpedance at ss_cold and ss_hot, 283.2 and 196.5 kOhm against the specification's 300 kOhm
+- compression at ss_hot, 1.01 dB against the project's 1 dB
+- trim_spare at ss_hot, which picks the last code, and trim_step at every corner, 15.9 to 18.1 degrees against the
+  project's 10
+- input_resistance at every corner, 1.16 to 1.96 kOhm against the project's 1 kOhm
+- pad_phase at ss_hot, 129.7 degrees against the project's 170 to 190 (see "Pin loads")
+- the stretch row phase_noise at every corner, -100.8 to -107.1 dBc/Hz against -110 dBc/Hz
+
+The mismatch rows of the amplifier (transimpedance_mismatch and phase_mismatch) were not rerun, so their spread in
+the sign-off table is that of the single-row layout.
+
+### Sign-off run
+
+The next table was taken with the earlier single-row layout of the amplifier and was not rerun after the redraw. Its
+tia_ac rows and its trim table are superseded by the table above, and its other rows still describe the single-row
+layout. The column "bench" names the bench of `signoff/apuro.toml` that made each figure, and "from" says whether it
+comes from the extracted amplifier, a block's schematic alone or the envelope model.
 
 <!-- results: written by doc/plots.py table from a signoff run's spec/values.csv -->
 Figures from the run of .ci/run on a fresh clone of commit 5d845c9 (signoff run -j 8 on 8 cores, 2026-12-23, 27.7 minutes in all).
@@ -156,17 +214,9 @@ judged at -40 C and 1.08 V with each corner's process. The table is written by
 
     python3 doc/plots.py table build/signoff/apuro/spec/values.csv "RUN"
 
-where RUN describes the sign-off run. These rows miss their limits in this run and stay open:
-
-- transimpedance at ss_cold and ss_hot, where the extracted amplifier gives 246.4 and 182.2 kOhm against 300 kOhm
-- compression at ss_hot, 1.03 dB against the project's 1 dB
-- trim_spare at ss_hot, which picks the last code, and trim_step at every corner, 15.9 to 19.1 degrees against the
-  project's 10
-- input_resistance at every corner, 1.13 to 1.92 kOhm against the project's 1 kOhm
-- the stretch rows thd at ss_hot (-23.6 dBc against -25 dBc) and phase_noise at every corner
-
-The oscillation still starts and settles at ss_cold and ss_hot, because VP_eq rises to 2.2 and 2.6 V there, which
-lowers the motional resistance to match the lower |Zt|.
+where RUN describes the sign-off run. Beside the amplifier rows above, the stretch row thd misses its limit in this
+run at ss_hot (-23.6 dBc against -25 dBc). The oscillation still starts and settles at ss_cold and ss_hot in this
+run, because VP_eq rises to 2.2 and 2.6 V there, which lowers the motional resistance to match the lower |Zt|.
 
 ### Equilibrium amplitude
 
@@ -174,7 +224,8 @@ lowers the motional resistance to match the lower |Zt|.
 
 The settled amplitude is the zero crossing of the pump's net current with VP held at VP_eq (equilibrium bench, with
 the extracted amplifier), at the four corners and for the 16 fixed-seed mismatch samples at tt. The figure was made by
-`python3 doc/plots.py amplitude build/signoff/apuro/spec/values.csv` from the same run as the table.
+`python3 doc/plots.py amplitude build/signoff/apuro/spec/values.csv` from the sign-off run. It was taken with the
+earlier single-row layout of the amplifier and was not rerun.
 
 ### Phase-noise and distortion figures
 
@@ -188,49 +239,67 @@ the loaded Q, the estimate is
 where QL is the resonator's Q of 6000 scaled by Rm/(Rm + Rin + Ro), with Rm equal to |Zt| at equilibrium. The
 estimate leaves out flicker noise upconverted by the amplifier's nonlinearity, the noise of VP and the pump's clock,
 and the clock's spurs. The thd row is measured on the transistor waveform of res_drive in the handoff bench, in its
-closed loop from the settled state.
+closed loop from the settled state. The phase_noise figures for the amplifier as now drawn are in the table under
+"Amplifier at 940 MHz". The thd figures are from the sign-off run with the earlier single-row layout and were not
+rerun.
 
 ## Pin loads
 
 Extra capacitance on a resonator pin shifts the amplifier's phase, and a different code can bring it back. The
 pin-load bench adds 1 to 200 fF on one pin at a time, beside the resonator's C0, runs the AC analysis of all eight
 codes at 940 MHz and keeps the code nearest 180 degrees. The figure shows the phase at that code. At a fixed code the
-first steps agree with the shift that the amplifier AC bench predicts from the port impedances (at tt, -1.8 degrees
-for 5 fF on res_drive in both, and -2.4 against -2.43 degrees for 5 fF on res_sense).
+first steps agree with the shift that the amplifier AC bench predicts from the port impedances (at tt and code 5,
+-5.18 degrees for 10 fF on res_sense and -3.48 degrees for 10 fF on res_drive, in both).
 
 ![Trimmed phase against pin load](figures/pin_load.png)
 
 | pin | largest extra capacitance, all four corners | next step of the sweep | largest at tt, ss_cold and ff_hot |
 |---|---|---|---|
-| res_sense | 2 fF | 3 fF (169.8 degrees at ss_hot) | 50 fF |
-| res_drive | 3 fF | 5 fF (169.9 degrees at ss_hot) | 100 fF |
+| res_sense | 10 fF | 15 fF (168.2 degrees at ss_hot) | 70 fF |
+| res_drive | 20 fF | 30 fF (168.8 degrees at ss_hot) | 200 fF, the whole sweep |
 
 ss_hot sets the limit because it already uses the last code. At the other three corners a code change absorbs the
 load over a much wider range. Note that the table judges the phase alone. The transimpedance at the picked code falls
-as the load grows (at tt to 276 kOhm with 50 fF on res_sense and to 167 kOhm with 100 fF on res_drive), which raises
+as the load grows (at tt to 270 kOhm with 70 fF on res_sense and to 119 kOhm with 200 fF on res_drive), which raises
 VP_eq and lowers the growth rate. The runs were
 
     signoff sim bench/datasheet.toml pin_load --corner CORNER --samples 0 -j 1 --out build/signoff/datasheet.pin_load.CORNER
     python3 doc/plots.py pin_load build/signoff/datasheet.pin_load.*
 
-for CORNER of tt, ss_cold, ss_hot and ff_hot, each on the extracted amplifier with the schematics of the other blocks.
-Each corner takes about 3 minutes on one core.
+for CORNER of tt, ss_cold, ss_hot and ff_hot, each on the extracted amplifier as now drawn with the schematics of the
+other blocks. Each corner takes 2 to 3 minutes on one core.
+
+Bond pads load both pins at once. The amplifier AC bench picks the code again with 50 fF more on each resonator pin
+together, beside C0, and the project row pad_phase judges the phase at that code. The next table gives that code with
+its transimpedance and phase, and Ro at the code picked without pads, from the tia_ac runs on the extracted amplifier
+as now drawn (named under "Amplifier at 940 MHz"). Every corner then needs the last code, so none keeps a spare. The
+phase falls outside 170 to 190 degrees at ss_hot (129.7 degrees), and ss_cold lands only 0.2 degrees inside the
+window. The transimpedance with pads is below 300 kOhm at every corner.
+
+| corner | code with pads | abs(Zt) with pads (kOhm) | phase with pads (deg) | Ro (Ohm) |
+|---|---|---|---|---|
+| tt | 7 | 231.9 | 176.1 | 1071 |
+| ss_cold | 7 | 196.0 | 170.2 | 1180 |
+| ss_hot | 7 | 158.1 | 129.7 | 1094 |
+| ff_hot | 7 | 220.5 | 184.4 | 939 |
 
 ## Power
 
 | block | tt (mW) | ss_cold (mW) | ss_hot (mW) | ff_hot (mW) | run |
 |---|---|---|---|---|---|
-| tia | 2.463 | 1.847 | 1.809 | 3.359 | tia_ac, operating point at the picked code, channel currents of the amplifier's devices on vdda (extracted) |
+| tia | 2.463 | 1.847 | 1.809 | 3.359 | tia_ac, operating point at the picked code, channel currents of the amplifier's devices on vdda (extracted amplifier as now drawn) |
 | detector | 0.126 | 0.080 | 0.104 | 0.175 | detector deck, vdda averaged over 900 to 950 ns with 0.5 Vpp at the input, iload included (schematic) |
 | pump | 0.247 | 0.176 | 0.176 | 0.323 | pump deck, vddp averaged over 2.95 to 3.2 us with the clock running and 30 uA of load (schematic) |
 | bias | 0.039 | 0.025 | 0.037 | 0.061 | bias deck, the forced copy loaded by its next stages, averaged over 12 to 13 us (schematic) |
 | sum of the blocks | 2.875 | 2.129 | 2.126 | 3.917 | |
-| whole macro | 2.846 | 2.087 | 2.064 | 3.900 | handoff, vdda and vddp averaged from 1 us to the end of 2 us of settled closed loop (extracted amplifier) |
+| whole macro | 2.846 | 2.087 | 2.064 | 3.900 | handoff, vdda and vddp averaged from 1 us to the end of 2 us of settled closed loop (extracted amplifier, earlier single-row layout, not rerun) |
 
-The figures are those the benches printed in the sign-off run of commit 5d845c9 (the logs under
-`build/signoff/apuro/spec/BENCH/CORNER/`), whose circuits are those of this datasheet. The block runs do not share one
-operating state (the pump runs at 30 uA, while the settled load is 11.5 to 28.6 uA), so their sum differs from the
-whole macro by up to 3%. The specification's power limit of 5 mW applies at tt.
+The tia row is from the tia_ac runs named under "Amplifier at 940 MHz", on the extracted amplifier as now drawn, and
+equals the sign-off run's figure for the single-row layout to the printed digit. The other rows are those the benches
+printed in the sign-off run of commit 5d845c9 (the logs under `build/signoff/apuro/spec/BENCH/CORNER/`) and were not
+rerun. The whole-macro row was taken there with the earlier single-row layout of the amplifier. The block runs do not
+share one operating state (the pump runs at 30 uA, while the settled load is 11.5 to 28.6 uA), so their sum differs
+from the whole macro by up to 3%. The specification's power limit of 5 mW applies at tt.
 
 ## Area
 
@@ -244,7 +313,7 @@ whole macro by up to 3%. The specification's power limit of 5 mW applies at tt.
 
 Only the amplifier is drawn. For the other blocks the figure is the sum of MOS gate areas (W x L), capacitor plates
 and resistor bodies, which leaves out routing, spacing, wells and guard rings, so the drawn blocks will be larger. As
-a guide, the amplifier's drawn area is 3.1 times its own summed device area of 6 205 um². The pump's figure is almost
+a guide, the amplifier's drawn area is 3.6 times its own summed device area of 6 205 um². The pump's figure is almost
 all capacitance, of which 25 600 um² is its vddp decoupling capacitor, 10 000 um² is C_vp and 2 400 um² the six
 flying capacitors. The figures were printed by
 
@@ -257,7 +326,8 @@ beside the envelope model started from the same kick. The kick sets the drive at
 because the growth from the 1 mV kick up to that level is the loop bench's figure and is small-signal. The model is
 fitted at the corner by the same block runs as the model bench. Both then pass the detector's threshold with VP at
 the pump's unloaded output, overshoot, and pull VP down to its settled value. The design note "Capture from a kick,
-transistors beside the envelope model" describes the bench.
+transistors beside the envelope model" describes the bench. The capture runs and their figures were taken with the
+earlier single-row layout of the amplifier and were not rerun after the redraw.
 
 ![Capture at tt](figures/capture_tt.png)
 
@@ -287,7 +357,8 @@ transistor runs took 39 minutes at tt, 70 at ss_hot and 37 at ff_hot of one core
 
 The envelope model (`model/envelope.va`) gives the settling, Q-sensitivity and loop phase-margin rows. Its parameters
 are fitted at each corner from block runs on the extracted amplifier and the schematics of the other blocks, as the
-design note "Envelope model" describes. You should read its figures with these limits in mind.
+design note "Envelope model" describes. The fits behind the model's rows in the sign-off table were made with the
+earlier single-row layout of the amplifier and were not rerun. You should read its figures with these limits in mind.
 
 - It is averaged over the 940 MHz carrier and the 100 MHz clock. It has no frequency, no VP ripple and no clock spur,
   and the resonator's state is the log of its motional current amplitude alone.
@@ -310,9 +381,11 @@ design note "Envelope model" describes. You should read its figures with these l
 
 | figure or table | command | netlist |
 |---|---|---|
-| results table, amplitude figure, power | `signoff run signoff/apuro.toml` (the sign-off run above), then `python3 doc/plots.py table ...` and `python3 doc/plots.py amplitude ...` | extracted amplifier, other blocks schematic, model where stated |
-| transimpedance figure | `signoff sim bench/datasheet.toml sweeps --corner tt --samples 0 -j 1 --out build/signoff/datasheet.sweeps.tt` | extracted amplifier |
-| code table | the same at ss_cold, ss_hot and ff_hot, then `python3 doc/plots.py codes build/signoff/datasheet.sweeps.*` | extracted amplifier |
-| pin loads | `signoff sim bench/datasheet.toml pin_load --corner CORNER --samples 0 -j 1 --out build/signoff/datasheet.pin_load.CORNER` | extracted amplifier |
+| amplifier at 940 MHz, Rin, Ro, pads, tia power | `signoff sim signoff/apuro.toml tia_ac --corner CORNER --samples 0 -j 1 --out build/signoff/tia_ac.CORNER` at the four corners | extracted amplifier as now drawn, other blocks schematic |
+| transimpedance figure | `signoff sim bench/datasheet.toml sweeps --corner tt --samples 0 -j 1 --out build/signoff/datasheet.sweeps.tt`, then `python3 doc/plots.py transimpedance build/signoff/datasheet.sweeps.tt` | extracted amplifier as now drawn |
+| code table | the same at ss_cold, ss_hot and ff_hot, then `python3 doc/plots.py codes build/signoff/datasheet.sweeps.*` | extracted amplifier as now drawn |
+| pin loads | `signoff sim bench/datasheet.toml pin_load --corner CORNER --samples 0 -j 1 --out build/signoff/datasheet.pin_load.CORNER` at the four corners, then `python3 doc/plots.py pin_load build/signoff/datasheet.pin_load.*` | extracted amplifier as now drawn |
+| sign-off table, amplitude figure, other block powers, whole-macro power | `signoff run signoff/apuro.toml` (the sign-off run of commit 5d845c9), then `python3 doc/plots.py table ...` and `python3 doc/plots.py amplitude ...` | extracted amplifier in the earlier single-row layout, not rerun, other blocks schematic, model where stated |
+| capture | `make capture`, then `python3 doc/plots.py capture RUN_FOLDER` | extracted amplifier in the earlier single-row layout, not rerun |
 | area | `python3 doc/plots.py area ...` | drawn amplifier, schematics |
 | layout picture | `$PYTHON_EXE doc/layout_png.py` | drawn amplifier |
