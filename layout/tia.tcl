@@ -8,7 +8,7 @@ load trial
 set netlist ../xschem/tia.spice
 set device_gap 1.2
 set wire 0.22
-set track_pitch 0.9
+set track_pitch 1.5
 set unit_limit 40.0
 set cap_floor 12.5
 
