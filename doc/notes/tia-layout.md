@@ -5,59 +5,86 @@ in `build/layout/` from `make layout`. Every device comes from the kit's generat
 `magic::gencell`, and the wiring is plain rectangles with no router. `layout/extblock.py` then adds
 EXTBlock (111/0) over each rppd, which Magic does not write. The script reads every size (w, l, ng of
 the MOS, w and l of the rppd and cap_cmim) from `build/xschem/tia.spice` and holds only the
-connectivity, the order of the groups and a few finger counts, so a resize needs `make netlist layout`
-and no edit.
+connectivity, the floorplan and a few finger counts, so a resize needs `make netlist layout` and no
+edit.
 
 ![layout](../tia_layout.png)
 
 The picture is made by `$PYTHON_EXE doc/layout_png.py` from `build/layout/tia.gds`. The cell is
-259.3 x 86.7 um.
+160.6 x 131.0 um.
 
 ## Floorplan
 
-The devices stand on one baseline in groups that follow the signal from left to right. Each group is
-placed 1 um apart from the last, and the script prints the extent of every group in
+The devices stand in two rows that face each other across a shared routing channel. The upper row
+stands on its line and carries the signal from left to right, from the input follower to the trim
+switches. The lower row hangs from its line, and each of its groups is placed across the channel
+from the stage that it loads or biases. The regulated cascode's load is anchored under MCAS and the
+output stage under the follower MSF. The script prints the extent of every group in
 `build/layout/magic.log`.
 
-| group | devices | x (um) |
-|---|---|---|
-| input | MREPD, MREPC, RREP, MFVS, MFVC, MIN, MMIR | 0 to 37 |
-| bias | MBIAS, MPREF, MVT, MVF, RVT, MVR1, MNB, MNBS, MPBIAS | 37 to 73 |
-| mirror | MDUMMY1, MMD/MMO, MDUMMY2, MCAS | 73 to 87 |
-| booster | MBST, MBSTL, MBSFS, MBSF | 87 to 105 |
-| load | MRGCL, RRGC | 105 to 117 |
-| cascode gate feed | MCGD, RCG, RCGT | 117 to 128 |
-| first stage | MSHIFT, MCS1, MCS1C, MCS1L, MSF | 128 to 151 |
-| feedback | RFBDC, RFB | 151 to 162 |
-| trim | RRET, dummy, RSEG0 to RSEG4A, dummy, MSW0 to MSW2 | 162 to 192 |
-| output | MSFS, MCS2D, MCS2DS, RBN, MCS2N, MCS2P, RF2 | 192 to 235 |
-| output bias | MPTR, MPTF, MPTD, MPREFH, MPBIASH | 235 to 257 |
+| row | group | devices | x (um) |
+|---|---|---|---|
+| upper | input | MFVS, MFVC, MIN, MMIR | 0 to 19 |
+| upper | mirror | MDUMMY1, MMD/MMO, MDUMMY2, MCAS | 19 to 33 |
+| upper | booster | MBSF, MBST, MBSTL, MBSFS | 33 to 51 |
+| upper | first stage | MSHIFT, MCS1, MCS1C, MCS1L, MSF | 51 to 75 |
+| upper | feedback | RFB, RFBDC | 75 to 85 |
+| upper | trim | RRET, dummy, RSEG0 to RSEG4A, dummy, MSW0 to MSW2 | 85 to 115 |
+| lower | replica | MREPC, RREP, MREPD | 1 to 29 |
+| lower | load | MRGCL, RRGC | 29 to 39 |
+| lower | cascode gate feed | MCGD, RCG, RCGT | 39 to 51 |
+| lower | bias | MBIAS, MPREF, MPBIAS, MNBS, MNB, MVR1, MVF, MVT, RVT | 51 to 86 |
+| lower | output bias | MPTR, MPTF, MPTD, MPREFH, MPBIASH | 86 to 109 |
+| lower | output | MSFS, MCS2D, MCS2DS, RBN, MCS2N, MCS2P, RF2 | 109 to 150 |
 
-The main bias group stands between the input follower and the mirror, whose sinks and booster it
-feeds. The bias of the first-stage load and of the output stage (pbias_hi, pbias_ptat) is built at the
-right end beside the output stage. The follower MSF stands at the end of the first stage, so that
-cs1_out joins MCS1C, MCS1L, MSF and RFB within 22 um. The trim chain is drawn from seg_e at its
-left, next to RFBDC and RRET, to seg_a at its right beside the switches.
+The first stage, its feedback and the trim chain share the upper row, so cs1_in, cs1_out, fb_a and
+every trim joint stay within one row and one side of the channel. The input follower's sink MFVS
+stands at the head of the upper row for the same reason, with res_sense leaving at the left side of
+the cell.
 
-Every device terminal leaves on its own vertical Metal3 drop to a Metal2 track under the row. A
-track carries one net and spans only that net's own drops, packed from the left. The nets that cost
-the most transimpedance per fF (cs1_in, seg_e, cs1_out, rgc_gate, rgc_out, fvf_gate, fb_a) are
-packed first, take the tracks nearest the row, and keep an empty track below them. The supplies run
-as two rails below the tracks, and a substrate tap strip between the row and the tracks takes every
-vssa drop directly.
+Every device terminal leaves on its own vertical Metal3 drop to a Metal2 track in the channel. From
+the upper row down, the channel holds the row's vdda rail (0.6 um wide, 0.8 um below the row), its
+substrate tap strip (1.6 um below the row, which takes every vssa drop directly), three bands of
+tracks, and the lower row's tap and rail in mirror image. The tap, not the rail, stands beside the
+first track, because a signal track beside a 1 um rail took 3.4 fF from cs1_in to vdda in a trial.
+The taps and the rails of the two rows are joined by Metal3 straps at both sides of the cell.
 
-The capacitors stand 12.5 um above the baseline, clear of the MOS, each in a column centred over the
-drops of its own nets. CRGC, CBOT, CTOP, CCN and CCP stand alone in their columns, and each of their
-plates comes down on a Metal4 riser at the free place nearest its own net. The bias capacitors are
-stacked two high (CBF with CVR, CBN with CBP, CLP with CBCG, CBPT with CBPH). With the earlier
-stacking, capacitors 2 um above the baseline, over the devices, gave 16.8 kOhm less at tt than at
-12.5 um, and 20 and 32 um lost 2 and 6 kOhm to the longer risers (in the design harness described
-under Gain at 940 MHz).
+| band | nets |
+|---|---|
+| upper (8 tracks) | nets of the upper row only |
+| middle (5 tracks) | nets with drops in both rows |
+| lower (3 tracks) | nets of the lower row only |
 
-The resonator pins res_sense and res_drive leave their tracks on a Metal3 stub down to the lower edge
-of the cell. The other ports are labelled on their tracks or rails, and the probed nets (fvf_gate,
-rgc_in, rgc_out, rgc_shift, cs1_in, cs1_mid, cs1_out, sf_out, cs2_gp, cs2_gn, vr_a) on their tracks,
-all in the top cell.
+A track carries one net and spans only that net's own drops. The nets are packed from the left in
+rank order: res_sense and res_drive first, then the nets that cost the most transimpedance per fF
+(cs1_in, seg_e, cs1_out, rgc_gate, rgc_out, fvf_gate, fb_a), then the rest of the signal path and
+the bias lines last. The first ranks take the tracks nearest their row, and the span next to each
+of the most costly nets is left empty on the next track out. In the middle band a drop from above
+must never meet a drop of another net from below, so a net whose upper drop stands within 0.6 um of
+another's lower drop is packed above it. The script checks this for every pair before it writes the
+cell. The tracks are 1.5 um apart (see the trials under Results).
+
+The capacitors stand 12.5 um beyond their row's line, each column centred over the drops of its own
+nets and each plate brought to the channel on a Metal4 riser at the free place nearest its net. A
+stacked capacitor's risers run in the gap at the left of its column.
+
+| row | columns, from the left |
+|---|---|
+| upper | CBF, CRGC, CBOT, CBPH, CTOP |
+| lower | CLP with CBCG beyond it, CBP with CBPT, CBN with CVR, CCN, CCP |
+
+The schematic's pin order is kept for every MIM, because LVS matches a MIM's top plate first and the
+schematic is not changed. Where the choice matters, the bottom plate of CRGC and of CBOT is on cs1_in,
+the first stage's feedback input and the lower-impedance side. CTOP has its bottom plate on seg_a,
+and CCN and CCP on cs2_gn and cs2_gp, which are the higher-impedance sides. Every bias capacitor has
+its bottom plate on vdda or vssa. Turning CBOT or CRGC over made no difference in the design sweeps
+described in the note "Sustaining amplifier: sizing against the extracted loads".
+
+The resonator pins res_sense and res_drive run on their tracks out to the left and right sides of
+the cell, where they are labelled. vdda is labelled on the upper rail, vssa on the left strap, and
+the other ports (trim2, trim1, trim0, ibias) and the probed nets (fvf_gate, rgc_in, rgc_out,
+rgc_shift, cs1_in, cs1_mid, cs1_out, sf_out, cs2_gp, cs2_gn, vr_a) on their tracks, all in the top
+cell.
 
 A device's signal drain sits on inner strips, which each serve two fingers, and its supply side or
 source takes the outer strips. MCS1C, MCS1L, MBSFS and MBSTL are drawn with an even finger count for
@@ -73,7 +100,7 @@ this (4, 4, 2 and 2), and MREPD with 8 fingers to keep the row low.
 | MMO, MCAS | side by side, same orientation, with the right-hand dummy between them |
 | trim segments | eight equal units in a row with a shorted dummy unit at each end |
 
-LVS drops the shorted dummies.
+Every device of both rows keeps the generator's orientation. LVS drops the shorted dummies.
 
 ## Results
 
@@ -82,92 +109,142 @@ simulates the extracted amplifier in every bench.
 
 | figure | value | command |
 |---|---|---|
-| area (tia.area_um2) | 22,480 um2 (259.3 x 86.7 um) | `signoff run signoff/tia.toml -j 2` |
-| wiring capacitance (tia.wiring_fF) | 681 fF | same |
+| area (tia.area_um2) | 21,041 um2 (160.6 x 131.0 um) | `signoff run signoff/tia.toml -j 2` |
+| wiring capacitance (tia.wiring_fF) | 566 fF | same |
 | DRC | no violation | same |
 | LVS | match | same |
-| planted fault tests/faults/tia_mirror_finger.patch | caught by LVS (MMD drawn 8.5 um, MMO 25.5 um) | same |
+| planted fault tests/faults/tia_mirror_finger.patch | caught by LVS | same |
 
 | corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| tia_step settle_ns, extracted | 10.3 | 8.4 | 13.6 | 9.7 |
+| tia_step settle_ns, extracted | 10.2 | 8.4 | 13.5 | 9.6 |
 
-Extracted capacitance of the signal path, summed over the net in `build/extracted/tia.spice` after
-`signoff extract signoff/apuro.toml tia`. The third column leaves out what couples across the net's own
-coupling capacitor (CRGC, CCN, CCP, CTOP, CBOT), where it does no harm. The last column is the same sum
-for the single-row layout that this one replaced.
+The single baseline that this floorplan replaced gave 22,480 um2 and 681 fF.
 
-| net | all (fF) | without the coupling across its own MIM (fF) | single row, all (fF) |
+### Capacitance of the signal path
+
+Extracted capacitance, summed over each net in `build/extracted/tia.spice` after
+`signoff extract signoff/apuro.toml tia`. The third column leaves out what couples across the net's
+own coupling capacitor (CRGC, CCN, CCP, CTOP, CBOT), where it does no harm. The last column is the
+same sum for the single baseline.
+
+| net | all (fF) | without the coupling across its own MIM (fF) | single baseline, all (fF) |
 |---|---|---|---|
-| res_sense | 9.2 | 9.2 | 7.7 |
-| fvf_gate | 8.7 | 8.7 | 8.9 |
-| mirror_n | 13.7 | 13.7 | 10.8 |
-| rgc_in | 14.0 | 14.0 | 13.0 |
-| rgc_shift | 8.2 | 8.2 | 7.6 |
-| rgc_gate | 4.4 | 4.4 | 7.7 |
-| rgc_out | 15.8 | 14.7 | 13.3 |
-| cs1_in | 17.0 | 13.1 | 22.6 |
-| cs1_mid | 13.7 | 13.7 | 13.9 |
-| cs1_out | 18.6 | 18.6 | 21.6 |
-| fb_a | 8.2 | 6.8 | 9.3 |
-| xtrim.seg_a | 13.1 | 11.6 | 12.1 |
-| xtrim.seg_e | 9.2 | 6.4 | 12.1 |
-| sf_out | 26.5 | 23.2 | 29.1 |
-| cs2_gn | 11.2 | 9.4 | 19.3 |
-| cs2_gp | 13.6 | 12.0 | 15.5 |
-| res_drive | 12.1 | 12.1 | 9.5 |
+| res_sense | 6.9 | 6.9 | 9.2 |
+| fvf_gate | 9.0 | 9.0 | 8.7 |
+| mirror_n | 9.7 | 9.7 | 13.7 |
+| rgc_in | 11.6 | 11.6 | 14.0 |
+| rgc_shift | 5.9 | 5.9 | 8.2 |
+| rgc_gate | 5.2 | 5.2 | 4.4 |
+| rgc_out | 15.9 | 14.8 | 15.8 |
+| cs1_in | 18.3 | 14.4 | 17.0 |
+| cs1_mid | 14.1 | 14.1 | 13.7 |
+| cs1_out | 18.2 | 18.2 | 18.6 |
+| fb_a | 11.6 | 9.2 | 8.2 |
+| xtrim.seg_a | 11.7 | 9.3 | 13.1 |
+| xtrim.seg_e | 10.8 | 7.9 | 9.2 |
+| sf_out | 26.3 | 23.0 | 26.5 |
+| cs2_gn | 12.2 | 10.4 | 11.2 |
+| cs2_gp | 14.1 | 12.5 | 13.6 |
+| res_drive | 10.5 | 10.5 | 12.1 |
+
+Track spans from `build/layout/magic.log`, in um. The single baseline's bias lines ran 114 to 232 um.
+
+| net | span | single baseline |
+|---|---|---|
+| cs1_in | 27.2 | 20.6 |
+| xtrim.seg_e | 19.0 | 10.6 |
+| cs1_out | 14.9 | 22.1 |
+| rgc_gate | 13.6 | 8.4 |
+| rgc_out | 9.9 | 42.1 |
+| fvf_gate | 11.4 | 11.4 |
+| fb_a | 36.2 | 5.5 |
+| sf_out | 51.2 | 59.5 |
+| res_drive | 17.8, out to the cell's side | 12.6 |
+| pbias | 32.2 | |
+| ibias | 35.7 | |
+| pbias_hi | 41.7 | |
+| pbias_ptat | 84.3 | |
+| nbias | 108.9 | |
 
 ### Gain at 940 MHz
 
-Both columns come from
+abs(Zt) and phase after trim, with the code that the trim picks, from
 
     signoff sim signoff/apuro.toml tia_ac --corner CORNER --samples 0 -j 1              (extracted)
     signoff sim signoff/apuro.toml tia_ac --corner CORNER --samples 0 -j 1 --schematic  (schematic)
 
-with abs(Zt) and phase after trim and the code that the trim picks.
+The schematic column was not run again, because the schematic is unchanged.
 
-| corner | schematic | extracted | extracted, code 4 | extracted against schematic | single row, extracted |
+| corner | schematic | extracted | extracted, code 4 | extracted against schematic | single baseline, extracted |
 |---|---|---|---|---|---|
-| tt | 588.8 kOhm, 197.0 deg (code 0) | 398.9 kOhm, 181.8 deg (code 5) | 408.9 kOhm, 171.2 deg | -32.3% | 348.1 kOhm, 175.5 deg (code 5) |
-| ss_cold | 425.5 kOhm, 191.7 deg (code 0) | 283.2 kOhm, 175.2 deg (code 5) | 285.0 kOhm, 167.7 deg | -33.4% | 246.4 kOhm, 182.8 deg (code 6) |
-| ss_hot | 343.5 kOhm, 182.2 deg (code 3) | 196.5 kOhm, 178.5 deg (code 7) | 231.8 kOhm, 139.0 deg | -42.8% | 182.2 kOhm, 171.8 deg (code 7) |
-| ff_hot | 570.7 kOhm, 208.6 deg (code 0) | 401.6 kOhm, 176.3 deg (code 3) | 426.8 kOhm, 185.4 deg | -29.6% | 373.8 kOhm, 179.2 deg (code 4) |
+| tt | 588.8 kOhm, 197.0 deg (code 0) | 419.3 kOhm, 182.7 deg (code 5) | 428.0 kOhm, 171.4 deg | -28.8% | 398.9 kOhm, 181.8 deg (code 5) |
+| ss_cold | 425.5 kOhm, 191.7 deg (code 0) | 291.1 kOhm, 175.8 deg (code 5) | 291.8 kOhm, 168.0 deg | -31.6% | 283.2 kOhm, 175.2 deg (code 5) |
+| ss_hot | 343.5 kOhm, 182.2 deg (code 3) | 202.2 kOhm, 180.6 deg (code 7) | 235.6 kOhm, 139.6 deg | -41.1% | 196.5 kOhm, 178.5 deg (code 7) |
+| ff_hot | 570.7 kOhm, 208.6 deg (code 0) | 422.8 kOhm, 177.0 deg (code 3) | 449.2 kOhm, 186.3 deg | -25.9% | 401.6 kOhm, 176.3 deg (code 3) |
 
-The floorplan gains 7 to 15% over the single row, but the extracted amplifier still stays 30 to 43%
-below the schematic, against a target of 12%. The schematic's own cap_cmim model has no plate
-parasitics, while the extracted bottom plates of CRGC and CBOT put about 7 of the 9.7 fF that
-cs1_in has to vssa.
-Most of what is left on the other nets belongs to the device cells themselves. The cascode's
-interleaved strips couple cs1_mid to cs1_out by 5.6 fF, and MCS1L's strips and ring put 6 fF from
+The two-row floorplan gains 2.8 to 5.3% over the single baseline at every corner, but the extracted
+amplifier still stays 26 to 41% below the schematic, against a target of 12%. About 7 fF of cs1_in's
+capacitance to vssa are the bottom plates of CRGC and CBOT, which the schematic's cap_cmim model does
+not hold, and most of the rest on the other nets belongs to the device cells. The cascode's
+interleaved strips couple cs1_mid to cs1_out by 5.6 fF, and MCS1L's strips and ring put 5.9 fF from
 cs1_out to vdda.
 
-The extracted netlist was also run with every extracted capacitor removed, or with all of them
-scaled, in the decks that tia_ac writes (a design harness, not a project bench). At tt it gave
-757 kOhm at code 0 with none of them, and 543 kOhm at code 0 at 0.4 times the single row's
-capacitance. Reaching within 12% of the schematic therefore needs about 60% less capacitance on the
-whole signal path, which includes the MIM plates and the device cells.
+Each of the following trials is one variant of the script, extracted and run with the tia_ac command
+above at tt. They show that the transimpedance follows the coupling between signal nets more than
+their total capacitance, so the tracks were spread out at some cost in area.
+
+| variant | tt after trim |
+|---|---|
+| feedback and trim in the lower row under the first stage, tracks 0.9 um apart | 360.8 kOhm, 178.0 deg (code 5) |
+| first stage, feedback and trim in the upper row, a 1 um vdda rail 1.2 um and the tap 2.6 um from the row | 379.8 kOhm, 183.5 deg (code 5) |
+| the same with a 0.6 um rail 0.8 um and the tap 1.6 um from the row, CBPH stacked beyond CCP | 400.6 kOhm, 175.3 deg (code 4) |
+| CBPH moved to the upper row, tracks 0.9 um apart | 404.0 kOhm, 184.5 deg (code 5) |
+| the same with the capacitor columns in list order (CTOP beside CBOT, fb_a 8.4 fF) | 394.7 kOhm, 175.3 deg (code 4) |
+| the main bias group at the end of the upper row | 399.4 kOhm, 182.3 deg (code 5) |
+| tracks 0.8 um apart | 398.2 kOhm, 184.7 deg (code 5) |
+| tracks 1.0 um apart | 408.5 kOhm, 184.3 deg (code 5) |
+| tracks 1.0 um apart, a free span beside every signal net | 412.4 kOhm, 183.0 deg (code 5) |
+| tracks 1.2 um apart | 414.3 kOhm, 183.7 deg (code 5) |
+| tracks 1.5 um apart (kept) | 419.3 kOhm, 182.7 deg (code 5) |
+| tracks 2.0 um apart (cell 139.5 um high) | 422.3 kOhm, 180.9 deg (code 5) |
 
 ## Not met
 
-- Four bias lines still cross several groups on Metal2 tracks under the signal tracks, from 114 to
-  232 um long. By their end devices these are nbias (MFVS to MPREFH), ibias (MBIAS to MPTR),
-  pbias_ptat (MVR1 to MPTD) and pbias_hi (MCS1L to MPBIASH). They carry no signal, because each has
-  its own bypass capacitor, but the floorplan does not yet keep them local.
-- sf_out spans 59.5 um and rgc_out 42.1 um, because the feedback and trim groups stand between MSF
-  and MSFS, and the booster between MCAS and MRGCL. A trial with MSF beside MSFS shortened sf_out
-  to 48 um but lengthened cs1_out to 50 um and cs1_in to 41 um, and gave 2 kOhm less at tt.
-- The extracted transimpedance is 30 to 43% below the schematic's (see above).
+- The bias lines are shorter but not local. nbias still runs 108.9 um, from MFVS at the head of the
+  upper row to MSFS in the lower row's output group, and pbias_ptat 84.3 um, from MVR1 to MCS2DS.
+  Each has its own bypass capacitor.
+- sf_out spans 51.2 um, because the two bias groups of the lower row stand between the output stage
+  and the point under MSF. Moving the main bias group to the upper row shortened sf_out to 30.8 um
+  but carried res_drive 53 um out to the cell's side and gave 399.4 kOhm at tt.
+- fb_a spans 36.2 um and xtrim.seg_e 19 um, because the capacitor columns are pushed to the right
+  and CTOP lands beyond CBPH. Placing CTOP beside CBOT cut fb_a to 8.4 fF but lost 9 kOhm at tt.
+- cs1_in, fb_a, seg_e, rgc_gate and fvf_gate carry more capacitance than on the single baseline, and
+  the extracted transimpedance is 26 to 41% below the schematic's (see above).
 
 ## Failures met
 
-- Four capacitors in one stack. With CBF, CBN, CBP and CVR stacked, the script found no free column
-  for their risers and stopped. They now stand two high.
+- Stale cell. `load tia` reads a tia.mag left in `build/layout/` by an earlier run, and the new
+  layout was drawn over the old one. The script deletes tia.mag first.
+- Moving a row. A `select area` and `move` of the finished lower row left it in place in batch
+  Magic. The script draws the cell twice instead, first as a trial cell to size the channel and then
+  as tia with the lower row at its final line.
+- Rounding at negative y. Tcl's round() rounds a half step away from zero, so the lower row, drawn
+  at negative y, was not an exact copy of the upper row, and a gate bar of MSFS came 0.175 um from
+  its strips (M1.b, 0.18 um). The grid rounds a half step up, and the gate bars round away from the
+  strips.
+- Drops of one net from both rows 0.4 um apart failed M3.b and V2.b. They are joined by a Metal3
+  bridge with a single via2.
+- Strap ends. A Metal3 strap that ends on its via2 failed M3.c1 (endcap enclosure). The straps run
+  0.25 um past the taps.
+- Four capacitors in one stack. The script found no free column for their risers and stopped. They
+  stand at most two high.
 - Metal1 area. The upper gate bar of a one-finger, 0.13 um device is 0.51 x 0.16 um, below 0.09 um2.
   The script widens every upper gate bar to 0.22 um.
 - Metal2 area. A bar over a single strip and a stacked via pad of 0.30 x 0.48 um (0.144 um2, the
   limit itself) failed M2.d. Such pads are 0.5 um long.
-- Metal5 space. A top-plate pad 0.5 um below a bottom plate failed M5.f, which asks 0.6 um next to
-  metal wider than 5 um. The pad sits 0.7 um below the plate.
+- Metal5 space. A top-plate pad 0.5 um from a bottom plate failed M5.f, which asks 0.6 um next to
+  metal wider than 5 um. The pad sits 0.7 um from the plate.
 - TopMetal1 width. A 1.64 um tab at an off-grid capacitor position rounded to 1.635 um and failed
   TM1.a. The tab is 1.70 um wide and the capacitors sit on the 5 nm grid.
 - Wide single fingers. MPREFH at 5 um per finger and MBSTL at 8 um per finger gave layouts that
@@ -181,7 +258,7 @@ whole signal path, which includes the MIM plates and the device cells.
 - Magic exits with 0 when its Tcl script fails. The make target deletes the GDS first and checks for
   the script's closing summary line.
 - The generators do not put the same corner of every device at the box (a guarded pMOS's well
-  reaches 0.46 um left of and below it), so the script measures each instance and moves it onto the
+  reaches 0.46 um left of and below it), so the script measures each instance and moves it onto its
   row.
 - netgen adds the widths of parallel fingers and ignores ng, so the layout may use another finger
   count. It also adds the lengths of series rppd units. In the kit's model every unit has two contact
@@ -195,3 +272,5 @@ whole signal path, which includes the MIM plates and the device cells.
 - A guarded pMOS's strips are boxed in by the gate bars and the ring, so they leave on Metal2. A
   source bar extended over the ring's inner edge, with a via1 on a 0.26 um Metal1 pad there, ties the
   source to the well.
+- Two tia_ac runs at once need their own `--out` folders, because both default to
+  `build/signoff/apuro.sim.tia_ac`.
