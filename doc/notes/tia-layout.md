@@ -208,6 +208,8 @@ their total capacitance, so the tracks were spread out at some cost in area.
 | tracks 1.2 um apart | 414.3 kOhm, 183.7 deg (code 5) |
 | tracks 1.5 um apart (kept) | 419.3 kOhm, 182.7 deg (code 5) |
 | tracks 2.0 um apart (cell 139.5 um high) | 422.3 kOhm, 180.9 deg (code 5) |
+| tracks 1.5 um apart, capacitors 10.5 or 15 um beyond their row's line in place of 12.5 um | 418.4 or 419.5 kOhm (code 5) |
+| tracks 1.5 um apart, CBPH stacked beyond CCN (fb_a 8.8 fF, seg_e 9.3 fF, cs2_gn 15.1 fF, sf_out 29.6 fF) | 395.7 kOhm, 184.8 deg (code 5) |
 
 ## Not met
 
