@@ -252,8 +252,12 @@ it. Figures are from the schematic.
        344 to 182 at ss_hot and 571 to 374 at ff_hot. The devices stand in one row under
        13 full-width routing tracks (249 by 77 um, 691 fF of wiring).
      - High
-     - A floorplan in signal-flow order, the high-impedance nodes short, no full-width
-       tracks. The extracted abs(Zt) must stay within 12% of the schematic's.
+     - Open. The amplifier is now drawn in two rows of groups in signal order facing a
+       shared channel (note "Sustaining amplifier: layout"), with 566 fF of wiring against
+       691 fF. After trim it gives 419, 291, 202 and 423 kOhm at tt, ss_cold, ss_hot and
+       ff_hot, still 26 to 41% below the schematic against the 12% asked, because most of
+       what is left sits in the device cells and the MIM plates. Two bias lines still run
+       84 and 109 um.
      - ``transimpedance`` on the extracted amplifier at every corner, against
        ``tia_ac`` on the schematic (``--schematic``); the note "Sustaining amplifier:
        layout".
