@@ -90,7 +90,7 @@ def body(corner):
     report("source_resistance_ohm", output.real)
 
     # settle the pump with vp held
-    state, _ = pump_state.settle(corner, "pump_held", held_vp=vp_eq, length=2e-6)
+    state, _ = pump_state.settle_held(corner, "pump_held", vp_eq)
     state.pop("vp")
     initial = ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in state.items())
 

@@ -52,8 +52,8 @@ def amplifier_parameters(corner):
 
 def pump_parameters(corner, vp_eq):
     """Pump line from two held VP, and its state at VP_eq."""
-    state, low = pump_state.settle(corner, "pump_low", held_vp=vp_eq, length=2e-6)
-    _, high = pump_state.settle(corner, "pump_high", held_vp=vp_eq + PUMP_RISE, length=2e-6)
+    state, low = pump_state.settle_held(corner, "pump_low", vp_eq)
+    _, high = pump_state.settle_held(corner, "pump_high", vp_eq + PUMP_RISE)
     unloaded, resistance = pump_line(vp_eq, low, vp_eq + PUMP_RISE, high)
     report("vp_unloaded_v", unloaded)
     report("r_out_kohm", resistance / 1e3)

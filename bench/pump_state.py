@@ -7,10 +7,14 @@ import numpy as np
 from bench.netlist import hv_devices, internal_nodes
 from bench.simulate import SimulationError, figures, need
 from bench.sources import clock, supplies
+from measure.step import drift_settled
 
 STAGE = re.compile(r"^n(\d+)$")
 FLYING = re.compile(r"^f(\d+)([ab])$")
 PORTS_ON_BENCH = {"vddp": "vddp", "vssp": "vssp", "clk": "clk", "iload": "iload", "vp": "vp", "vssa": "vssa"}
+HELD_PIECE = 1e-6
+HELD_LONGEST = 2e-6
+DRIFT_GAP = 300e-9
 
 
 def pump_nodes(corner):
@@ -42,6 +46,34 @@ def settle(corner, name, held_vp=None, load=0.0, length=8e-6, initial=None):
 
     held_vp holds vp with an ideal source and also returns the net current it takes.
     """
+    state, held, _ = run_alone(corner, name, held_vp, load, length, initial)
+    return state, held
+
+
+def settle_held(corner, name, held_vp, load=0.0, initial=None):
+    """Pump with vp held, run in 1 us pieces until its net current stops drifting.
+
+    Returns the node voltages and the net current, as settle does. Each piece
+    starts from the node voltages at the end of the one before, and the runs
+    stop after 2 us in all whether or not the current has settled.
+    """
+    elapsed = 0.0
+    piece = name
+    while True:
+        state, held, early = run_alone(corner, piece, held_vp, load, HELD_PIECE, initial)
+        elapsed += HELD_PIECE
+        if drift_settled(early, held):
+            return state, held
+        print(f"{piece}: net current moved from {early * 1e6:.6g} to {held * 1e6:.6g} uA", flush=True)
+        if elapsed >= HELD_LONGEST - 1e-12:
+            return state, held
+        initial = state
+        piece = f"{name}_more"
+
+
+def run_alone(corner, name, held_vp, load, length, initial):
+    """One run of the pump alone: node voltages, and with vp held the mean net current over
+    the last 100 ns and over 100 ns ending 300 ns earlier."""
     nodes = pump_nodes(corner)
     if initial is None:
         initial = first_guess(nodes, corner.vdd)
@@ -69,9 +101,12 @@ def settle(corner, name, held_vp=None, load=0.0, length=8e-6, initial=None):
     ]
     if held_vp is not None:
         window = f"{period_end - 100e-9:.6g}"
+        early_end = period_end - DRIFT_GAP
         control += [
             f"meas tran net_current avg i(vhold) from={window} to={period_end:.6g}",
             "echo held_current = $&net_current",
+            f"meas tran early_current avg i(vhold) from={early_end - 100e-9:.6g} to={early_end:.6g}",
+            "echo held_early = $&early_current",
         ]
     lines += [".options method=gear reltol=1e-3", ".control", *control, ".endc", ".end", ""]
     found = figures(corner.run(name, "\n".join(lines)))
@@ -79,8 +114,8 @@ def settle(corner, name, held_vp=None, load=0.0, length=8e-6, initial=None):
     state = {f"xpump.{node}": value for node, value in zip(nodes, values)}
     state["vp"] = values[len(nodes)]
     state["iload"] = values[len(nodes) + 1]
-    held = need(found, "held_current")[0] if held_vp is not None else None
-    return state, held
+    held, early = need(found, "held_current", "held_early") if held_vp is not None else (None, None)
+    return state, held, early
 
 
 def handed_over(state, prefix="xapuro."):

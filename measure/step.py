@@ -83,3 +83,17 @@ def settling_time(time, signal, step_time, window, band=0.02):
     if time[last] >= time[-1] - window:
         raise MeasureError("the signal does not settle within the record")
     return time[last + 1] - step_time
+
+
+def drift_settled(early, late, relative=1e-4, floor=1e-9):
+    """True when two window means of a settling quantity agree.
+
+    The tolerance is relative to the later mean, with an absolute floor for a
+    quantity that settles near zero.
+    """
+    values = np.array([early, late], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("window mean is not finite")
+    if relative <= 0 or floor < 0:
+        raise MeasureError("tolerance must be positive")
+    return bool(abs(late - early) <= max(relative * abs(late), floor))

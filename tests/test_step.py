@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure.step import clock_mean, overshoot_pct, settling_time, window_mean
+from measure.step import clock_mean, drift_settled, overshoot_pct, settling_time, window_mean
 from measure.waveform import MeasureError
 
 STEP_AT = 0.4e-6
@@ -111,3 +111,28 @@ def test_missing_or_garbled_input_fails():
         window_mean(time, signal, 2e-6, 3e-6)
     with pytest.raises(MeasureError):
         clock_mean(time[:5], signal[:5], 10e-9)
+
+
+def test_drift_settled_against_the_later_mean():
+    assert drift_settled(25.0e-6, 25.001e-6)
+    assert drift_settled(25.001e-6, 25.0e-6)
+    assert not drift_settled(25.0e-6, 25.01e-6)
+    assert not drift_settled(25.01e-6, 25.0e-6)
+    # just inside and just outside the relative bound
+    assert drift_settled(1.0, 1.0 + 0.9e-4)
+    assert not drift_settled(1.0, 1.0 + 1.1e-4)
+    assert not drift_settled(-25.0e-6, 25.0e-6)
+
+
+def test_drift_settled_floor_near_zero():
+    assert drift_settled(0.4e-9, -0.4e-9)
+    assert not drift_settled(2e-9, -1e-9)
+
+
+def test_drift_settled_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        drift_settled(float("nan"), 1.0)
+    with pytest.raises(MeasureError):
+        drift_settled(1.0, float("inf"))
+    with pytest.raises(MeasureError):
+        drift_settled(1.0, 1.0, relative=0)
