@@ -100,7 +100,7 @@ def body(corner):
     report("source_resistance_ohm", output.real)
 
     # settle the pump at VP_eq and at the load it delivers there
-    _, delivered = pump_state.settle_held(corner, "pump_delivered", vp_eq)
+    _, delivered = pump_state.settle(corner, "pump_delivered", held_vp=vp_eq, length=2e-6)
     state, _ = pump_state.settle(corner, "pump_loaded", held_vp=vp_eq, load=max(delivered, 0.0), length=1e-6)
     state = {node: value for node, value in state.items() if node.startswith("xpump.")}
     report("delivered_ua", delivered * 1e6)
