@@ -5,7 +5,7 @@ with its cause and fix. Every figure in them comes from the schematic, either fr
 benches (named in the note) or from design sweeps of the block that are not part of the project,
 except where a note says that its figures come from the extracted layout of the amplifier, which
 every bench of the main configuration now simulates (tia-layout.md, tia-extracted-sizing.md,
-crossings.md, bench-loop-kick.md and bench-closed-loop-cost.md), and in envelope-model.md, whose
+crossings.md, bench-loop-kick.md, bench-closed-loop-cost.md and bench-cpu-budget.md), and in envelope-model.md, whose
 figures come from the envelope model fitted at each corner. capture.md sets the extracted amplifier's
 closed loop beside the model.
 
@@ -24,6 +24,7 @@ closed loop beside the model.
 | bias-design.md, bias-supply-rejection.md, bias-npn-self-heating.md, bias-startup-kick.md | bias and reference |
 | pump-design.md, pump-gate-drive.md, pump-sink-mirror.md, pump-cold-start.md, pump-bench-runtime.md, pump-vp-ripple.md | charge pump |
 | bench-envelope-floor.md, bench-strongest-tone.md, bench-pump-first-guess.md, bench-loop-tolerance.md, bench-loop-kick.md, bench-closed-loop-cost.md | closed-loop benches |
+| bench-cpu-budget.md | CPU time of the whole sign-off run by bench and corner |
 | envelope-model.md | the envelope model, its parameters and the model bench |
 | capture.md | the capture bench, transistors beside the envelope model from a kick |
 | bench-bias-slow-ramp.md | bias bench |

@@ -25,7 +25,9 @@ The closed-loop runs themselves were made cheaper, and what they check was kept.
   first. With the clock running it cut the run at tt from 6.0 to 4.1 minutes and moved the growth
   from 0.402 to 0.413 us, and the loop's tone 14 ppm against the bare resonator. With the clock
   stopped, the bare ringdown then read 1.965 us at tt, more than 3% from 2.03 us, so every
-  closed-loop run keeps 10 ps.
+  closed-loop run keeps 10 ps. On the extracted amplifier of the note "Sign-off run: CPU time by
+  bench" the bare ringdown reads 2.039 us at 20 ps with the clock stopped, but the growth, the
+  frequency and THD then move by more than their noise, so 10 ps stays for that reason.
 - The pump settles alone for 4 us instead of 8 us before the loop bench, which saves about 80 s.
 - The equilibrium staircase was cut to ten steps. At tt the amplitude moved from 0.48568 to
   0.48565 Vpp and the run from 3.2 to 2.0 minutes. Two top steps then came back (note
@@ -78,3 +80,7 @@ machine. The aim is met in the last run and missed by 1.8 minutes in the one bef
 is set by the closed-loop runs, 2 us each at a 10 ps step on the extracted amplifier, which the
 architecture fixes, and by the model's fits, which the model bench and the handoff bench each run
 at their own corner.
+
+The CPU time of the whole run, summed over the bench folders, is taken up in the note "Sign-off
+run: CPU time by bench". There the held pump runs of the equilibrium, model and handoff benches
+stop after 1 us when the pump's net current has settled.

@@ -64,7 +64,9 @@ Two more failures came with the held run on the extracted amplifier:
   left out of vddp and vssp, or with abstol at 1e-14 A. The first was taken, because the kick's
   current is only about 1 pA.
 - At a 20 ps step the bare resonator's ringdown read 1.965 us at tt and 1.954 us at ss_hot, more
-  than 3% from 2.03 us, so the held run keeps the 10 ps step of the other closed-loop runs.
+  than 3% from 2.03 us, so the held run keeps the 10 ps step of the other closed-loop runs. On
+  the present circuit it reads 2.039 us at 20 ps at tt (note "Sign-off run: CPU time by bench"),
+  and 10 ps stays because the growth then moves by more than its noise.
 
 The handoff bench starts at 0.5 Vpp, far above the solver's error, and keeps the clock running at
 reltol 1e-4. The stress of the pump's hv devices during the growth is that of the unloaded pump,
