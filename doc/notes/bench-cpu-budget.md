@@ -114,22 +114,22 @@ both resonators. That fits the bare ringdown of about 2.01 us there, 1% short of
 | tone_offset_ppm | -32.584 | -32.575 | -32.537 | 0.001 |
 | CPU minutes of the closed loop | 7.9 | 5.3 | 4.0 | |
 
-| handoff deck at tt | 10 ps | 10 ps, clock 250 ps later | 20 ps | 30 ps | 20 ps, reltol 1e-3 |
-|---|---|---|---|---|---|
-| ringdown_tau_us | 2.00905 | 2.00886 | 2.01343 | 2.02406 | 1.9288 |
-| envelope_change_pct | 1.4275 | 1.4243 | 1.4201 | 1.4283 | 1.3943 |
-| frequency_offset_ppm | -5.4570 | -5.4579 | -5.4493 | -5.4314 | -5.5955 |
-| power_mw | 2.84582 | 2.84582 | 2.84580 | 2.84587 | 2.84405 |
-| thd_dbc | -35.825 | -35.816 | -35.845 | -35.888 | -35.868 |
-| vp_ripple_mv | 9.541 | 9.303 | 9.469 | 9.559 | 7.767 |
-| hv_stress_v | 1.04736 | 1.04731 | 1.04755 | 1.04739 | |
-| CPU minutes of the closed loop | 13.2 | 12.8 | 8.2 | 6.6 | 6.1 |
+| handoff deck at tt | 10 ps | 10 ps, clock 250 ps later | 20 ps | 30 ps | 20 ps, reltol 1e-3 | noise |
+|---|---|---|---|---|---|---|
+| ringdown_tau_us | 2.00905 | 2.00886 | 2.01343 | 2.02406 | 1.9288 | 0.0002 |
+| envelope_change_pct | 1.4275 | 1.4243 | 1.4201 | 1.4283 | 1.3943 | 0.33 |
+| frequency_offset_ppm | -5.4570 | -5.4579 | -5.4493 | -5.4314 | -5.5955 | 0.002 |
+| power_mw | 2.84582 | 2.84582 | 2.84580 | 2.84587 | 2.84405 | 0.00001 |
+| thd_dbc | -35.825 | -35.816 | -35.845 | -35.888 | -35.868 | 0.009 |
+| vp_ripple_mv | 9.541 | 9.303 | 9.469 | 9.559 | 7.767 | 0.24 |
+| hv_stress_v | 1.04736 | 1.04731 | 1.04755 | 1.04739 | | 0.00005 |
+| CPU minutes of the closed loop | 13.2 | 12.8 | 8.2 | 6.6 | 6.1 | |
 
 At 20 ps the growth, the bare ringdown and the tone of the loop bench, and the bare ringdown, the
 frequency, THD, power and hv stress of the handoff bench move by twice (THD, power) to over a
-thousand times (growth) their noise. The moves are small against the limits (0.0013 us of growth, 0.008 ppm of frequency,
-0.02 dB of THD), but they are steady errors of the integration and not noise, so both benches keep
-10 ps. The handoff's closed loop would miss 5 minutes even at 30 ps, and reltol 1e-3 takes the bare
+thousand times (growth) their noise. The moves are small against the limits (0.0013 us of
+growth, 0.008 ppm of frequency, 0.02 dB of THD), but they are steady errors of the integration and
+not noise, so both benches keep 10 ps. The handoff's closed loop would miss 5 minutes even at 30 ps, and reltol 1e-3 takes the bare
 ringdown 5% from exact.
 
 **Equilibrium staircase.** A 40 ps largest step (24% fewer points) moved the amplitude from
