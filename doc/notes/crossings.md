@@ -108,3 +108,23 @@ crossing.
 | pump | `signoff sim bench/crossings.toml pump --corner C` |
 | bias, detector | `signoff sim bench/crossings.toml bias detector --corner C1,C2,... -j 2` |
 | detector, equilibrium (final) | `signoff sim bench/crossings.toml detector equilibrium --samples 0 --corner C1,C2,... -j 7` |
+
+## Amplifier on the two-row layout
+
+tia_ac was run again at every crossing once the amplifier was drawn in two rows (note "Sustaining
+amplifier: layout"), with `signoff sim bench/crossings.toml tia_ac --corner C --samples 0 -j 1`. The
+other benches were not run again. The figures are from the extracted amplifier. The pad columns give
+the code picked with 50 fF more on each resonator pin and its phase.
+
+| crossing | code | abs(Zt) (kOhm) | phase (deg) | largest step (deg) | Rin (kOhm) | headroom (mV) | compression (dB) | pad code, phase (deg) |
+|---|---|---|---|---|---|---|---|---|
+| ff_low_hot | 5 | 288.3 | 183.5 | 15.3 | 1.74 | 31.9 | 0.82 | 7, 168.1 |
+| tt_low_hot | 6 | 255.7 | 178.4 | 17.5 | 1.88 | 47.3 | 0.86 | 7, 148.3 |
+| ff_cold | 1 | 503.5 | 181.5 | 17.3 | 1.08 | 56.6 | 0.24 | 5, 183.1 |
+| ff_cold_slow_passives | 5 | 609.9 | 184.3 | 22.8 | 1.31 | 49.3 | 0.22 | 6, 171.8 |
+| ss_cold_fast_passives | 0 | 231.3 | 180.8 | 11.9 | 0.98 | 9.5 | 1.04 | 6, 183.4 |
+| ff_hot_slow_passives | 6 | 478.2 | 182.0 | 22.9 | 1.85 | 41.3 | 0.37 | 7, 160.9 |
+
+Against the single-row layout, abs(Zt) rose at four crossings and stays below 300 kOhm at ff_low_hot,
+tt_low_hot and ss_cold_fast_passives. ss_cold_fast_passives now picks code 0, so it has no spare code
+either, while tt_low_hot gained one (code 6).
