@@ -125,6 +125,6 @@ the code picked with 50 fF more on each resonator pin and its phase.
 | ss_cold_fast_passives | 0 | 231.3 | 180.8 | 11.9 | 0.98 | 9.5 | 1.04 | 6, 183.4 |
 | ff_hot_slow_passives | 6 | 478.2 | 182.0 | 22.9 | 1.85 | 41.3 | 0.37 | 7, 160.9 |
 
-Against the single-row layout, abs(Zt) rose at four crossings and stays below 300 kOhm at ff_low_hot,
-tt_low_hot and ss_cold_fast_passives. ss_cold_fast_passives now picks code 0, so it has no spare code
+Against the single-row layout, abs(Zt) after trim rose by 16 to 37% at every crossing and stays below
+300 kOhm at ff_low_hot, tt_low_hot and ss_cold_fast_passives. ss_cold_fast_passives now picks code 0, so it has no spare code
 either, while tt_low_hot gained one (code 6).
