@@ -28,12 +28,13 @@ single-row layout of the amplifier, and these benches were not rerun after the r
 
 ![Amplifier layout](tia_layout.png)
 
-The amplifier is the only drawn block (doc/layout_png.py on build/layout/tia.gds). It is drawn as groups in signal
-order, as the design note "Sustaining amplifier: layout" describes, and this floorplan replaced an earlier single-row
-layout. The amplifier's own figures (the trim codes, the pin loads, Rin, Ro, the pads and its power) were rerun on
-the extracted amplifier as now drawn. The closed-loop results, the capture, the whole macro's power and the envelope
-model were taken with the single-row layout and were not rerun, and each section says where its figures come from.
-The other three blocks exist as schematics, and every result below that involves them is from their schematics.
+The amplifier is the only drawn block (doc/layout_png.py on build/layout/tia.gds). It is drawn in two rows that face
+each other across a shared routing channel, as the design note "Sustaining amplifier: layout" describes. This
+floorplan replaced a grouped one-row floorplan, which had in turn replaced the earlier single-row layout. The
+amplifier's own figures (the trim codes, the pin loads, Rin, Ro, the pads and its power) were rerun on the extracted
+amplifier in the two-row layout. The closed-loop results, the capture, the whole macro's power and the envelope model
+were taken with the single-row layout and were not rerun, and each section says where its figures come from. The other
+three blocks exist as schematics, and every result below that involves them is from their schematics.
 
 ## Pins
 
@@ -43,17 +44,17 @@ The other three blocks exist as schematics, and every result below that involves
 | vssa | supply | analog ground | ground | also returns C_vp |
 | vddp | supply | pump, 1.08 to 1.32 V | separate supply pin | 0.18 to 0.32 mW with 30 uA of sink load |
 | vssp | supply | pump ground | ground | pump drivers and sink |
-| res_sense | input | vdda | resonator sense electrode | Rin 1.16 to 1.96 kOhm at 940 MHz, held near vdda - 0.35 V |
-| res_drive | output | vdda | resonator drive electrode | Ro 0.94 to 1.18 kOhm, 0.37 to 0.66 V DC, 0.5 Vpp at equilibrium |
+| res_sense | input | vdda | resonator sense electrode | Rin 1.15 to 1.95 kOhm at 940 MHz, held near vdda - 0.35 V |
+| res_drive | output | vdda | resonator drive electrode | Ro 0.92 to 1.18 kOhm, 0.37 to 0.66 V DC, 0.5 Vpp at equilibrium |
 | vp | output | 1.0 to 5.0 V | resonator body | 90 to 105 kOhm source with C_vp of 15 pF inside, ripple under 10.1 mV pp |
 | clk | input | vddp | 100 MHz clock, vddp levels | one lv inverter (2 um pMOS, 1 um nMOS at 0.13 um) |
 | trim2, trim1, trim0 | input | vdda | static levels, 0 or vdda | gates of the trim switches |
 
-Rin, Ro and the output level at the picked code are from the amplifier AC bench (tia_ac) on the extracted amplifier
-as now drawn, at the four corners below (see "Amplifier at 940 MHz" under Results). The VP ripple (handoff bench) and
-the source resistance (the envelope model's fit of the pump) are from the sign-off run under Results, which simulated
-the earlier single-row layout of the amplifier, and were not rerun. The supply figures are the block powers under
-Power. Note that res_sense and res_drive already carry the resonator's own C0 of 13.35 fF in every run. Extra
+Rin, Ro and the output level at the picked code are from the amplifier AC bench (tia_ac) on the extracted amplifier in
+the two-row layout, at the four corners below (see "Amplifier at 940 MHz" under Results). The VP ripple (handoff
+bench) and the source resistance (the envelope model's fit of the pump) are from the sign-off run under Results, which
+simulated the earlier single-row layout of the amplifier, and were not rerun. The supply figures are the block powers
+under Power. Note that res_sense and res_drive already carry the resonator's own C0 of 13.35 fF in every run. Extra
 capacitance on either pin moves the phase, as shown under "Pin loads".
 
 ## Operating conditions
@@ -89,7 +90,7 @@ Both run from `bench/datasheet.toml`, for example:
 
 ![Transimpedance of the trim codes](figures/transimpedance.png)
 
-The figure is from the extracted amplifier as now drawn, at tt, made by
+The figure is from the extracted amplifier in the two-row layout, at tt, made by
 `python3 doc/plots.py transimpedance build/signoff/datasheet.sweeps.tt` after the sweeps run above. The codes at
 940 MHz, with the resonator's C0 as the only pin load, are given in the next table for every corner. It was printed
 by `python3 doc/plots.py codes build/signoff/datasheet.sweeps.*` after the sweeps run at each corner on the extracted
@@ -97,31 +98,32 @@ amplifier, and it agrees to the printed digit with the amplifier AC bench (tia_a
 
 | code | tt abs(Zt) (kOhm) | tt phase (deg) | ss_cold abs(Zt) (kOhm) | ss_cold phase (deg) | ss_hot abs(Zt) (kOhm) | ss_hot phase (deg) | ff_hot abs(Zt) (kOhm) | ff_hot phase (deg) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 364.9 | 150.9 | 259.0 | 153.7 | 206.6 | 125.6 | 405.0 | 161.9 |
-| 1 | 366.8 | 154.1 | 258.5 | 156.1 | 206.9 | 127.7 | 404.1 | 165.5 |
-| 2 | 380.9 | 157.7 | 266.4 | 158.7 | 213.9 | 130.3 | 416.6 | 169.8 |
-| 3 | 373.8 | 163.9 | 261.6 | 163.1 | 211.8 | 134.5 | 401.6 | 176.3 |
-| 4 | 408.9 | 171.2 | 285.0 | 167.7 | 231.8 | 139.0 | 426.8 | 185.3 |
-| 5 | 398.9 | 181.8 | 283.2 | 175.2 | 233.5 | 146.4 | 401.3 | 195.8 |
-| 6 | 362.9 | 199.2 | 277.2 | 188.8 | 233.6 | 160.4 | 345.5 | 211.7 |
-| 7 | 264.0 | 216.5 | 227.2 | 205.7 | 196.5 | 178.5 | 247.5 | 225.3 |
+| 0 | 377.3 | 150.5 | 264.4 | 153.9 | 208.8 | 126.1 | 422.2 | 161.8 |
+| 1 | 380.2 | 153.8 | 264.3 | 156.3 | 209.5 | 128.3 | 422.1 | 165.6 |
+| 2 | 396.8 | 157.4 | 273.0 | 158.9 | 217.1 | 130.8 | 437.4 | 170.1 |
+| 3 | 391.3 | 163.9 | 269.0 | 163.5 | 215.8 | 135.1 | 422.8 | 177.0 |
+| 4 | 428.0 | 171.4 | 291.8 | 168.0 | 235.6 | 139.6 | 449.2 | 186.3 |
+| 5 | 419.3 | 182.7 | 291.1 | 175.8 | 238.6 | 147.1 | 421.7 | 197.5 |
+| 6 | 379.8 | 201.0 | 285.3 | 189.7 | 239.9 | 161.6 | 359.3 | 214.2 |
+| 7 | 272.6 | 219.1 | 233.5 | 207.4 | 202.2 | 180.6 | 253.8 | 228.1 |
 
 The picked codes are 5 at tt and ss_cold, 7 at ss_hot and 3 at ff_hot. Note that ss_hot still needs the last code,
-which gives 178.5 degrees there, so no spare code is left at low supply and high temperature. The steps between
-neighbouring codes are 15.9 to 18.1 degrees, so the phase after trim can sit up to half a step (9.1 degrees) from 180.
+which gives 180.6 degrees there, so no spare code is left at low supply and high temperature. The largest steps
+between neighbouring codes are 16.6 to 19.0 degrees, so the phase after trim can sit up to half a step (9.5 degrees)
+from 180.
 
 ## Results
 
-The amplifier's own figures at 940 MHz were rerun on the extracted amplifier as now drawn and are given first. Every
-other figure comes from the sign-off run named above the second table, which simulated the earlier single-row layout
-of the amplifier with the schematics of the other three blocks and was not rerun after the redraw. A single bench can
-be rerun at one corner with `signoff sim signoff/apuro.toml BENCH --corner CORNER -j 1`.
+The amplifier's own figures at 940 MHz were rerun on the extracted amplifier in the two-row layout and are given
+first. Every other figure comes from the sign-off run named above the second table, which simulated the earlier
+single-row layout of the amplifier with the schematics of the other three blocks and was not rerun after the redraw. A
+single bench can be rerun at one corner with `signoff sim signoff/apuro.toml BENCH --corner CORNER -j 1`.
 
 ### Amplifier at 940 MHz
 
 The amplifier AC bench (tia_ac) picks the code nearest 180 degrees with the resonator's C0 on both pins and the clock
-held, and measures the amplifier at that code. Every figure in the next table is from the extracted amplifier as now
-drawn, with the schematics of the other blocks, and was printed by
+held, and measures the amplifier at that code. Every figure in the next table is from the extracted amplifier in the
+two-row layout, with the schematics of the other blocks, and was printed by
 
     signoff sim signoff/apuro.toml tia_ac --corner CORNER --samples 0 -j 1 --out build/signoff/tia_ac.CORNER
 
@@ -130,31 +132,31 @@ for CORNER of tt, ss_cold, ss_hot and ff_hot (the figures are in `spec/tia_ac/CO
 | figure | row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|---|
 | picked code | trim_spare | 1 to 6 |  | 5 | 5 | 7 | 3 |
-| abs(Zt) at the code | transimpedance | min 300 | kOhm | 398.9 | 283.2 | 196.5 | 401.6 |
-| phase at the code | phase | 170 to 190 | deg | 181.8 | 175.2 | 178.5 | 176.3 |
-| largest step between neighbouring codes | trim_step | max 10 | deg | 17.4 | 16.9 | 18.1 | 15.9 |
-| Rin, real part at 940 MHz | input_resistance | max 1000 | Ohm | 1503 | 1157 | 1959 | 1505 |
-| Ro, real part at 940 MHz |  |  | Ohm | 1071 | 1180 | 1094 | 939 |
+| abs(Zt) at the code | transimpedance | min 300 | kOhm | 419.3 | 291.1 | 202.2 | 422.8 |
+| phase at the code | phase | 170 to 190 | deg | 182.7 | 175.8 | 180.6 | 177.0 |
+| largest step between neighbouring codes | trim_step | max 10 | deg | 18.3 | 17.6 | 19.0 | 16.6 |
+| Rin, real part at 940 MHz | input_resistance | max 1000 | Ohm | 1494 | 1147 | 1945 | 1490 |
+| Ro, real part at 940 MHz |  |  | Ohm | 1059 | 1182 | 1090 | 924 |
 | DC level of res_drive |  |  | V | 0.519 | 0.373 | 0.379 | 0.664 |
-| phase shift for 10 fF on res_sense |  |  | deg | -5.18 | -4.01 | -6.83 | -5.15 |
-| phase shift for 10 fF on res_drive |  |  | deg | -3.48 | -3.79 | -3.54 | -3.09 |
+| phase shift for 10 fF on res_sense |  |  | deg | -5.15 | -3.98 | -6.80 | -5.10 |
+| phase shift for 10 fF on res_drive |  |  | deg | -3.45 | -3.80 | -3.53 | -3.04 |
 | least Vds - Vdsat | headroom | min 50 | mV | 55.61 | 50.70 | 53.10 | 55.33 |
-| gain lost at 0.6 Vpp | compression | max 1 | dB | 0.373 | 0.783 | 1.014 | 0.410 |
+| gain lost at 0.6 Vpp | compression | max 1 | dB | 0.371 | 0.784 | 1.011 | 0.408 |
 | amplifier's vdda power | amplifier_power | max 3 at tt | mW | 2.463 | 1.847 | 1.809 | 3.359 |
-| phase noise at 100 kHz, Leeson estimate | phase_noise (stretch) | max -110 | dBc/Hz | -101.3 | -104.9 | -107.1 | -100.8 |
+| phase noise at 100 kHz, Leeson estimate | phase_noise (stretch) | max -110 | dBc/Hz | -101.0 | -104.7 | -107.0 | -100.4 |
 
-The transimpedance after trim is 7 to 15% above that of the single-row layout in the sign-off table below. Headroom
+The transimpedance after trim is 11 to 20% above that of the single-row layout in the sign-off table below. Headroom
 and power equal the sign-off run's to the printed digit, because the extraction adds only capacitance and leaves the
 operating point unchanged. The code picked with a user's bond pads is given under "Pin loads". These rows miss their
-limits on the amplifier as now drawn and stay open:
+limits on the amplifier in the two-row layout and stay open:
 
-- transimpedance at ss_cold and ss_hot, 283.2 and 196.5 kOhm against the specification's 300 kOhm
+- transimpedance at ss_cold and ss_hot, 291.1 and 202.2 kOhm against the specification's 300 kOhm
 - compression at ss_hot, 1.01 dB against the project's 1 dB
-- trim_spare at ss_hot, which picks the last code, and trim_step at every corner, 15.9 to 18.1 degrees against the
+- trim_spare at ss_hot, which picks the last code, and trim_step at every corner, 16.6 to 19.0 degrees against the
   project's 10
-- input_resistance at every corner, 1.16 to 1.96 kOhm against the project's 1 kOhm
-- pad_phase at ss_hot, 129.7 degrees against the project's 170 to 190 (see "Pin loads")
-- the stretch row phase_noise at every corner, -100.8 to -107.1 dBc/Hz against -110 dBc/Hz
+- input_resistance at every corner, 1.15 to 1.95 kOhm against the project's 1 kOhm
+- pad_phase at ss_hot, 131.5 degrees against the project's 170 to 190 (see "Pin loads")
+- the stretch row phase_noise at every corner, -100.4 to -107.0 dBc/Hz against -110 dBc/Hz
 
 The mismatch rows of the amplifier (transimpedance_mismatch and phase_mismatch) were not rerun, so their spread in
 the sign-off table is that of the single-row layout.
@@ -236,10 +238,10 @@ the loaded Q, the estimate is
 
     L(100 kHz) = 10 log10( Sv / A² · (1 + (f0 / (2 QL · 100 kHz))²) )
 
-where QL is the resonator's Q of 6000 scaled by Rm/(Rm + Rin + Ro), with Rm equal to |Zt| at equilibrium. The
-estimate leaves out flicker noise upconverted by the amplifier's nonlinearity, the noise of VP and the pump's clock,
-and the clock's spurs. The thd row is measured on the transistor waveform of res_drive in the handoff bench, in its
-closed loop from the settled state. The phase_noise figures for the amplifier as now drawn are in the table under
+where QL is the resonator's Q of 6000 scaled by Rm/(Rm + Rin + Ro), with Rm equal to |Zt| at equilibrium. The estimate
+leaves out flicker noise upconverted by the amplifier's nonlinearity, the noise of VP and the pump's clock, and the
+clock's spurs. The thd row is measured on the transistor waveform of res_drive in the handoff bench, in its closed
+loop from the settled state. The phase_noise figures for the amplifier in the two-row layout are in the table under
 "Amplifier at 940 MHz". The thd figures are from the sign-off run with the earlier single-row layout and were not
 rerun.
 
@@ -249,71 +251,72 @@ Extra capacitance on a resonator pin shifts the amplifier's phase, and a differe
 pin-load bench adds 1 to 200 fF on one pin at a time, beside the resonator's C0, runs the AC analysis of all eight
 codes at 940 MHz and keeps the code nearest 180 degrees. The figure shows the phase at that code. At a fixed code the
 first steps agree with the shift that the amplifier AC bench predicts from the port impedances (at tt and code 5,
--5.18 degrees for 10 fF on res_sense and -3.48 degrees for 10 fF on res_drive, in both).
+-5.15 degrees for 10 fF on res_sense and -3.45 degrees for 10 fF on res_drive, in both).
 
 ![Trimmed phase against pin load](figures/pin_load.png)
 
 | pin | largest extra capacitance, all four corners | next step of the sweep | largest at tt, ss_cold and ff_hot |
 |---|---|---|---|
-| res_sense | 10 fF | 15 fF (168.2 degrees at ss_hot) | 70 fF |
-| res_drive | 20 fF | 30 fF (168.8 degrees at ss_hot) | 200 fF, the whole sweep |
+| res_sense | 15 fF | 20 fF (166.6 degrees at ss_hot) | 70 fF |
+| res_drive | 30 fF | 50 fF (165.8 degrees at ss_hot) | 200 fF, the whole sweep |
 
 ss_hot sets the limit because it already uses the last code. At the other three corners a code change absorbs the
 load over a much wider range. Note that the table judges the phase alone. The transimpedance at the picked code falls
-as the load grows (at tt to 270 kOhm with 70 fF on res_sense and to 119 kOhm with 200 fF on res_drive), which raises
+as the load grows (at tt to 282 kOhm with 70 fF on res_sense and to 124 kOhm with 200 fF on res_drive), which raises
 VP_eq and lowers the growth rate. The runs were
 
     signoff sim bench/datasheet.toml pin_load --corner CORNER --samples 0 -j 1 --out build/signoff/datasheet.pin_load.CORNER
     python3 doc/plots.py pin_load build/signoff/datasheet.pin_load.*
 
-for CORNER of tt, ss_cold, ss_hot and ff_hot, each on the extracted amplifier as now drawn with the schematics of the
-other blocks. Each corner takes 2 to 3 minutes on one core.
+for CORNER of tt, ss_cold, ss_hot and ff_hot, each on the extracted amplifier in the two-row layout with the
+schematics of the other blocks. Each corner takes 2 to 4 minutes on one core.
 
 Bond pads load both pins at once. The amplifier AC bench picks the code again with 50 fF more on each resonator pin
 together, beside C0, and the project row pad_phase judges the phase at that code. The next table gives that code with
 its transimpedance and phase, and Ro at the code picked without pads, from the tia_ac runs on the extracted amplifier
-as now drawn (named under "Amplifier at 940 MHz"). Every corner then needs the last code, so none keeps a spare. The
-phase falls outside 170 to 190 degrees at ss_hot (129.7 degrees), and ss_cold lands only 0.2 degrees inside the
-window. The transimpedance with pads is below 300 kOhm at every corner.
+in the two-row layout (named under "Amplifier at 940 MHz"). With pads, tt, ss_cold and ss_hot need the last code, and
+only ff_hot keeps a spare (code 6). The phase falls outside 170 to 190 degrees at ss_hot (131.5 degrees), and ss_cold
+lands 2.0 degrees inside the window. The transimpedance with pads is below 300 kOhm at every corner except ff_hot
+(316.4 kOhm).
 
 | corner | code with pads | abs(Zt) with pads (kOhm) | phase with pads (deg) | Ro (Ohm) |
 |---|---|---|---|---|
-| tt | 7 | 231.9 | 176.1 | 1071 |
-| ss_cold | 7 | 196.0 | 170.2 | 1180 |
-| ss_hot | 7 | 158.1 | 129.7 | 1094 |
-| ff_hot | 7 | 220.5 | 184.4 | 939 |
+| tt | 7 | 241.9 | 178.9 | 1059 |
+| ss_cold | 7 | 203.4 | 172.0 | 1182 |
+| ss_hot | 7 | 165.9 | 131.5 | 1090 |
+| ff_hot | 6 | 316.4 | 174.6 | 924 |
 
 ## Power
 
 | block | tt (mW) | ss_cold (mW) | ss_hot (mW) | ff_hot (mW) | run |
 |---|---|---|---|---|---|
-| tia | 2.463 | 1.847 | 1.809 | 3.359 | tia_ac, operating point at the picked code, channel currents of the amplifier's devices on vdda (extracted amplifier as now drawn) |
+| tia | 2.463 | 1.847 | 1.809 | 3.359 | tia_ac, operating point at the picked code, channel currents of the amplifier's devices on vdda (extracted amplifier in the two-row layout) |
 | detector | 0.126 | 0.080 | 0.104 | 0.175 | detector deck, vdda averaged over 900 to 950 ns with 0.5 Vpp at the input, iload included (schematic) |
 | pump | 0.247 | 0.176 | 0.176 | 0.323 | pump deck, vddp averaged over 2.95 to 3.2 us with the clock running and 30 uA of load (schematic) |
 | bias | 0.039 | 0.025 | 0.037 | 0.061 | bias deck, the forced copy loaded by its next stages, averaged over 12 to 13 us (schematic) |
 | sum of the blocks | 2.875 | 2.129 | 2.126 | 3.917 | |
 | whole macro | 2.846 | 2.087 | 2.064 | 3.900 | handoff, vdda and vddp averaged from 1 us to the end of 2 us of settled closed loop (extracted amplifier, earlier single-row layout, not rerun) |
 
-The tia row is from the tia_ac runs named under "Amplifier at 940 MHz", on the extracted amplifier as now drawn, and
-equals the sign-off run's figure for the single-row layout to the printed digit. The other rows are those the benches
-printed in the sign-off run of commit 5d845c9 (the logs under `build/signoff/apuro/spec/BENCH/CORNER/`) and were not
-rerun. The whole-macro row was taken there with the earlier single-row layout of the amplifier. The block runs do not
-share one operating state (the pump runs at 30 uA, while the settled load is 11.5 to 28.6 uA), so their sum differs
-from the whole macro by up to 3%. The specification's power limit of 5 mW applies at tt.
+The tia row is from the tia_ac runs named under "Amplifier at 940 MHz", on the extracted amplifier in the two-row
+layout, and equals the sign-off run's figure for the single-row layout to the printed digit. The other rows are those
+the benches printed in the sign-off run of commit 5d845c9 (the logs under `build/signoff/apuro/spec/BENCH/CORNER/`)
+and were not rerun. The whole-macro row was taken there with the earlier single-row layout of the amplifier. The block
+runs do not share one operating state (the pump runs at 30 uA, while the settled load is 11.5 to 28.6 uA), so their
+sum differs from the whole macro by up to 3%. The specification's power limit of 5 mW applies at tt.
 
 ## Area
 
 | block | area (um²) | source |
 |---|---|---|
-| tia | 22 480 (259.3 x 86.7 um) | bounding box of the drawn layout, build/layout/tia.gds |
+| tia | 21 041 (160.6 x 131.0 um) | bounding box of the drawn layout, build/layout/tia.gds |
 | detector | 472 | summed device area of the schematic, an estimate |
 | pump | 39 915 | summed device area of the schematic, an estimate |
 | bias | 952 | summed device area of the schematic, an estimate |
-| macro | about 63 800 | drawn amplifier plus the three estimates |
+| macro | about 62 400 | drawn amplifier plus the three estimates |
 
 Only the amplifier is drawn. For the other blocks the figure is the sum of MOS gate areas (W x L), capacitor plates
 and resistor bodies, which leaves out routing, spacing, wells and guard rings, so the drawn blocks will be larger. As
-a guide, the amplifier's drawn area is 3.6 times its own summed device area of 6 205 um². The pump's figure is almost
+a guide, the amplifier's drawn area is 3.4 times its own summed device area of 6 205 um². The pump's figure is almost
 all capacitance, of which 25 600 um² is its vddp decoupling capacitor, 10 000 um² is C_vp and 2 400 um² the six
 flying capacitors. The figures were printed by
 
@@ -381,10 +384,10 @@ earlier single-row layout of the amplifier and were not rerun. You should read i
 
 | figure or table | command | netlist |
 |---|---|---|
-| amplifier at 940 MHz, Rin, Ro, pads, tia power | `signoff sim signoff/apuro.toml tia_ac --corner CORNER --samples 0 -j 1 --out build/signoff/tia_ac.CORNER` at the four corners | extracted amplifier as now drawn, other blocks schematic |
-| transimpedance figure | `signoff sim bench/datasheet.toml sweeps --corner tt --samples 0 -j 1 --out build/signoff/datasheet.sweeps.tt`, then `python3 doc/plots.py transimpedance build/signoff/datasheet.sweeps.tt` | extracted amplifier as now drawn |
-| code table | the same at ss_cold, ss_hot and ff_hot, then `python3 doc/plots.py codes build/signoff/datasheet.sweeps.*` | extracted amplifier as now drawn |
-| pin loads | `signoff sim bench/datasheet.toml pin_load --corner CORNER --samples 0 -j 1 --out build/signoff/datasheet.pin_load.CORNER` at the four corners, then `python3 doc/plots.py pin_load build/signoff/datasheet.pin_load.*` | extracted amplifier as now drawn |
+| amplifier at 940 MHz, Rin, Ro, pads, tia power | `signoff sim signoff/apuro.toml tia_ac --corner CORNER --samples 0 -j 1 --out build/signoff/tia_ac.CORNER` at the four corners | extracted amplifier in the two-row layout, other blocks schematic |
+| transimpedance figure | `signoff sim bench/datasheet.toml sweeps --corner tt --samples 0 -j 1 --out build/signoff/datasheet.sweeps.tt`, then `python3 doc/plots.py transimpedance build/signoff/datasheet.sweeps.tt` | extracted amplifier in the two-row layout |
+| code table | the same at ss_cold, ss_hot and ff_hot, then `python3 doc/plots.py codes build/signoff/datasheet.sweeps.*` | extracted amplifier in the two-row layout |
+| pin loads | `signoff sim bench/datasheet.toml pin_load --corner CORNER --samples 0 -j 1 --out build/signoff/datasheet.pin_load.CORNER` at the four corners, then `python3 doc/plots.py pin_load build/signoff/datasheet.pin_load.*` | extracted amplifier in the two-row layout |
 | sign-off table, amplitude figure, other block powers, whole-macro power | `signoff run signoff/apuro.toml` (the sign-off run of commit 5d845c9), then `python3 doc/plots.py table ...` and `python3 doc/plots.py amplitude ...` | extracted amplifier in the earlier single-row layout, not rerun, other blocks schematic, model where stated |
 | capture | `make capture`, then `python3 doc/plots.py capture RUN_FOLDER` | extracted amplifier in the earlier single-row layout, not rerun |
 | area | `python3 doc/plots.py area ...` | drawn amplifier, schematics |
