@@ -26,50 +26,51 @@ VP. VP falls until the loop gain is one, where the sink current equals what the 
 ## Results
 
 <!-- results: written by doc/results_table.py from a signoff run's spec/values.csv -->
-Figures from the run of .ci/run on a fresh clone of commit 5d845c9 (signoff run -j 8 on 8 cores, 2026-12-23, 27.7 minutes in all). The column 'from' says where a row's figures come from: the model, the extracted layout of the amplifier (with the schematics of the other blocks), or the schematic of the block alone. A blank cell was not run there.
+Figures from the run of .ci/run on a fresh clone of commit b7b0e34 (signoff run -j 8 on 8 cores, 2026-12-23, 32.0 minutes in all). The column 'from' says where a row's figures come from: the model, the extracted layout of the amplifier (with the schematics of the other blocks), or the schematic of the block alone. A blank cell was not run there.
 
 | row | limit | unit | from | tt | ss_cold | ss_hot | ff_hot | other runs |
 |---|---|---|---|---|---|---|---|---|
-| transimpedance | min 300 | kOhm | extracted tia | 348.1 | 246.4 | 182.2 | 373.7 |  |
-| phase | 170 to 190 | deg | extracted tia | 175.5 | 182.8 | 171.8 | 179.2 |  |
-| tia_stability | max 50 | ns | extracted tia | 10.32 | 8.481 | 13.61 | 9.718 |  |
+| transimpedance | min 300 | kOhm | extracted tia | 419.3 | 291.1 | 202.2 | 422.8 |  |
+| phase | 170 to 190 | deg | extracted tia | 182.7 | 175.8 | 180.6 | 177 |  |
+| tia_stability | max 50 | ns | extracted tia | 10.23 | 8.42 | 13.5 | 9.649 |  |
 | oscillates_typical | min 1 |  | extracted tia | 1 |  |  |  |  |
 | oscillates | min 1 |  | extracted tia | 1 | 1 | 1 | 1 |  |
-| growth | max 3 | us | extracted tia | 0.4894 | 0.9752 | 1.65 | 0.3808 |  |
-| frequency | -25 to 25 | ppm | extracted tia | -5.457 | 6.232 | -9.265 | -0.2281 |  |
-| amplitude | 0.4 to 0.6 | Vpp | extracted tia | 0.4895 | 0.4862 | 0.4785 | 0.5021 |  |
-| amplitude_mismatch | 0.4 to 0.6 | Vpp | extracted tia |  |  |  |  | 0.4579 to 0.5362 (16 runs) |
+| growth | max 3 | us | extracted tia | 0.3899 | 0.7692 | 1.351 | 0.3301 |  |
+| frequency | -25 to 25 | ppm | extracted tia | 4.879 | -3.731 | 3.464 | -3.533 |  |
+| amplitude | 0.4 to 0.6 | Vpp | extracted tia | 0.4915 | 0.4885 | 0.4809 | 0.5035 |  |
+| amplitude_mismatch | 0.4 to 0.6 | Vpp | extracted tia |  |  |  |  | 0.4609 to 0.5385 (16 runs) |
 | pump_unloaded | min 3 | V | schematic |  |  |  |  | 3.813 to 3.943 (4 runs) |
 | detector_stability | max 20 | % | schematic | 0.4886 | 0.5568 | 0.4746 | 0.5572 |  |
-| bias_startup | max 1 | us | schematic | 0.4878 | 0.5656 | 0.4212 | 0.2767 |  |
-| power | max 5 | mW | extracted tia | 2.846 |  |  |  |  |
-| settling | max 50 | us | model | 6.94 | 13.72 | 23.52 | 5.476 |  |
-| q_sensitivity | max 10 | % | model | 2.445 |  |  |  |  |
-| loop_phase_margin | min 45 | deg | model | 73.48 | 78.08 | 78.61 | 72.81 |  |
-| handoff | max 10 | % | extracted tia | 1.428 | 2.937 | 2.202 | 1.208 |  |
-| thd (stretch) | max -25 | dBc | extracted tia | -35.83 | -26.01 | -23.56 | -42.66 |  |
-| phase_noise (stretch) | max -110 | dBc/Hz | extracted tia | -102.5 | -106.1 | -107.8 | -101.4 |  |
+| bias_startup | max 1 | us | schematic | 0.4829 | 0.5637 | 0.4222 | 0.2732 |  |
+| power | max 5 | mW | extracted tia | 2.855 |  |  |  |  |
+| settling | max 50 | us | model | 5.54 | 10.77 | 19.65 | 4.746 |  |
+| q_sensitivity | max 10 | % | model | 2.059 |  |  |  |  |
+| loop_phase_margin | min 45 | deg | model | 71.81 | 77.1 | 78.85 | 71.31 |  |
+| handoff | max 10 | % | extracted tia | 1.503 | 2.892 | 2.428 | 1.193 |  |
+| thd (stretch) | max -25 | dBc | extracted tia | -35.79 | -25.94 | -23.48 | -42.86 |  |
+| phase_noise (stretch) | max -110 | dBc/Hz | extracted tia | -101 | -104.7 | -107 | -100.4 |  |
 | headroom | min 50 | mV | extracted tia | 55.61 | 50.7 | 53.1 | 55.33 |  |
-| fast_loop_overshoot | max 18 | % | extracted tia | 0.5416 | 0.03815 | 0.02433 | 2.759 |  |
-| fast_loop_settling | max 1 | us | extracted tia | 0.1488 | 0.3145 | 0.5302 | 0.1764 |  |
-| transimpedance_mismatch | min 300 | kOhm | extracted tia |  |  |  |  | 313.9 to 364.5 (16 runs) |
-| phase_mismatch | 170 to 190 | deg | extracted tia |  |  |  |  | 173.1 to 187.2 (16 runs) |
-| trim_spare | 1 to 6 |  | extracted tia | 5 | 6 | 7 | 4 |  |
-| trim_step | max 10 | deg | extracted tia | 19.09 | 16.85 | 17.55 | 15.89 |  |
-| input_resistance | max 1000 | Ohm | extracted tia | 1405 | 1129 | 1916 | 1482 |  |
+| fast_loop_overshoot | max 18 | % | extracted tia | 1.665 | 0.03482 | 0.01825 | 4.259 |  |
+| fast_loop_settling | max 1 | us | extracted tia | 0.1269 | 0.2761 | 0.4863 | 0.1774 |  |
+| transimpedance_mismatch | min 300 | kOhm | extracted tia |  |  |  |  | 400 to 436.5 (16 runs) |
+| phase_mismatch | 170 to 190 | deg | extracted tia |  |  |  |  | 174.6 to 185.5 (16 runs) |
+| trim_spare | 1 to 6 |  | extracted tia | 5 | 5 | 7 | 3 |  |
+| trim_step | max 10 | deg | extracted tia | 18.33 | 17.64 | 19 | 16.63 |  |
+| input_resistance | max 1000 | Ohm | extracted tia | 1494 | 1147 | 1945 | 1490 |  |
+| pad_phase | 170 to 190 | deg | extracted tia | 178.9 | 172 | 131.5 | 174.6 |  |
 | amplifier_power | max 3 | mW | extracted tia | 2.463 |  |  |  |  |
-| compression | max 1 | dB | extracted tia | 0.3789 | 0.7974 | 1.028 | 0.4106 |  |
-| margin_input | min 50 | deg | extracted tia | 87.43 | 91.5 | 88.2 | 88.56 |  |
-| margin_booster | min 50 | deg | extracted tia | 76.77 | 87.59 | 81.89 | 75.87 |  |
-| margin_stage1 | min 50 | deg | extracted tia | 83.74 | 111.3 | 86.55 | 76.27 |  |
-| margin_stage2 | min 50 | deg | extracted tia | 145.6 | 106 | 102.2 | 110.3 |  |
-| steepness | min 12 |  | extracted tia | 14.16 | 30.89 | 19.23 | 15.51 |  |
+| compression | max 1 | dB | extracted tia | 0.3714 | 0.7837 | 1.011 | 0.4082 |  |
+| margin_input | min 50 | deg | extracted tia | 83.5 | 91.84 | 85.95 | 85.88 |  |
+| margin_booster | min 50 | deg | extracted tia | 76.31 | 88.48 | 82.4 | 75.17 |  |
+| margin_stage1 | min 50 | deg | extracted tia | 75.34 | 111.6 | 79.14 | 68.98 |  |
+| margin_stage2 | min 50 | deg | extracted tia | 107.7 | 106 | 108.9 | 110.4 |  |
+| steepness | min 12 |  | extracted tia | 14.02 | 15.06 | 19.05 | 15.37 |  |
 | threshold_reference | 0.143 to 0.155 | V | schematic | 0.1488 | 0.1479 | 0.1489 | 0.1535 |  |
 | pump_stress | max 3.6 | V | schematic | 3.077 | 2.921 | 2.913 | 3.196 |  |
 | pump_gate_stress | max 3.3 | V | schematic | 2.186 | 1.963 | 1.958 | 2.432 |  |
 | pump_well_reverse | min 0 | V | schematic | 0.62 | 0.5115 | 0.5868 | 0.6276 |  |
-| vp_ripple | max 15 | mV | extracted tia | 9.541 | 9.877 | 9.578 | 10.06 |  |
-| handoff_stress | max 3.6 | V | extracted tia | 1.047 | 1.407 | 1.699 | 1.11 |  |
+| vp_ripple | max 15 | mV | extracted tia | 10.34 | 10.03 | 9.683 | 10.45 |  |
+| handoff_stress | max 3.6 | V | extracted tia | 1.043 | 1.247 | 1.583 | 1.107 |  |
 <!-- end of results -->
 
 The [datasheet](doc/datasheet.md) gives the same rows with the bench behind each, the trim codes, the pin loads,
