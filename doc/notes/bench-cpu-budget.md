@@ -185,3 +185,29 @@ above no step, tolerance or window of those runs can change, because each moves 
 bare ringdown or the frequency by more than their noise. The budget can only be met by a cheaper
 circuit to simulate (fewer extracted devices in the amplifier), by accepting the integration's
 steady error of a 20 ps step against a stated bound on each figure, or by a larger budget.
+
+## Whole CI run on the two-row layout
+
+The run of `.ci/run` on a fresh clone of commit b7b0e34 (the amplifier drawn in two rows, the benches
+as above, `signoff run -j 8` on 8 cores with nothing else running) took 32.0 minutes of wall time. It
+ended SIGNOFF OPEN for apuro.toml with the six rows listed in signoff/pending, and SIGNOFF PASS for
+tia.toml. CPU minutes by bench folder, read the same way:
+
+| bench | tt | ss_cold | ss_hot | ff_hot | mismatch samples at tt | total |
+|---|---|---|---|---|---|---|
+| handoff | 16.1 | 20.7 | 18.1 | 15.2 | | 70.1 |
+| loop | 9.2 | 10.6 | 10.4 | 9.4 | | 39.6 |
+| equilibrium | 2.1 | 2.4 | 2.5 | 1.7 | 30.6 (16, 1.7 to 2.1 each) | 39.3 |
+| tia_ac | 1.0 | 0.8 | 1.0 | 0.8 | 15.6 (16, 0.8 to 1.2 each) | 19.2 |
+| amplitude_step | 4.6 | 4.9 | 4.7 | 4.5 | | 18.6 |
+| model | 3.7 | 4.4 | 4.4 | 3.3 | | 15.8 |
+| pump (at the corner and at -40 C, 1.08 V) | 1.3 | 1.2 | 1.1 | 1.1 | | 4.6 |
+| detector | 0.9 | 0.9 | 0.9 | 0.9 | | 3.6 |
+| bias | 0.7 | 0.6 | 0.5 | 0.7 | | 2.5 |
+| tia_step | 0.3 | 0.2 | 0.2 | 0.2 | | 0.9 |
+| tia_step of signoff/tia.toml | | | | | | 0.9 |
+| all | | | | | | 215.0 |
+
+Every bench took 5 to 15% longer than in the run at -j 3 above, with the same closed loops. With
+eight single-thread runs on 8 cores each folder's span grows, so this table states the cost on a
+busy machine and the one above the cost on a lighter one. Both miss the budget by the same margin.
