@@ -208,6 +208,6 @@ tia.toml. CPU minutes by bench folder, read the same way:
 | tia_step of signoff/tia.toml | | | | | | 0.9 |
 | all | | | | | | 215.0 |
 
-Every bench took 5 to 15% longer than in the run at -j 3 above, with the same closed loops. With
-eight single-thread runs on 8 cores each folder's span grows, so this table states the cost on a
-busy machine and the one above the cost on a lighter one. Both miss the budget by the same margin.
+Every bench took 5 to 21% longer than in the run above, which simulated the single-row layout at
+-j 3. With eight single-thread runs on 8 cores each folder's span grows, so this table states the
+cost on a busy machine and the one above the cost on a lighter one. Both miss the budget.
