@@ -10,31 +10,32 @@ domains, feed it a 100 MHz clock for its charge pump and set the trim pins.
 
 At power-up the detector draws no current and VP rises to the pump's unloaded output (3.9 to 4.6 V over the corners).
 The loop gain |Zt|/Rm(VP) is then well above one and the oscillation grows from noise or a motional kick with a time
-constant under 1.7 us. When the drive amplitude reaches the detector's threshold, the detector sources a load current
-that the pump mirrors into a sink on VP. VP falls until the loop gain is one, which happens at VP_eq of 1.8 to
-2.6 V. C_vp integrates the pump's net current, and the zero that the resonator's η term adds to the path from VP to
+constant under 1.4 us. When the drive amplitude reaches the detector's threshold, the detector sources a load current
+that the pump mirrors into a sink on VP. VP falls until the loop gain is one, which happens at VP_eq of 1.7 to
+2.5 V. C_vp integrates the pump's net current, and the zero that the resonator's η term adds to the path from VP to
 the amplitude keeps this slow loop stable.
 
 | block | what it does |
 |---|---|
 | tia | Sustaining transimpedance amplifier. A pMOS flipped-voltage-follower input and current mirrors feed a regulated-cascode current-to-voltage stage. A cascoded common-source stage with resistive feedback follows, whose feedback resistor holds the trim array of equal rppd units switched by trim[2:0]. An nMOS source follower and a complementary output stage with resistive feedback drive res_drive. |
-| detector | AC-coupled pMOS peak hold compared with a replica held at vref, a weak-inversion gain stage and a source-degenerated pMOS transconductor. A x10 output mirror delivers iload, which is steep in amplitude near 0.5 Vpp (steepness S of 14 to 31). |
+| detector | AC-coupled pMOS peak hold compared with a replica held at vref, a weak-inversion gain stage and a source-degenerated pMOS transconductor. A x10 output mirror delivers iload, which is steep in amplitude near 0.5 Vpp (steepness S of 14 to 19). |
 | pump | Three cross-coupled sg13_hv stages with 0.6 pF flying capacitors in isolated p-wells, driven by lv inverters from clk. A 78 kOhm output resistor feeds C_vp (15 pF to vssa), and a stacked hv sink mirrored from iload pulls VP down. |
 | bias | Weak-inversion beta multiplier with cascodes and start-up, giving 10 uA to the amplifier and the detector, and vref (0.149 V) from a scaled npn13G2 Vbe plus a PTAT current. |
 
 The start-up and settled figures above (VP at power-up, the growth time constant, VP_eq and the steepness S) come
-from the closed-loop, equilibrium and model benches of the sign-off run under Results. That run simulated the earlier
-single-row layout of the amplifier, and these benches were not rerun after the redraw.
+from the loop and equilibrium benches of the sign-off run under Results, which simulated the extracted amplifier in
+the two-row layout. VP at power-up is the unloaded pump output that the loop bench settles before its kick, and
+VP_eq is the VP at which the equilibrium bench puts |Zt|/Rm(VP) at one, with |Zt| at the picked code.
 
 ![Amplifier layout](tia_layout.png)
 
 The amplifier is the only drawn block (doc/layout_png.py on build/layout/tia.gds). It is drawn in two rows that face
 each other across a shared routing channel, as the design note "Sustaining amplifier: layout" describes. This
 floorplan replaced a grouped one-row floorplan, which had in turn replaced the earlier single-row layout. The
-amplifier's own figures (the trim codes, the pin loads, Rin, Ro, the pads and its power) were rerun on the extracted
-amplifier in the two-row layout. The closed-loop results, the capture, the whole macro's power and the envelope model
-were taken with the single-row layout and were not rerun, and each section says where its figures come from. The other
-three blocks exist as schematics, and every result below that involves them is from their schematics.
+amplifier's own figures (the trim codes, the pin loads, Rin, Ro, the pads and its power), the closed-loop results,
+the whole macro's power and the envelope model's fits all come from the extracted amplifier in the two-row layout.
+Only the capture from a kick was taken with the earlier single-row layout and was not rerun, as its section says. The
+other three blocks exist as schematics, and every result below that involves them is from their schematics.
 
 ## Pins
 
@@ -46,16 +47,16 @@ three blocks exist as schematics, and every result below that involves them is f
 | vssp | supply | pump ground | ground | pump drivers and sink |
 | res_sense | input | vdda | resonator sense electrode | Rin 1.15 to 1.95 kOhm at 940 MHz, held near vdda - 0.35 V |
 | res_drive | output | vdda | resonator drive electrode | Ro 0.92 to 1.18 kOhm, 0.37 to 0.66 V DC, 0.5 Vpp at equilibrium |
-| vp | output | 1.0 to 5.0 V | resonator body | 90 to 105 kOhm source with C_vp of 15 pF inside, ripple under 10.1 mV pp |
+| vp | output | 1.0 to 5.0 V | resonator body | 90 to 106 kOhm source with C_vp of 15 pF inside, ripple under 10.5 mV pp |
 | clk | input | vddp | 100 MHz clock, vddp levels | one lv inverter (2 um pMOS, 1 um nMOS at 0.13 um) |
 | trim2, trim1, trim0 | input | vdda | static levels, 0 or vdda | gates of the trim switches |
 
 Rin, Ro and the output level at the picked code are from the amplifier AC bench (tia_ac) on the extracted amplifier in
 the two-row layout, at the four corners below (see "Amplifier at 940 MHz" under Results). The VP ripple (handoff
-bench) and the source resistance (the envelope model's fit of the pump) are from the sign-off run under Results, which
-simulated the earlier single-row layout of the amplifier, and were not rerun. The supply figures are the block powers
-under Power. Note that res_sense and res_drive already carry the resonator's own C0 of 13.35 fF in every run. Extra
-capacitance on either pin moves the phase, as shown under "Pin loads".
+bench) and the source resistance (the model bench's fit of the pump) are from the sign-off run under Results, on the
+same layout. The supply figures are the block powers under Power. Note that res_sense and res_drive already carry the
+resonator's own C0 of 13.35 fF in every run. Extra capacitance on either pin moves the phase, as shown under
+"Pin loads".
 
 ## Operating conditions
 
@@ -114,10 +115,10 @@ from 180.
 
 ## Results
 
-The amplifier's own figures at 940 MHz were rerun on the extracted amplifier in the two-row layout and are given
-first. Every other figure comes from the sign-off run named above the second table, which simulated the earlier
-single-row layout of the amplifier with the schematics of the other three blocks and was not rerun after the redraw. A
-single bench can be rerun at one corner with `signoff sim signoff/apuro.toml BENCH --corner CORNER -j 1`.
+The amplifier's own figures at 940 MHz are given first, from single-corner runs of the amplifier AC bench. Every
+other figure comes from the sign-off run named above the second table, which simulated the extracted amplifier in the
+two-row layout with the schematics of the other three blocks. A single bench can be rerun at one corner with
+`signoff sim signoff/apuro.toml BENCH --corner CORNER -j 1`.
 
 ### Amplifier at 940 MHz
 
@@ -145,10 +146,11 @@ for CORNER of tt, ss_cold, ss_hot and ff_hot (the figures are in `spec/tia_ac/CO
 | amplifier's vdda power | amplifier_power | max 3 at tt | mW | 2.463 | 1.847 | 1.809 | 3.359 |
 | phase noise at 100 kHz, Leeson estimate | phase_noise (stretch) | max -110 | dBc/Hz | -101.0 | -104.7 | -107.0 | -100.4 |
 
-The transimpedance after trim is 11 to 20% above that of the single-row layout in the sign-off table below. Headroom
-and power equal the sign-off run's to the printed digit, because the extraction adds only capacitance and leaves the
-operating point unchanged. The code picked with a user's bond pads is given under "Pin loads". These rows miss their
-limits on the amplifier in the two-row layout and stay open:
+Every figure in this table agrees to the printed digit with the tia_ac figures of the sign-off run below, which
+simulated the same layout. Against the earlier single-row layout, the transimpedance after trim is 11 to 20% higher,
+while headroom and power are unchanged because the extraction adds only capacitance and leaves the operating point as
+it was. The code picked with a user's bond pads is given under "Pin loads". These rows miss their limits on the
+amplifier in the two-row layout and stay open:
 
 - transimpedance at ss_cold and ss_hot, 291.1 and 202.2 kOhm against the specification's 300 kOhm
 - compression at ss_hot, 1.01 dB against the project's 1 dB
@@ -158,57 +160,56 @@ limits on the amplifier in the two-row layout and stay open:
 - pad_phase at ss_hot, 131.5 degrees against the project's 170 to 190 (see "Pin loads")
 - the stretch row phase_noise at every corner, -100.4 to -107.0 dBc/Hz against -110 dBc/Hz
 
-The mismatch rows of the amplifier (transimpedance_mismatch and phase_mismatch) were not rerun, so their spread in
-the sign-off table is that of the single-row layout.
+The mismatch rows of the amplifier meet their limits in the sign-off run, with 400 to 436.5 kOhm and 174.6 to
+185.5 degrees over the 16 samples at tt.
 
 ### Sign-off run
 
-The next table was taken with the earlier single-row layout of the amplifier and was not rerun after the redraw. Its
-tia_ac rows and its trim table are superseded by the table above, and its other rows still describe the single-row
-layout. The column "bench" names the bench of `signoff/apuro.toml` that made each figure, and "from" says whether it
-comes from the extracted amplifier, a block's schematic alone or the envelope model.
+The next table is from the sign-off run of the extracted amplifier in the two-row layout. Its tia_ac rows and its trim
+table repeat the figures above. The column "bench" names the bench of `signoff/apuro.toml` that made each figure, and
+"from" says whether it comes from the extracted amplifier, a block's schematic alone or the envelope model.
 
 <!-- results: written by doc/plots.py table from a signoff run's spec/values.csv -->
-Figures from the run of .ci/run on a fresh clone of commit 5d845c9 (signoff run -j 8 on 8 cores, 2026-12-23, 27.7 minutes in all).
+Figures from the run of .ci/run on a fresh clone of commit b7b0e34 (signoff run -j 8 on 8 cores, 2026-12-23, 32.0 minutes in all).
 
 | row | limit | unit | bench | from | tt | ss_cold | ss_hot | ff_hot | other runs |
 |---|---|---|---|---|---|---|---|---|---|
-| transimpedance | min 300 | kOhm | tia_ac | extracted tia | 348.1 | 246.4 | 182.2 | 373.7 |  |
-| phase | 170 to 190 | deg | tia_ac | extracted tia | 175.5 | 182.8 | 171.8 | 179.2 |  |
-| transimpedance_mismatch | min 300 | kOhm | tia_ac | extracted tia |  |  |  |  | 313.9 to 364.5 (16 runs) |
-| phase_mismatch | 170 to 190 | deg | tia_ac | extracted tia |  |  |  |  | 173.1 to 187.2 (16 runs) |
-| input_resistance | max 1000 | Ohm | tia_ac | extracted tia | 1405 | 1129 | 1916 | 1482 |  |
-| compression | max 1 | dB | tia_ac | extracted tia | 0.3789 | 0.7974 | 1.028 | 0.4106 |  |
+| transimpedance | min 300 | kOhm | tia_ac | extracted tia | 419.3 | 291.1 | 202.2 | 422.8 |  |
+| phase | 170 to 190 | deg | tia_ac | extracted tia | 182.7 | 175.8 | 180.6 | 177 |  |
+| transimpedance_mismatch | min 300 | kOhm | tia_ac | extracted tia |  |  |  |  | 400 to 436.5 (16 runs) |
+| phase_mismatch | 170 to 190 | deg | tia_ac | extracted tia |  |  |  |  | 174.6 to 185.5 (16 runs) |
+| input_resistance | max 1000 | Ohm | tia_ac | extracted tia | 1494 | 1147 | 1945 | 1490 |  |
+| compression | max 1 | dB | tia_ac | extracted tia | 0.3714 | 0.7837 | 1.011 | 0.4082 |  |
 | headroom | min 50 | mV | tia_ac | extracted tia | 55.61 | 50.7 | 53.1 | 55.33 |  |
-| tia_stability | max 50 | ns | tia_step | extracted tia | 10.32 | 8.481 | 13.61 | 9.718 |  |
+| tia_stability | max 50 | ns | tia_step | extracted tia | 10.23 | 8.42 | 13.5 | 9.649 |  |
 | oscillates | min 1 |  | loop | extracted tia | 1 | 1 | 1 | 1 |  |
-| growth | max 3 | us | loop | extracted tia | 0.4894 | 0.9752 | 1.65 | 0.3808 |  |
-| frequency | -25 to 25 | ppm | handoff | extracted tia | -5.457 | 6.232 | -9.265 | -0.2281 |  |
-| amplitude | 0.4 to 0.6 | Vpp | equilibrium | extracted tia | 0.4895 | 0.4862 | 0.4785 | 0.5021 |  |
-| amplitude_mismatch | 0.4 to 0.6 | Vpp | equilibrium | extracted tia |  |  |  |  | 0.4579 to 0.5362 (16 runs) |
-| steepness | min 12 |  | equilibrium | extracted tia | 14.16 | 30.89 | 19.23 | 15.51 |  |
-| power | max 5 | mW | handoff | extracted tia | 2.846 |  |  |  |  |
-| vp_ripple | max 15 | mV | handoff | extracted tia | 9.541 | 9.877 | 9.578 | 10.06 |  |
+| growth | max 3 | us | loop | extracted tia | 0.3899 | 0.7692 | 1.351 | 0.3301 |  |
+| frequency | -25 to 25 | ppm | handoff | extracted tia | 4.879 | -3.731 | 3.464 | -3.533 |  |
+| amplitude | 0.4 to 0.6 | Vpp | equilibrium | extracted tia | 0.4915 | 0.4885 | 0.4809 | 0.5035 |  |
+| amplitude_mismatch | 0.4 to 0.6 | Vpp | equilibrium | extracted tia |  |  |  |  | 0.4609 to 0.5385 (16 runs) |
+| steepness | min 12 |  | equilibrium | extracted tia | 14.02 | 15.06 | 19.05 | 15.37 |  |
+| power | max 5 | mW | handoff | extracted tia | 2.855 |  |  |  |  |
+| vp_ripple | max 15 | mV | handoff | extracted tia | 10.34 | 10.03 | 9.683 | 10.45 |  |
 | pump_unloaded | min 3 | V | pump | schematic |  |  |  |  | 3.813 to 3.943 (4 runs) |
 | threshold_reference | 0.143 to 0.155 | V | bias | schematic | 0.1488 | 0.1479 | 0.1489 | 0.1535 |  |
-| bias_startup | max 1 | us | bias | schematic | 0.4878 | 0.5656 | 0.4212 | 0.2767 |  |
+| bias_startup | max 1 | us | bias | schematic | 0.4829 | 0.5637 | 0.4222 | 0.2732 |  |
 | detector_stability | max 20 | % | detector | schematic | 0.4886 | 0.5568 | 0.4746 | 0.5572 |  |
-| fast_loop_overshoot | max 18 | % | amplitude_step | extracted tia | 0.5416 | 0.03815 | 0.02433 | 2.759 |  |
-| settling | max 50 | us | model | model | 6.94 | 13.72 | 23.52 | 5.476 |  |
-| q_sensitivity | max 10 | % | model | model | 2.445 |  |  |  |  |
-| loop_phase_margin | min 45 | deg | model | model | 73.48 | 78.08 | 78.61 | 72.81 |  |
-| handoff | max 10 | % | handoff | extracted tia | 1.428 | 2.937 | 2.202 | 1.208 |  |
-| thd (stretch) | max -25 | dBc | handoff | extracted tia | -35.83 | -26.01 | -23.56 | -42.66 |  |
-| phase_noise (stretch) | max -110 | dBc/Hz | tia_ac | extracted tia, Leeson estimate | -102.5 | -106.1 | -107.8 | -101.4 |  |
+| fast_loop_overshoot | max 18 | % | amplitude_step | extracted tia | 1.665 | 0.03482 | 0.01825 | 4.259 |  |
+| settling | max 50 | us | model | model | 5.54 | 10.77 | 19.65 | 4.746 |  |
+| q_sensitivity | max 10 | % | model | model | 2.059 |  |  |  |  |
+| loop_phase_margin | min 45 | deg | model | model | 71.81 | 77.1 | 78.85 | 71.31 |  |
+| handoff | max 10 | % | handoff | extracted tia | 1.503 | 2.892 | 2.428 | 1.193 |  |
+| thd (stretch) | max -25 | dBc | handoff | extracted tia | -35.79 | -25.94 | -23.48 | -42.86 |  |
+| phase_noise (stretch) | max -110 | dBc/Hz | tia_ac | extracted tia, Leeson estimate | -101 | -104.7 | -107 | -100.4 |  |
 
 The trim code picked at each corner, with the amplifier's figures at that code:
 
 | corner | code | abs(Zt) (kOhm) | phase (deg) |
 |---|---|---|---|
-| tt | 5 | 348.1 | 175.5 |
-| ss_cold | 6 | 246.4 | 182.8 |
-| ss_hot | 7 | 182.2 | 171.8 |
-| ff_hot | 4 | 373.7 | 179.2 |
+| tt | 5 | 419.3 | 182.7 |
+| ss_cold | 5 | 291.1 | 175.8 |
+| ss_hot | 7 | 202.2 | 180.6 |
+| ff_hot | 3 | 422.8 | 177.0 |
 <!-- end of results -->
 
 The column "other runs" gives the spread of the 16 fixed-seed mismatch samples at tt and of pump_unloaded, which is
@@ -217,8 +218,8 @@ judged at -40 C and 1.08 V with each corner's process. The table is written by
     python3 doc/plots.py table build/signoff/apuro/spec/values.csv "RUN"
 
 where RUN describes the sign-off run. Beside the amplifier rows above, the stretch row thd misses its limit in this
-run at ss_hot (-23.6 dBc against -25 dBc). The oscillation still starts and settles at ss_cold and ss_hot in this
-run, because VP_eq rises to 2.2 and 2.6 V there, which lowers the motional resistance to match the lower |Zt|.
+run at ss_hot (-23.5 dBc against -25 dBc). The oscillation still starts and settles at ss_cold and ss_hot in this
+run, because VP_eq rises to 2.1 and 2.5 V there, which lowers the motional resistance to match the lower |Zt|.
 
 ### Equilibrium amplitude
 
@@ -226,8 +227,8 @@ run, because VP_eq rises to 2.2 and 2.6 V there, which lowers the motional resis
 
 The settled amplitude is the zero crossing of the pump's net current with VP held at VP_eq (equilibrium bench, with
 the extracted amplifier), at the four corners and for the 16 fixed-seed mismatch samples at tt. The figure was made by
-`python3 doc/plots.py amplitude build/signoff/apuro/spec/values.csv` from the sign-off run. It was taken with the
-earlier single-row layout of the amplifier and was not rerun.
+`python3 doc/plots.py amplitude build/signoff/apuro/spec/values.csv` from the sign-off run, with the amplifier in the
+two-row layout. The corners settle at 0.481 to 0.504 Vpp and the mismatch samples at 0.461 to 0.539 Vpp.
 
 ### Phase-noise and distortion figures
 
@@ -241,9 +242,9 @@ the loaded Q, the estimate is
 where QL is the resonator's Q of 6000 scaled by Rm/(Rm + Rin + Ro), with Rm equal to |Zt| at equilibrium. The estimate
 leaves out flicker noise upconverted by the amplifier's nonlinearity, the noise of VP and the pump's clock, and the
 clock's spurs. The thd row is measured on the transistor waveform of res_drive in the handoff bench, in its closed
-loop from the settled state. The phase_noise figures for the amplifier in the two-row layout are in the table under
-"Amplifier at 940 MHz". The thd figures are from the sign-off run with the earlier single-row layout and were not
-rerun.
+loop from the settled state. Both rows are from the sign-off run with the amplifier in the two-row layout, and the
+phase_noise figures are also in the table under "Amplifier at 940 MHz". The thd is -35.8, -25.9, -23.5 and -42.9 dBc
+at tt, ss_cold, ss_hot and ff_hot.
 
 ## Pin loads
 
@@ -295,14 +296,14 @@ lands 2.0 degrees inside the window. The transimpedance with pads is below 300 k
 | pump | 0.247 | 0.176 | 0.176 | 0.323 | pump deck, vddp averaged over 2.95 to 3.2 us with the clock running and 30 uA of load (schematic) |
 | bias | 0.039 | 0.025 | 0.037 | 0.061 | bias deck, the forced copy loaded by its next stages, averaged over 12 to 13 us (schematic) |
 | sum of the blocks | 2.875 | 2.129 | 2.126 | 3.917 | |
-| whole macro | 2.846 | 2.087 | 2.064 | 3.900 | handoff, vdda and vddp averaged from 1 us to the end of 2 us of settled closed loop (extracted amplifier, earlier single-row layout, not rerun) |
+| whole macro | 2.855 | 2.096 | 2.071 | 3.907 | handoff, vdda and vddp averaged from 1 us to the end of 2 us of settled closed loop (extracted amplifier in the two-row layout) |
 
-The tia row is from the tia_ac runs named under "Amplifier at 940 MHz", on the extracted amplifier in the two-row
-layout, and equals the sign-off run's figure for the single-row layout to the printed digit. The other rows are those
-the benches printed in the sign-off run of commit 5d845c9 (the logs under `build/signoff/apuro/spec/BENCH/CORNER/`)
-and were not rerun. The whole-macro row was taken there with the earlier single-row layout of the amplifier. The block
-runs do not share one operating state (the pump runs at 30 uA, while the settled load is 11.5 to 28.6 uA), so their
-sum differs from the whole macro by up to 3%. The specification's power limit of 5 mW applies at tt.
+The tia row is from the tia_ac runs named under "Amplifier at 940 MHz" and equals the sign-off run's figure to the
+printed digit. The other rows are those the benches printed in the sign-off run of commit b7b0e34 (the logs under
+`build/signoff/apuro/spec/BENCH/CORNER/`), with the whole macro on the extracted amplifier in the two-row layout. The
+block runs do not share one operating state (the pump runs at 30 uA, while the settled load in the handoff bench is
+12.9 to 29.8 uA), so their sum differs from the whole macro by up to 3%. The specification's power limit of 5 mW
+applies at tt.
 
 ## Area
 
@@ -360,8 +361,8 @@ transistor runs took 39 minutes at tt, 70 at ss_hot and 37 at ff_hot of one core
 
 The envelope model (`model/envelope.va`) gives the settling, Q-sensitivity and loop phase-margin rows. Its parameters
 are fitted at each corner from block runs on the extracted amplifier and the schematics of the other blocks, as the
-design note "Envelope model" describes. The fits behind the model's rows in the sign-off table were made with the
-earlier single-row layout of the amplifier and were not rerun. You should read its figures with these limits in mind.
+design note "Envelope model" describes. The fits behind the model's rows in the sign-off table were made in the
+sign-off run with the amplifier in the two-row layout. You should read its figures with these limits in mind.
 
 - It is averaged over the 940 MHz carrier and the 100 MHz clock. It has no frequency, no VP ripple and no clock spur,
   and the resonator's state is the log of its motional current amplitude alone.
@@ -376,9 +377,10 @@ earlier single-row layout of the amplifier and were not rerun. You should read i
 - The pump is a straight line, an unloaded voltage V_unl behind R_out, into C_vp, fitted at VP_eq and VP_eq + 1 V.
   The sink is k_sink times the load current with an exponential knee. Far from those two points, as near the unloaded
   output at start-up, the line can depart from the pump, and hv stress is not modelled.
-- It has no noise and no mismatch. The Q 3000 case only doubles Rm0. At ss_hot that leaves a loop gain of 1.14 at the
-  unloaded output, and the model's oscillation is still growing at the end of its 100 us run, so the model bench gives no Q 3000
-  shift there. The q_sensitivity row is judged at tt, where the run settles.
+- It has no noise and no mismatch. The Q 3000 case only doubles Rm0. At ss_hot that leaves a loop gain of 1.27 at the
+  unloaded output, and the model's oscillation settles only after 55 us of its 100 us run, at 0.428 Vpp with VP at
+  3.6 V. Its shift there is 10.4%, against 2.1 to 3.2% at the other corners. The q_sensitivity row is judged at tt
+  alone, as the specification sets it.
 
 ## Runs behind this datasheet
 
@@ -388,7 +390,7 @@ earlier single-row layout of the amplifier and were not rerun. You should read i
 | transimpedance figure | `signoff sim bench/datasheet.toml sweeps --corner tt --samples 0 -j 1 --out build/signoff/datasheet.sweeps.tt`, then `python3 doc/plots.py transimpedance build/signoff/datasheet.sweeps.tt` | extracted amplifier in the two-row layout |
 | code table | the same at ss_cold, ss_hot and ff_hot, then `python3 doc/plots.py codes build/signoff/datasheet.sweeps.*` | extracted amplifier in the two-row layout |
 | pin loads | `signoff sim bench/datasheet.toml pin_load --corner CORNER --samples 0 -j 1 --out build/signoff/datasheet.pin_load.CORNER` at the four corners, then `python3 doc/plots.py pin_load build/signoff/datasheet.pin_load.*` | extracted amplifier in the two-row layout |
-| sign-off table, amplitude figure, other block powers, whole-macro power | `signoff run signoff/apuro.toml` (the sign-off run of commit 5d845c9), then `python3 doc/plots.py table ...` and `python3 doc/plots.py amplitude ...` | extracted amplifier in the earlier single-row layout, not rerun, other blocks schematic, model where stated |
+| sign-off table, start-up and settled figures, amplitude figure, other block powers, whole-macro power, model fits | `signoff run signoff/apuro.toml` (the sign-off run of commit b7b0e34), then `python3 doc/plots.py table ...` and `python3 doc/plots.py amplitude ...` | extracted amplifier in the two-row layout, other blocks schematic, model where stated |
 | capture | `make capture`, then `python3 doc/plots.py capture RUN_FOLDER` | extracted amplifier in the earlier single-row layout, not rerun |
 | area | `python3 doc/plots.py area ...` | drawn amplifier, schematics |
 | layout picture | `$PYTHON_EXE doc/layout_png.py` | drawn amplifier |
