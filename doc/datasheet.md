@@ -378,8 +378,8 @@ sign-off run with the amplifier in the two-row layout. You should read its figur
   The sink is k_sink times the load current with an exponential knee. Far from those two points, as near the unloaded
   output at start-up, the line can depart from the pump, and hv stress is not modelled.
 - It has no noise and no mismatch. The Q 3000 case only doubles Rm0. At ss_hot that leaves a loop gain of 1.27 at the
-  unloaded output, and the model's oscillation settles only after 55 us of its 100 us run, at 0.428 Vpp with VP at
-  3.6 V. Its shift there is 10.4%, against 2.1 to 3.2% at the other corners. The q_sensitivity row is judged at tt
+  unloaded output, and the model's oscillation settles only after 55 us of its 100 us run (the model bench's settling
+  measure applied afterwards to its Q 3000 record), at 0.428 Vpp with VP at 3.6 V. Its shift there is 10.4%, against 2.1 to 3.2% at the other corners. The q_sensitivity row is judged at tt
   alone, as the specification sets it.
 
 ## Runs behind this datasheet
