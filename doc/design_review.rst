@@ -254,8 +254,9 @@ it. Figures are from the schematic.
      - High
      - Open. The amplifier is now drawn in two rows of groups in signal order facing a
        shared channel (note "Sustaining amplifier: layout"), with 566 fF of wiring against
-       691 fF. After trim it gives 419, 291, 202 and 423 kOhm at tt, ss_cold, ss_hot and
-       ff_hot, still 26 to 41% below the schematic against the 12% asked, because most of
+       691 fF. After trim the extracted amplifier gives 419, 291, 202 and 423 kOhm at tt,
+       ss_cold, ss_hot and ff_hot (tia_ac in the CI run of commit b7b0e34), still 26 to 41%
+       below the schematic against the 12% asked, because most of
        what is left sits in the device cells and the MIM plates. Two bias lines still run
        84 and 109 um.
      - ``transimpedance`` on the extracted amplifier at every corner, against

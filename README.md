@@ -95,6 +95,8 @@ the extracted amplifier with the schematics of the other three blocks.
 
 ![Amplifier layout](doc/tia_layout.png)
 
+The picture shows the two-row layout, drawn by `$PYTHON_EXE doc/layout_png.py` from the `build/layout/tia.gds` that `make layout` writes.
+
 | pin | direction | description |
 |---|---|---|
 | vdda, vssa | supply | 1.2 V for tia, detector and bias; vssa also takes C_vp |

@@ -17,6 +17,7 @@ closed loop beside the model.
 | tia-phase-spread.md, tia-trim-steps.md, tia-hot-low-supply.md, tia-input-resistance.md | sustaining amplifier at the locked corners and the crossings |
 | tia-third-attempt.md | sustaining amplifier, stage-by-stage lag over supply, temperature and passives, and the changes tried against the spread |
 | tia-lag-budget-first-attempt.md | sustaining amplifier, lag by stage from the design bench, and a first signal path with the follower ahead of the trimmed stage |
+| tia-pad-phase.md | sustaining amplifier, phase with 50 fF more on each resonator pin |
 | tia-ac-operating-point.md | amplifier AC bench at ff_hot |
 | tia-layout.md | sustaining amplifier layout |
 | tia-extracted-sizing.md | sustaining amplifier resized against its extracted loads, and what is still short |

@@ -20,6 +20,10 @@ the untrimmed middle code, from
 
 The bench refuses an extracted netlist, whose devices carry other names.
 
+The bench gives each stage its sign from a table instead of reading it at a low frequency. A first
+version took the sign at 1 MHz and then at 100 MHz, and both times it read the split stage as -174
+degrees at tt, because CRGC and the cascode load's filter still lead by about 120 degrees at 100 MHz.
+
 | stage (lag, deg) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | input follower, res_sense to the MMIR current | 54.5 | 52.9 | 56.8 |
