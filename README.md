@@ -3,9 +3,9 @@
 Apuro is the sustaining and amplitude-control macro for a 940 MHz MEMS reference oscillator in
 IHP SG13G2. It sustains a ring-shape anchored contour-mode disk resonator and holds its drive
 at 0.5 Vpp by moving the resonator's polarization voltage VP. The amplitude loop never touches
-the sustaining amplifier, whose gain and phase are fixed apart from a static 3-bit phase trim,
-so the oscillation stays on the resonator's own zero-phase frequency while its amplitude is
-regulated.
+the sustaining amplifier, whose gain and phase are fixed apart from a static 3-bit phase trim
+picked at the process, supply and temperature of use, so the oscillation stays on the
+resonator's own zero-phase frequency while its amplitude is regulated.
 
 ```
                  res_sense (current)                    res_drive (0.5 Vpp)

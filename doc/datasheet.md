@@ -1,10 +1,11 @@
 # Apuro datasheet
 
 Apuro sustains a 940 MHz ring-shape anchored contour-mode disk resonator in IHP SG13G2 and holds its drive at
-0.5 Vpp. The sustaining amplifier has a fixed gain and phase, set once by a static 3-bit trim code, so the
-oscillation stays on the resonator's own zero-phase frequency. The amplitude is regulated by moving the resonator's
-polarization voltage VP, which scales the motional resistance as (2.5 V/VP)². You supply the macro from two 1.2 V
-domains, feed it a 100 MHz clock for its charge pump and set the trim pins.
+0.5 Vpp. The sustaining amplifier's gain and phase are set by a static 3-bit trim code, picked at the process,
+supply and temperature where the oscillator runs, so the oscillation stays on the resonator's own zero-phase
+frequency. The amplitude is regulated by moving the resonator's polarization voltage VP, which scales the motional
+resistance as (2.5 V/VP)². You supply the macro from two 1.2 V domains, feed it a 100 MHz clock for its charge pump
+and set the trim pins.
 
 ## How it works
 
@@ -65,7 +66,10 @@ resonator's own C0 of 13.35 fF in every run. Extra capacitance on either pin mov
 | vdda, vddp | 1.08 to 1.32 V |
 | temperature | -40 to 85 C |
 | clk | 100 MHz square wave at vddp levels, supplied from outside |
-| trim[2:0] | static, chosen once for the board and corner |
+| trim[2:0] | static, picked at the operating corner (process, supply and temperature) |
+
+The frequency figures hold for a code picked at the corner of use: a code picked at 27 C and 1.2 V and kept at
+1.32 V and -40 C (tt) fails the 25 ppm frequency limit.
 
 Every result is simulated with the supplies fed through 1 nH and 0.2 Ohm and the clock and trim pins through 50 Ohm
 with 100 ps edges. The clock is 100 MHz so that its harmonics stay at least 40 MHz from the carrier.
@@ -79,7 +83,8 @@ The trim sets the amplifier's phase at 940 MHz, and the loop needs 180 degrees w
 found by the macro. You pick it from an AC sweep of the amplifier with your board's loads on res_sense and res_drive.
 
 1. Build the macro's netlist with the resonator's C0 and your board's extra capacitance on both resonator pins, the
-   clock held and the trim pins driven as in the bench (`bench/amplifier.py` holds such a deck).
+   clock held and the trim pins driven as in the bench (`bench/amplifier.py` holds such a deck), at the supply and
+   temperature of use.
 2. Run an AC analysis at 940 MHz for each of the eight codes, with a 1 A AC current into res_sense, and read the
    phase of v(res_drive).
 3. Take the code whose phase is nearest 180 degrees, counted round the circle. On a tie take the lower code.
